@@ -1,0 +1,70 @@
+TUMO := build/tool/tumo
+CONFIG := signoff/tumo.toml
+JOBS := $(shell nproc)
+CELLS := $(patsubst cells/%.cell,%,$(wildcard cells/*.cell))
+DRAWINGS := $(CELLS:%=draw-%)
+
+UNIT := ctest --test-dir build/tool --output-on-failure
+EXTRACT := signoff extract $(CONFIG)
+GEOMETRY := tests/geometry/run.sh
+SIGNOFF := signoff run $(CONFIG)
+
+# the build and the checks run one after another; cmake and signoff use the cores themselves
+.NOTPARALLEL:
+
+.PHONY: all deps tool cells extract unit geometry signoff test bench views clean $(DRAWINGS)
+
+all: deps tool cells extract
+
+deps:
+	.ci/install
+
+# A copy of the project (signoff plants its faults in one) must not build the
+# sources of the tree it was copied from, so a cache made elsewhere is dropped.
+tool:
+	@if [ -f build/tool/CMakeCache.txt ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' build/tool/CMakeCache.txt; then rm -rf build/tool; fi
+	cmake -S . -B build/tool -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build build/tool -j $(JOBS)
+
+cells: $(DRAWINGS)
+	$(if $(CELLS),,$(error cells/ holds no .cell source to draw))
+
+$(DRAWINGS): draw-%: tool
+	$(TUMO) draw cells/$*.cell
+
+extract: cells
+	$(EXTRACT)
+
+unit: tool
+	$(UNIT)
+	tests/cli/bad_input.sh
+
+geometry: cells
+	$(GEOMETRY)
+
+signoff: cells
+	$(SIGNOFF)
+
+# every stage runs and is timed; one whose prerequisite stage failed is recorded as not run
+test:
+	.ci/stage --reset
+	-.ci/stage tool $(MAKE) --no-print-directory tool
+	-.ci/stage unit --needs tool $(UNIT)
+	-.ci/stage cli --needs tool tests/cli/bad_input.sh
+	-.ci/stage picks python3 tests/cases/iso0_1_sizing/picks.py
+	-.ci/stage cells --needs tool $(MAKE) --no-print-directory cells
+	-.ci/stage extract --needs cells $(EXTRACT)
+	-.ci/stage geometry --needs cells $(GEOMETRY)
+	-.ci/stage signoff --needs cells $(SIGNOFF)
+	.ci/stage --summary
+
+bench: tool
+	tests/bench/bench.sh
+
+# the committed abstracts, renewed from the drawings after a layout change
+views: cells
+	mkdir -p lef
+	cp build/lef/*.lef lef/
+
+clean:
+	rm -rf build

@@ -1,0 +1,202 @@
+Design review
+=============
+
+This table keeps every failing case that a review of the plan has raised,
+with its severity, the fix that the plan took and the test or run that covers
+it. Rows R1 to R10 come from the design review of the plan. Rows S1 to S4 come
+from the second review in issue 5, whose cases were found by reading the plan
+without simulation and carry no grade of their own, so their severities are
+the project's. A row stays open until the part it concerns is built and the
+test it names runs. The status is that of the landing of issue 2, which brings
+the geometry core, the PCells, the row template and tu_iso0_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 20 15
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+     - status
+   * - R1
+     - Two VDDL islands that face each other across a shared VGND rail, such
+       as tu_lsup_1 under tu_lsiso0_1, break nwell.2a or nwell.1 at every
+       offset except an exact overlap.
+     - high
+     - VDDL cells are placed in unflipped rows only. Their LEF states
+       SYMMETRY Y and the block places them as fixed instances. An abutment
+       failure that comes only from islands facing across VGND in an
+       orientation the LEF forbids is a 'tool:' row with its place and rule.
+     - The routed block with VDDL cells in neighbouring unflipped rows, and
+       the abutment check.
+     - Open. No VDDL cell and no block is built yet.
+   * - R2
+     - An island that starts at y = −0.035 um is 0.20 um from the n+
+       diffusion of a flipped kit cell below, inside diff/tap.9. The KLayout
+       deck has no such rule, so only Magic sees it.
+     - high
+     - The island starts at y = 0.105 um or higher, and every tumo cell keeps
+       its n+ diffusion at least 0.235 um from the VGND edge.
+     - Magic's full rules in the drc and abutment checks, and on the routed
+       block.
+     - Partly covered. The row template of tu_iso0_1 keeps the n+ diffusion
+       clear of the VGND edge, and the drc and abutment checks run on it. The
+       island's part is open until a VDDL cell is built.
+   * - R3
+     - A VDDL cell cuts the row's VPWR n-well, so the cells between two
+       shifters sit on a well with no tap (nwell.4). A strip of n-well over
+       the island does not fit in the row height.
+     - high
+     - Each VPWR n-well piece of a VDDL cell carries its own VPWR n-tap, and
+       the island carries a VDDL n-tap. The taps inside the cells are listed
+       in signoff/pending.
+     - The abutment check, and Magic's nwell.4 on the routed block.
+     - Open. No VDDL cell is built yet.
+   * - R4
+     - The narrowed pull-down was to fail at sf_lo, but this kit's sf section
+       has the fast NMOS, so the pull-down fails at fs_lo first.
+     - high
+     - The fault is planted to fail at fs_lo only, as described under
+       `Names of the skew corners`_.
+     - The ``[[fault]]`` entry on lsup_1_flip, and a pull-down width sweep at
+       sf_lo and fs_lo, at −40 and 100 °C, kept in tests/cases.
+     - Open. tu_lsup_1 is not built yet.
+   * - R5
+     - A cross-coupled shifter wide enough to flip at sf_lo with VDDL at
+       1.00 V missed the first delay, leakage and area figures together,
+       before any wiring.
+     - high
+     - The delay rows were raised, and the shifter area rows allow 0.8 of the
+       kit's double-height shifter, with half as the target. Each shifter is
+       sized in schematic at all five corners before layout. The lowest VDDL
+       stays 1.00 V.
+     - The lsup_1 rows on the extracted netlist, and the sizing sweep in
+       tests/cases.
+     - Open. tu_lsup_1 is not built yet.
+   * - R6
+     - With hvt only on devices that never switch, a shifter keeps svt
+       pull-ups that leak nanoamps at ff_100, and tu_iso0_2 with hvt at
+       L = 0.15 um still drew more than its sleep limit.
+     - medium
+     - Every PMOS that is off in sleep is hvt, even on a timed edge, and lvt
+       never goes on a device that is off in sleep. Channel length may grow.
+       Shifter sleep rows are read with A parked at 0, and the isolation sleep
+       limits scale with drive.
+     - Every sleep row, and a flavour test that refuses lvt on a device that
+       is off in sleep.
+     - Partly covered. tu_iso0_1 has pfet_01v8_hvt on every PMOS that is off
+       with ISO = 1, and iso0_1_sleep runs in the spec check. The flavour test
+       comes with ``tumo flavour`` and is open.
+   * - R7
+     - With mismatch read at tt, a shifter that fails fs_lo nominally flipped
+       in every sample, so the mismatch row could not fail.
+     - medium
+     - The mismatch rows run at sf_lo and fs_lo. CI runs few samples, and
+       ``make mc`` runs 300.
+     - The mismatch row fails on the planted copy with the narrowed
+       pull-down.
+     - Open. tu_lsup_1 is not built yet.
+   * - R8
+     - With VDDL at 0 V and A at 0, a shifter's latch has two operating
+       points. ``.op`` finds the symmetric one, which draws more than the
+       state that a power-down settles in.
+     - medium
+     - Benches set both latch states with ``.nodeset`` and report the larger
+       current. ``tumo flavour`` treats a node that nothing drives as X. The
+       shift-plus-clamp cells drive their latch from ISO.
+     - lsiso0_1_sleep in both latch states, and a flavour test on a latch
+       with VDDL at 0 V.
+     - Open. tu_lsiso0_1 and ``tumo flavour`` are not built yet.
+   * - R9
+     - Each ngspice process spends 5 to 7 s loading the models, so one
+       process per point puts the first release's characterisation far over
+       the CI time on two cores.
+     - medium
+     - One process per cell and corner, a 5 by 5 grid with points added at
+       bends, fewer mismatch samples in CI, stage times printed, and a budget
+       for the whole library.
+     - .ci/run prints each stage's time on every landing.
+     - Partly covered. The stage times are printed. The characterisation
+       budget is open.
+   * - R10
+     - A device is widened and Liberty rebuilt while cells/C.v keeps its old
+       delays, and the liberty check still accepts it.
+     - low
+     - ``tumo char`` writes build/verilog/C.v, and rebuilt compares it with
+       cells/C.v.
+     - A deliberate-bug patch in tests/faults that widens the output device
+       and leaves C.v alone, which must fail rebuilt.
+     - Open until ``tumo char`` writes the specify block.
+   * - S1
+     - An isolation cell built as NOR2(!A, ISO) conducts through the inverter
+       on A when ISO = 1 and the unpowered A floats near mid-rail. Logic and a
+       sleep row read only at A = 0 and A = VPWR both pass.
+     - high
+     - In every isolation cell, ISO = 1 cuts every supply path through a
+       device gated by A. tu_iso0_1 is a NAND2 of A and !ISO followed by an
+       inverter. With ISO = 1 its NMOS gated by A is in series with an off
+       NMOS, and its PMOS gated by A has VPWR on both sides.
+     - The spec row iso0_1_float, which sweeps A from 0 to VPWR with ISO = 1
+       at ff_100 and holds the largest VPWR current to the sleep limit of
+       500 pA.
+     - Fixed in tu_iso0_1. Open for the isolation cells not built yet.
+   * - S2
+     - The taps inside VDDL cells and the abutment failure of islands facing
+       across VGND in flipped rows are pending rows that no finished
+       single-row cell can clear, so no release could be cut.
+     - high
+     - None yet, as no VDDL cell is built. It is settled with tu_lsup_1
+       (issue 3) by trying a two-row VDDL cell before layout.
+     - ``signoff run --release``, which allows no pending row.
+     - Open. No VDDL cell is built yet.
+   * - S3
+     - Liberty relates every shifter input to VDDL and logic drives A of
+       every VDDL cell from VDDL, yet A of tu_lsdn_1 and every ISO are on
+       VPWR. tu_lsdn_1 would be characterised with the wrong input swing and
+       threshold.
+     - high
+     - The cell table gives each pin's supply, and related_power_pin,
+       input_voltage_range, bench levels and thresholds follow it. A of
+       tu_lsdn_1 and every ISO are on VPWR, and X of tu_lsdn_1 is on VDDL.
+     - None yet.
+     - Open. No VDDL cell is built yet.
+   * - S4
+     - The block flow buffers ports and repairs nets with kit buffers on
+       VPWR, so a VDDL input can reach a shifter at VPWR level, or the output
+       of tu_lsdn_1 can reach a VDDL port through a VPWR buffer. LVS, DRC and
+       logic still pass.
+     - high
+     - VDDL ports are not buffered, and every VDDL-level net is dont_touch.
+     - A test, written with the block, that each VDDL-level net in the routed
+       netlist joins only its port and VDDL-side shifter pins.
+     - Open. The block is not built yet.
+
+Names of the skew corners
+-------------------------
+
+The brief names the corner of its third fault sf, meaning slow NMOS and fast
+PMOS. This kit calls that section fs, whatever the header comment of
+sky130.lib.spice says. The plan records these saturation currents at 27 °C
+for W/L = 1/0.15 um, from ngspice 45 with the kit's combined models.
+
+.. list-table::
+   :header-rows: 1
+
+   * - section
+     - nfet_01v8 (uA)
+     - pfet_01v8 (uA)
+   * - sf
+     - 514
+     - 159
+   * - tt
+     - 476
+     - 183
+   * - fs
+     - 438
+     - 207
+
+The narrowed pull-down of tu_lsup_1 is therefore planted to fail at fs_lo,
+while sf_lo still passes. The project uses the kit's section names throughout,
+in the corner table and in ``tumo char --corners``.

@@ -1,0 +1,104 @@
+#include <filesystem>
+#include <iostream>
+#include <string>
+
+#include <CLI/CLI.hpp>
+
+#include "cell/cell_file.h"
+#include "cell/draw.h"
+#include "cell/lef.h"
+#include "geom/gds.h"
+#include "geom/mag.h"
+#include "geom/output.h"
+#include "pcell/fet.h"
+#include "pcell/via.h"
+
+namespace fs = std::filesystem;
+
+namespace {
+
+bool ends_with(const std::string& s, const std::string& tail) {
+    return s.size() >= tail.size() && s.compare(s.size() - tail.size(), tail.size(), tail) == 0;
+}
+
+// picks the writer by the file's ending; without a path, a GDS under build/
+void write_layout(const tumo::Layout& layout, std::string path) {
+    if (path.empty()) {
+        fs::create_directories("build");
+        path = "build/" + layout.name + ".gds";
+    }
+    if (ends_with(path, ".gds"))
+        tumo::write_gds(layout, path);
+    else if (ends_with(path, ".mag"))
+        tumo::write_mag(layout, path);
+    else
+        throw std::runtime_error("--out must end in .gds or .mag: " + path);
+    std::cout << "wrote " << path << "\n";
+}
+
+}
+
+int main(int argc, char** argv) {
+    CLI::App app{"tumo: level-shifter and isolation cells for sky130_fd_sc_hd rows"};
+    app.require_subcommand(1);
+
+    auto* pcell = app.add_subcommand("pcell", "draw one device or via from its parameters");
+    pcell->require_subcommand(1);
+
+    auto* fet = pcell->add_subcommand("fet", "a MOS device with shared-diffusion fingers");
+    std::string type, fet_out;
+    double w = 0, l = 0;
+    int nf = 1;
+    fet->add_option("--type", type, "nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt or pfet_01v8_lvt")->required();
+    fet->add_option("--w", w, "finger width in um")->required();
+    fet->add_option("--l", l, "gate length in um")->required();
+    fet->add_option("--nf", nf, "number of fingers");
+    fet->add_option("--out", fet_out, "output file, .gds or .mag");
+
+    auto* via = pcell->add_subcommand("via", "a stack of cut arrays between two routing layers");
+    std::string from, to, cuts = "1x1", via_out;
+    via->add_option("--from", from, "lower layer: li1, met1, met2 or met3")->required();
+    via->add_option("--to", to, "upper layer: met1 to met4")->required();
+    via->add_option("--cuts", cuts, "cut array as ROWSxCOLUMNS");
+    via->add_option("--out", via_out, "output file, .gds or .mag");
+
+    auto* draw = app.add_subcommand("draw", "draw a cell from its .cell source");
+    std::string cell_path, build = "build";
+    draw->add_option("cell", cell_path, "cells/NAME.cell")->required();
+    draw->add_option("--build", build, "folder for mag/, gds/ and lef/");
+
+    CLI11_PARSE(app, argc, argv);
+
+    try {
+        if (fet->parsed()) {
+            tumo::FetParams p;
+            p.type = tumo::parse_fet_type(type);
+            p.w = tumo::to_nm(w, "--w");
+            p.l = tumo::to_nm(l, "--l");
+            p.nf = nf;
+            write_layout(tumo::draw_fet(p), fet_out);
+        } else if (via->parsed()) {
+            tumo::ViaParams p;
+            p.from = from;
+            p.to = to;
+            tumo::parse_cuts(cuts, p);
+            write_layout(tumo::draw_via(p), via_out);
+        } else if (draw->parsed()) {
+            auto source = tumo::read_cell(cell_path);
+            auto cell = tumo::draw_cell(source);
+            std::string gds = tumo::gds_bytes(cell.layout);
+            std::string mag = tumo::mag_text(cell.layout);
+            std::string lef = tumo::lef_text(cell);
+            for (const char* sub : {"gds", "mag", "lef"}) fs::create_directories(fs::path(build) / sub);
+            const std::string name = cell.layout.name;
+            tumo::write_all({{(fs::path(build) / "gds" / (name + ".gds")).string(), gds},
+                             {(fs::path(build) / "mag" / (name + ".mag")).string(), mag},
+                             {(fs::path(build) / "lef" / (name + ".lef")).string(), lef}});
+            std::cout << "drew " << name << ": " << cell.sites << " sites, " << cell.layout.shapes.size() << " shapes\n";
+        }
+    } catch (const std::exception& e) {
+        std::cerr << "tumo: " << e.what() << "\n";
+        return 1;
+    }
+    return 0;
+}

@@ -1,0 +1,40 @@
+#pragma once
+
+#include <string>
+
+#include "geom/shape.h"
+
+namespace tumo {
+
+struct ViaParams {
+    std::string from = "li1";
+    std::string to = "met1";
+    int rows = 1;
+    int columns = 1;
+};
+
+// Parses "RxC", refusing anything else.
+void parse_cuts(const std::string& text, ViaParams& p);
+void check_via(const ViaParams& p);
+
+// A stack of cut arrays from one routing layer to another, centred on the
+// origin. Each metal covers its cuts with the kit's enclosures, the larger
+// one along x.
+Layout draw_via(const ViaParams& p);
+
+struct CutRule {
+    const char* cut;
+    const char* below;
+    const char* above;
+    Coord size;
+    Coord space;
+    Coord below_over;
+    Coord below_over_end;
+    Coord above_over;
+    Coord above_over_end;
+};
+
+// The cut between a routing layer and the one above it.
+const CutRule& cut_above(const std::string& routing_layer);
+
+}

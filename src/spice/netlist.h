@@ -1,0 +1,35 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "geom/shape.h"
+
+namespace tumo {
+
+struct Device {
+    std::string name;
+    std::string drain, gate, source, body;
+    std::string model;
+    Coord w = 0;
+    Coord l = 0;
+    int m = 1;
+};
+
+struct Subcircuit {
+    std::string name;
+    std::vector<std::string> ports;
+    std::vector<Device> devices;
+
+    const Device& device(const std::string& name) const;
+    // every device terminal and port that touches a net
+    int uses(const std::string& net) const;
+};
+
+// Reads the one subcircuit of a cell schematic: MOS devices written as
+// X instances of the kit's sky130_fd_pr__ models, W and L in um.
+Subcircuit read_subcircuit(const std::string& path);
+Subcircuit parse_subcircuit(const std::string& text, const std::string& source);
+
+}

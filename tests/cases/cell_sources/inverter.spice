@@ -1,0 +1,4 @@
+.subckt inverter A Y VPWR VGND VPB VNB
+Xp Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 m=1
+Xn Y A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 m=1
+.ends

@@ -1,0 +1,201 @@
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+import layouts
+from layouts import Failure, db
+
+HINT_WARNING = "Mask-hint property number of values is not divisible by four"
+# Magic carries on after most errors, so its log is read for them as well.
+MAGIC_TROUBLE = re.compile(
+    r"error|warning|unknown|unrecognized|skipping|cannot|could not|not found|format", re.IGNORECASE
+)
+
+
+def magic_command():
+    magic = shutil.which("magic")
+    if magic is None:
+        raise Failure("magic is not on the PATH")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise Failure("PDK_ROOT is not set")
+    rcfile = Path(pdk) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not rcfile.is_file():
+        raise Failure(f"{rcfile} is missing")
+    return [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile)]
+
+
+# drawn cells as pairs of .mag and .gds; either one alone is a failure
+def drawn_cells(folder):
+    mags = {p.stem: p for p in (folder / "mag").glob("*.mag")}
+    gdss = {p.stem: p for p in (folder / "gds").glob("*.gds")}
+    problems = [f"{mags[n]} has no {folder / 'gds' / (n + '.gds')}" for n in sorted(set(mags) - set(gdss))]
+    problems += [f"{gdss[n]} has no {folder / 'mag' / (n + '.mag')}" for n in sorted(set(gdss) - set(mags))]
+    return {n: (mags[n], gdss[n]) for n in sorted(set(mags) & set(gdss))}, problems
+
+
+def hint_rectangles(mag):
+    count = 0
+    for line in mag.read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0] == "string" and words[1].startswith("MASKHINTS_"):
+            count += (len(words) - 2) // 4
+    return count
+
+
+# Magic writes each .mag as GDS in a folder of its own; returns its log lines by cell
+def magic_gds(cells, folder):
+    folder.mkdir()
+    script = []
+    for name, (mag, _) in cells.items():
+        shutil.copyfile(mag, folder / f"{name}.mag")
+        script += [f'puts "tumo-cell {name}"', "flush stdout", f"load {name}", f"gds write {name}.magic.gds"]
+    script.append("quit -noprompt")
+    (folder / "write.tcl").write_text("\n".join(script) + "\n")
+    try:
+        result = subprocess.run(
+            magic_command() + ["write.tcl"],
+            cwd=folder,
+            stdin=subprocess.DEVNULL,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            timeout=300,
+        )
+    except subprocess.TimeoutExpired:
+        raise Failure("Magic did not finish within 300 s")
+    if result.returncode != 0:
+        raise Failure(f"Magic exited with {result.returncode}: {result.stdout[-2000:]}")
+
+    logs = {}
+    current = None
+    for line in result.stdout.splitlines():
+        if line.startswith("tumo-cell "):
+            current = line.split()[1]
+            logs[current] = []
+        elif current is not None:
+            logs[current].append(line)
+    missing = [name for name in cells if name not in logs]
+    if missing:
+        raise Failure(f"Magic stopped before {', '.join(missing)}: {result.stdout[-2000:]}")
+    return logs
+
+
+def layer_name(key):
+    return f"{key[0]}/{key[1]}"
+
+
+# every difference between tumo's GDS and Magic's GDS of the same cell
+def differences(tumo_gds, magic_gds):
+    tumo_regions, tumo_texts = layouts.gds_geometry(tumo_gds)
+    magic_regions, magic_texts = layouts.gds_geometry(magic_gds)
+    problems = []
+    for key in sorted(set(tumo_regions) | set(magic_regions)):
+        a = tumo_regions.get(key, db.Region())
+        b = magic_regions.get(key, db.Region())
+        only_tumo, only_magic = (a - b).merged(), (b - a).merged()
+        for side, extra in (("tumo", only_tumo), ("Magic", only_magic)):
+            if not extra.is_empty():
+                boxes = ", ".join(str(p.bbox()) for p in list(extra.each())[:3])
+                problems.append(f"{layer_name(key)}: {extra.area()} nm2 only in {side}'s GDS, at {boxes}")
+    for key, count in (tumo_texts - magic_texts).items():
+        problems.append(f"text only in tumo's GDS: {layouts.describe_key(key)}")
+    for key, count in (magic_texts - tumo_texts).items():
+        problems.append(f"text only in Magic's GDS: {layouts.describe_key(key)}")
+    return problems, len(set(tumo_regions) | set(magic_regions)), sum(tumo_texts.values())
+
+
+def shifted_copy(source, target):
+    layout = db.Layout()
+    layout.read(str(source))
+    for cell in layout.each_cell():
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            shapes = list(cell.shapes(index).each())
+            if (info.layer, info.datatype) == (67, 20) and shapes:
+                shapes[0].transform(db.Trans(5, 0))
+            texts = [s for s in shapes if s.is_text()]
+            if texts:
+                texts[0].transform(db.Trans(0, 5))
+    layout.write(str(target))
+
+
+# A shape or a text moved by 5 nm must show, or the comparison proves nothing.
+def self_check(tumo_gds, magic_gds, folder):
+    shifted = folder / "shifted.gds"
+    shifted_copy(magic_gds, shifted)
+    problems, _, _ = differences(tumo_gds, shifted)
+    unnoticed = []
+    if not any(p.startswith("67/20:") for p in problems):
+        unnoticed.append("an li1 shape moved by 5 nm")
+    if not any(p.startswith("text only") for p in problems):
+        unnoticed.append("a text moved by 5 nm")
+    return unnoticed
+
+
+def main():
+    parser = argparse.ArgumentParser(description="compare Magic's GDS of each .mag with tumo's GDS")
+    parser.add_argument("build", help="the tool's build folder, such as build/tool")
+    parser.add_argument("--cells", help="the folder holding mag/ and gds/ of drawn cells (default: build)")
+    arguments = parser.parse_args()
+    build = Path(arguments.build)
+    cells_folder = Path(arguments.cells) if arguments.cells else layouts.repository() / "build"
+
+    with tempfile.TemporaryDirectory(prefix="tumo-magic-compare-") as work:
+        work = Path(work)
+        samples = layouts.build_samples(build, work / "samples")
+        layouts.check_coverage(samples)
+        pairs = {s.name: (work / "samples" / f"{s.name}.mag", work / "samples" / f"{s.name}.gds") for s in samples}
+        cells, pairing_problems = drawn_cells(cells_folder)
+        for name in cells:
+            if name in pairs:
+                raise Failure(f"the drawn cell {name} has the name of a sample")
+        pairs.update(cells)
+
+        logs = magic_gds(pairs, work / "magic")
+        failed = 0
+        warnings = rectangles = 0
+        for name, (mag, gds) in pairs.items():
+            magic_gds_path = work / "magic" / f"{name}.magic.gds"
+            trouble = [line for line in logs[name] if MAGIC_TROUBLE.search(line) and HINT_WARNING not in line]
+            try:
+                problems, layers, texts = differences(gds, magic_gds_path)
+            except Failure as failure:
+                problems, layers, texts = [str(failure)], 0, 0
+            problems += [f"Magic: {line.strip()}" for line in trouble]
+            warnings += sum(HINT_WARNING in line for line in logs[name])
+            rectangles += hint_rectangles(mag)
+            kind = "cell" if name in cells else "sample"
+            if problems:
+                failed += 1
+                print(f"FAIL {name} ({kind})")
+                for problem in problems[:20]:
+                    print(f"     {problem}")
+            else:
+                print(f"ok   {name} ({kind}): {layers} layers and {texts} texts equal")
+        for problem in pairing_problems:
+            failed += 1
+            print(f"FAIL {problem}")
+
+        unnoticed = self_check(
+            work / "samples" / "port_sample.gds", work / "magic" / "port_sample.magic.gds", work
+        )
+        for label in unnoticed:
+            print(f"FAIL self-check: {label} went unnoticed")
+
+    if not cells and not pairing_problems:
+        print(f"no drawn cells in {cells_folder}/mag, so only the samples were compared")
+    print(f"Magic printed '{HINT_WARNING}' {warnings} times for {rectangles} mask-hint rectangles")
+    print(
+        f"magic compare: {len(samples)} samples and {len(cells)} cells, {failed} differ, "
+        f"{2 - len(unnoticed)} of 2 wrong cases caught"
+    )
+    return layouts.DIFFERENT if failed or unnoticed else 0
+
+
+if __name__ == "__main__":
+    layouts.run(main)

@@ -1,0 +1,77 @@
+# tumo
+
+tumo is a library of level-shifter and isolation standard cells for sky130_fd_sc_hd rows on the SKY130 PDK, together with `tumo`, the C++17 tool that draws, places, flavours and characterises them. The cells are 2.72 um high and a whole number of unithd sites wide, so they abut the kit's cells in a row. ISO is active high and belongs to the VPWR domain. The reference manual is in doc/, and the locked specification is signoff/tumo.limits.toml.
+
+The first release has four cells.
+
+| cell | function | supplies |
+|---|---|---|
+| tu_lsup_1 | X = A, with A on VDDL and X on VPWR | VDDL, VPWR, VGND |
+| tu_iso0_1 | X = A & !ISO, clamped to 0 | VPWR, VGND |
+| tu_iso1_1 | X = A \| ISO, clamped to 1 | VPWR, VGND |
+| tu_lsiso0_1 | X = A & !ISO, with A on VDDL, shifted and clamped | VDDL, VPWR, VGND |
+
+Only tu_iso0_1 is built so far.
+
+## Setting up a fresh machine
+
+Two commands build and check everything from the project's root.
+
+    make
+    make test
+
+`make` installs what the machine lacks, builds the tool, draws every cell's views under build/ and extracts their netlists with `signoff extract`. `make test` runs the unit tests, the flow, the geometry tests and `signoff run signoff/tumo.toml`. It prints the time of each stage and a table of all stage times at the end, also when a stage fails.
+
+`signoff` is the project's sign-off tool. It is installed on the machine and is not part of this repository. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
+
+## Make targets
+
+| target | action |
+|---|---|
+| all | deps, tool, cells and extract, in that order (the default) |
+| deps | runs .ci/install, which installs the missing Debian packages and the klayout module for $PYTHON_EXE |
+| tool | configures and builds build/tool/tumo with CMake, Release |
+| cells | runs `tumo draw` on every cells/*.cell, writing build/gds, build/mag and build/lef |
+| extract | `signoff extract signoff/tumo.toml`, writing build/extracted |
+| unit | the unit tests, through ctest in build/tool |
+| geometry | tests/geometry/run.sh |
+| signoff | `signoff run signoff/tumo.toml`, failing when signoff exits non-zero |
+| test | the stages tool, unit, cells, extract, geometry and signoff, each timed into build/stages.txt |
+| bench | times the drawing of every cell and the transistor generator, and writes reports/bench.md |
+| clean | removes build/ |
+
+CI runs .ci/run, which calls .ci/install and then `make test` under a 55 minute time-out, prints signoff/pending and exits with the status of `make test`.
+
+## Repository layout
+
+| path | contents |
+|---|---|
+| cells/ | each cell's schematic (NAME.spice, written by hand) and layout source (NAME.cell) |
+| src/ | the tool, split into geom, pcell, cell, place, spice, flavour, char and chain |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| benches/ | the ngspice decks behind the specification rows |
+| tests/unit | the GoogleTest unit tests of the tool |
+| tests/geometry | the geometry tests, which read every drawn view back |
+| tests/bench | the benchmark behind `make bench` |
+| tests/cases | the project's own test inputs, such as the sizing sweeps |
+| tests/fixtures | inputs taken from elsewhere, with the locked copies of the reference documents in tests/fixtures/references |
+| tests/faults | the deliberate-bug patches that signoff plants |
+| doc/ | the reference manual, including doc/design_review.rst |
+| lef/ | the committed LEF views, equal to the rebuilt ones |
+
+Everything that the flow writes goes to build/, which is not committed.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Magic | DRC and extraction, and reading the tool's .mag views |
+| Netgen | LVS |
+| KLayout | reading the GDS back in the geometry tests, through its Python module |
+| ngspice | the benches and characterisation, one thread a run |
+| CMake | building the tool |
+| CLI11 | the tool's command line |
+| toml++ | reading the .cell sources and the configuration |
+| GoogleTest | the unit tests |
+
+Magic, Netgen and ngspice are run by `signoff` and by the tool, and are installed on the machine like `signoff` itself.
