@@ -4,10 +4,10 @@ Design review
 This table keeps every failing case that a review of the plan has raised,
 with its severity, the fix that the plan took and the test or run that covers
 it. Rows R1 to R10 come from the design review of the plan. Rows S1 to S4 come
-from the second review in issue 5, whose cases were found by reading the plan
+from a second review of the plan, whose cases were found by reading the plan
 without simulation and carry no grade of their own, so their severities are
-the project's. A row stays open until the part it concerns is built and the
-test it names runs. The status is that of the landing of issue 2, which brings
+the project's. Rows D1 to D3 come from laying out tu_iso0_1. A row stays open until the part it concerns is built and the
+test it names runs. The status is that of the landing that brings
 the geometry core, the PCells, the row template and tu_iso0_1.
 
 .. list-table::
@@ -108,7 +108,11 @@ the geometry core, the PCells, the row template and tu_iso0_1.
        shift-plus-clamp cells drive their latch from ISO.
      - lsiso0_1_sleep in both latch states, and a flavour test on a latch
        with VDDL at 0 V.
-     - Open. tu_lsiso0_1 and ``tumo flavour`` are not built yet.
+     - Open. tu_lsiso0_1 and ``tumo flavour`` are not built yet. As
+       planned the test cannot fail, because tu_lsiso0_1 drives its latch
+       from ISO and so has one operating point in sleep. A shifter bench
+       with VDDL at 0 V, such as the lsup_1 sleep bench run in that state,
+       is the case that shows two.
    * - R9
      - Each ngspice process spends 5 to 7 s loading the models, so one
        process per point puts the first release's characterisation far over
@@ -141,14 +145,16 @@ the geometry core, the PCells, the row template and tu_iso0_1.
      - The spec row iso0_1_float, which sweeps A from 0 to VPWR with ISO = 1
        at ff_100 and holds the largest VPWR current to the sleep limit of
        500 pA.
-     - Fixed in tu_iso0_1. Open for the isolation cells not built yet.
+     - Fixed in tu_iso0_1, where iso0_1_float reads 220.0 pA on the
+       extracted netlist in the signoff run of this landing. Open for the
+       isolation cells not built yet.
    * - S2
      - The taps inside VDDL cells and the abutment failure of islands facing
        across VGND in flipped rows are pending rows that no finished
        single-row cell can clear, so no release could be cut.
      - high
      - None yet, as no VDDL cell is built. It is settled with tu_lsup_1
-       (issue 3) by trying a two-row VDDL cell before layout.
+       by trying a two-row VDDL cell before it is laid out.
      - ``signoff run --release``, which allows no pending row.
      - Open. No VDDL cell is built yet.
    * - S3
@@ -173,10 +179,41 @@ the geometry core, the PCells, the row template and tu_iso0_1.
        netlist joins only its port and VDDL-side shifter pins.
      - Open. The block is not built yet.
 
+   * - D1
+     - A standard-threshold PMOS at the top of the p row leaves the hvtp
+       marker open at the cell's top edge. The flipped row above then meets
+       it in necks narrower than 0.38 um at some offsets, which the abutment
+       check of tu_iso0_1's first layout reported as hvtp.1.
+     - high
+     - The marker covers the p half of the row and opens only from below
+       around a standard-threshold gate, keeping a 0.38 um bridge at the top
+       edge. The drawer refuses a standard-threshold PMOS whose diffusion
+       ends above 2.16 um, so such devices sit lower in the p row.
+     - The abutment check on tu_iso0_1, and the drawer's refusal, which the
+       planted fault iso0_1_off_pmos_svt has to lift.
+     - Fixed.
+   * - D2
+     - An npc opening near a cell side meets the full-width npc band of a
+       kit neighbour in a neck, as with the hvtp marker.
+     - medium
+     - An opening within 0.27 um of a side runs to it and must span the
+       kit's band from 0.975 to 1.345 um there, which the drawer checks.
+     - The abutment check on tu_iso0_1.
+     - Fixed.
+   * - D3
+     - The spec row iso0_1_area reads 10.048 um² because it measures the GDS
+       bounding box, which includes the n-well and met1 rails past the
+       cell's edges, while lvs reports the boundary area of 7.5072 um².
+     - low
+     - None in the design: the row is a 'tool:' row on signoff/pending, and
+       a goal holds the lvs figure tu_iso0_1.area_um2 to 7.51 um².
+     - The goals check.
+     - Open, on signoff/pending.
+
 Names of the skew corners
 -------------------------
 
-The brief names the corner of its third fault sf, meaning slow NMOS and fast
+The requirements name the corner of their third fault sf, meaning slow NMOS and fast
 PMOS. This kit calls that section fs, whatever the header comment of
 sky130.lib.spice says. The plan records these saturation currents at 27 °C
 for W/L = 1/0.15 um, from ngspice 45 with the kit's combined models.

@@ -39,6 +39,13 @@ and drain, one poly contact per finger on a bar above the diffusion, its
 implant, its threshold marker and, for a PMOS, its n-well. A via stack
 covers each cut array with the kit's enclosures, the larger one along x.
 
+Devices drawn alone are not signed off, because signoff judges the cells
+of the library and a lone device has no row, tap or schematic of its own
+there. What stands in is the geometry tests, which read every device's W, L,
+finger count and cut count back from its GDS, and tu_iso0_1, whose devices
+come from the same diffusion-strip code and which passes signoff's drc and
+lvs.
+
 Layers and views
 ----------------
 

@@ -1,0 +1,202 @@
+tu_iso0_1
+=========
+
+tu_iso0_1 is an isolation cell that clamps its output to 0. While ISO is
+asserted, X is held low whatever A does, including when A floats because the
+domain that drives it is switched off. ISO is active high and belongs to the
+VPWR domain. The cell is 6 unithd sites wide and abuts sky130_fd_sc_hd cells
+in a row.
+
+Function
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - ISO
+     - A
+     - X
+   * - 0
+     - 0
+     - 0
+   * - 0
+     - 1
+     - 1
+   * - 1
+     - any, or floating
+     - 0
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - layer
+     - description
+   * - A
+     - input
+     - li1
+     - data from the switchable domain
+   * - ISO
+     - input
+     - li1
+     - isolation enable, active high, VPWR domain
+   * - X
+     - output
+     - li1
+     - isolated data
+   * - VPWR
+     - supply
+     - met1
+     - 1.8 V rail at the cell's top edge
+   * - VGND
+     - ground
+     - met1
+     - rail at the cell's bottom edge
+   * - VPB
+     - n-well
+     - nwell
+     - tied by the row's tap cells
+   * - VNB
+     - substrate
+     - pwell
+     - tied by the row's tap cells
+
+The cell has no tap of its own. The kit's sky130_fd_sc_hd__tapvpwrvgnd_1
+ties the row's n-well and substrate.
+
+Circuit
+-------
+
+The cell is a NAND2 of A and pass = !ISO, followed by an inverter. With ISO
+asserted, pass is low, so the NMOS gated by A sits in series with an off NMOS
+and the PMOS gated by A has VPWR on both of its terminals. No device gated by
+A then lies in a path between the supplies, and A may rest anywhere between
+the rails without drawing current. A NOR2 of !A and ISO would be smaller by
+two devices, but its inverter on A conducts from VPWR to VGND while A floats
+mid-rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - type
+     - W (um)
+     - L (um)
+     - flavour
+     - with ISO = 1
+   * - Xpass_p
+     - pfet
+     - 0.84
+     - 0.18
+     - pfet_01v8_hvt
+     - off
+   * - Xpass_n
+     - nfet
+     - 0.42
+     - 0.15
+     - nfet_01v8
+     - on
+   * - Xnand_a_p
+     - pfet
+     - 0.42
+     - 0.15
+     - pfet_01v8
+     - on or off with A, no voltage across it
+   * - Xnand_pass_p
+     - pfet
+     - 0.42
+     - 0.15
+     - pfet_01v8
+     - on
+   * - Xnand_pass_n
+     - nfet
+     - 0.50
+     - 0.15
+     - nfet_01v8
+     - off
+   * - Xnand_a_n
+     - nfet
+     - 0.50
+     - 0.15
+     - nfet_01v8
+     - on or off with A
+   * - Xout_p
+     - pfet
+     - 1.0
+     - 0.15
+     - pfet_01v8_hvt
+     - off
+   * - Xout_n
+     - nfet
+     - 0.50
+     - 0.15
+     - nfet_01v8
+     - on
+
+Every PMOS that is off in the sleep state is pfet_01v8_hvt, and the two that
+can be on are pfet_01v8. The kit has no 1.8 V high-threshold NMOS. The sizes
+come from the sweep in tests/cases/iso0_1_sizing, bounded by what the
+routing channel of a 6-site cell leaves room for.
+
+Sleep state
+-----------
+
+The sleep state is ISO = 1 with A at 0, at VPWR or anywhere between. The
+sleep row reads the larger supply current of A = 0 and A = VPWR, and the
+project's row iso0_1_float sweeps A from 0 to VPWR and reads the largest.
+
+Layout
+------
+
+The n row holds the output inverter's NMOS and the NAND2 stack on one
+diffusion and the ISO inverter's NMOS on a second. The p row holds all four
+PMOS on one diffusion. The two pfet_01v8 devices sit lower in the p row, with
+their diffusion ending 0.56 um below the top edge, so that the hvtp marker
+keeps a whole bridge over them and meets the row above along the full edge.
+The gates of A and pass step sideways between the rows to leave room for
+the poly contacts of the output inverter and of A. All wiring is li1, and
+the only met1 is the rails.
+
+Measured rows
+-------------
+
+From ``signoff run signoff/tumo.toml`` on the layout and schematic of this
+version, run on 2026-12-19 (build/signoff/tumo/report.json), on the netlist
+that ``signoff extract`` writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - corner
+     - measured
+     - limit
+   * - iso0_1_delay, slowest edge from A or ISO, 10 fF, 50 ps edges
+     - ss_100
+     - 305.0 ps
+     - 350 ps
+   * - iso0_1_sleep, ISO = 1, larger of A = 0 and A = VPWR
+     - ff_100
+     - 220.0 pA
+     - 500 pA
+   * - iso0_1_float, ISO = 1, A swept from 0 to VPWR
+     - ff_100
+     - 220.0 pA
+     - 500 pA
+   * - area within the cell's boundary, 2.76 by 2.72 um
+     - 
+     - 7.5072 um²
+     - 7.51 um²
+
+The wiring capacitance of the extracted netlist is 3.45 fF. The spec row
+iso0_1_area itself reads 10.048 um² because it measures the GDS bounding
+box, which includes the n-well and the met1 rails past the cell's edges; it
+stays on signoff/pending with that reason, and a goal on the boundary area
+stands in.
+
+The kit's isolation cell of the same drive, sky130_fd_sc_hd__lpflow_inputiso0p_1,
+is also 6 sites wide.

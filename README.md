@@ -20,7 +20,7 @@ Two commands build and check everything from the project's root.
     make
     make test
 
-`make` installs what the machine lacks, builds the tool, draws every cell's views under build/ and extracts their netlists with `signoff extract`. `make test` runs the unit tests, the flow, the geometry tests and `signoff run signoff/tumo.toml`. It prints the time of each stage and a table of all stage times at the end, also when a stage fails.
+`make` installs what the machine lacks, builds the tool, draws every cell's views under build/ and extracts their netlists with `signoff extract`. `make test` builds the tool, runs the unit tests, the command-line tests and the test of the benches' worst-case picks, draws and extracts the cells, runs the geometry tests and ends with `signoff run signoff/tumo.toml`. It prints the time of each stage and a table of all stage times at the end, also when a stage fails.
 
 `signoff` is the project's sign-off tool. It is installed on the machine and is not part of this repository. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
 
@@ -33,10 +33,11 @@ Two commands build and check everything from the project's root.
 | tool | configures and builds build/tool/tumo with CMake, Release |
 | cells | runs `tumo draw` on every cells/*.cell, writing build/gds, build/mag and build/lef |
 | extract | `signoff extract signoff/tumo.toml`, writing build/extracted |
-| unit | the unit tests, through ctest in build/tool |
+| unit | the unit tests through ctest in build/tool, then tests/cli/bad_input.sh |
 | geometry | tests/geometry/run.sh |
 | signoff | `signoff run signoff/tumo.toml`, failing when signoff exits non-zero |
-| test | the stages tool, unit, cells, extract, geometry and signoff, each timed into build/stages.txt |
+| test | the stages tool, unit, cli, picks, cells, extract, geometry and signoff, each timed into build/stages.txt |
+| views | copies the drawn LEF views into lef/, after a layout change |
 | bench | times the drawing of every cell and the transistor generator, and writes reports/bench.md |
 | clean | removes build/ |
 
@@ -46,17 +47,18 @@ CI runs .ci/run, which calls .ci/install and then `make test` under a 55 minute 
 
 | path | contents |
 |---|---|
-| cells/ | each cell's schematic (NAME.spice, written by hand) and layout source (NAME.cell) |
-| src/ | the tool, split into geom, pcell, cell, place, spice, flavour, char and chain |
+| cells/ | each cell's schematic (NAME.spice, drawn up apart from the layout), layout source (NAME.cell) and Verilog model (NAME.v) |
+| src/ | the tool: geom (layers, shapes and the GDS and Magic writers), pcell, cell (the .cell reader, row template, drawer and LEF writer) and spice |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | benches/ | the ngspice decks behind the specification rows |
 | tests/unit | the GoogleTest unit tests of the tool |
+| tests/cli | the command-line tests of bad input |
 | tests/geometry | the geometry tests, which read every drawn view back |
 | tests/bench | the benchmark behind `make bench` |
 | tests/cases | the project's own test inputs, such as the sizing sweeps |
 | tests/fixtures | inputs taken from elsewhere, with the locked copies of the reference documents in tests/fixtures/references |
 | tests/faults | the deliberate-bug patches that signoff plants |
-| doc/ | the reference manual, including doc/design_review.rst |
+| doc/ | the reference manual: tool.rst (commands, row template and the .cell format), one page per cell, and design_review.rst |
 | lef/ | the committed LEF views, equal to the rebuilt ones |
 
 Everything that the flow writes goes to build/, which is not committed.
@@ -65,7 +67,7 @@ Everything that the flow writes goes to build/, which is not committed.
 
 | tool | used for |
 |---|---|
-| Magic | DRC and extraction, and reading the tool's .mag views |
+| Magic | reading the tool's .mag views back in the geometry tests, and DRC and extraction inside signoff |
 | Netgen | LVS |
 | KLayout | reading the GDS back in the geometry tests, through its Python module |
 | ngspice | the benches and characterisation, one thread a run |
