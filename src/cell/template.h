@@ -23,9 +23,6 @@ constexpr Coord rail_contact_offset = 145;  // mcon on the rails sit on the 0.46
 
 namespace tumo {
 
-struct Label;
-struct Layout;
-
 // Rails, wells, implants, markers and the supply ports of a cell of `sites`
 // sites. Port numbers follow the schematic.
 void add_row_template(Layout& layout, int sites, int vpwr_port, int vgnd_port, int vpb_port, int vnb_port);
