@@ -94,11 +94,6 @@ std::string mag_text(const Layout& layout) {
     };
     for (const auto& s : layout.shapes) refuse(s.layer);
     for (const auto& p : layout.polygons) refuse(p.layer);
-    for (const auto& l : layout.labels) {
-        Point c = l.rect.centre();
-        if (!on_grid(c.x) || !on_grid(c.y))
-            throw std::runtime_error(layout.name + ": the centre of label " + l.text + " is off the 5 nm grid");
-    }
 
     Planes p(layout);
     std::ostringstream out;
