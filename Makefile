@@ -51,7 +51,8 @@ test:
 	-.ci/stage tool $(MAKE) --no-print-directory tool
 	-.ci/stage unit --needs tool $(UNIT)
 	-.ci/stage cli --needs tool tests/cli/bad_input.sh
-	-.ci/stage picks python3 tests/cases/iso0_1_sizing/picks.py
+	-.ci/stage iso_picks python3 tests/cases/iso0_1_sizing/picks.py
+	-.ci/stage lsup_picks python3 tests/cases/lsup_1_sizing/picks.py
 	-.ci/stage cells --needs tool $(MAKE) --no-print-directory cells
 	-.ci/stage extract --needs cells $(EXTRACT)
 	-.ci/stage geometry --needs cells $(GEOMETRY)

@@ -6,9 +6,11 @@ with its severity, the fix that the plan took and the test or run that covers
 it. Rows R1 to R10 come from the design review of the plan. Rows S1 to S4 come
 from a second review of the plan, whose cases were found by reading the plan
 without simulation and carry no grade of their own, so their severities are
-the project's. Rows D1 to D3 come from laying out tu_iso0_1. A row stays open until the part it concerns is built and the
-test it names runs. The status is that of the landing that brings
-the geometry core, the PCells, the row template and tu_iso0_1.
+the project's. Rows R11 and T1 to T5 come from the review of the two-row
+plan. Rows D1 to D3 come from laying out tu_iso0_1, and rows D4 to D7 from
+tu_lsup_1. A row stays open until the part it concerns is built and the test
+it names runs. The status is that of the landing that brings the two-row
+template and tu_lsup_1.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +33,9 @@ the geometry core, the PCells, the row template and tu_iso0_1.
        orientation the LEF forbids is a 'tool:' row with its place and rule.
      - The routed block with VDDL cells in neighbouring unflipped rows, and
        the abutment check.
-     - Open. No VDDL cell and no block is built yet.
+     - Superseded by the two-row rules of S2. Islands facing across a VGND
+       rail are at least 1.27 um apart in any orientation, and the LEF of
+       tu_lsup_1 states SYMMETRY X Y.
    * - R2
      - An island that starts at y = −0.035 um is 0.20 um from the n+
        diffusion of a flipped kit cell below, inside diff/tap.9. The KLayout
@@ -41,9 +45,9 @@ the geometry core, the PCells, the row template and tu_iso0_1.
        its n+ diffusion at least 0.235 um from the VGND edge.
      - Magic's full rules in the drc and abutment checks, and on the routed
        block.
-     - Partly covered. The row template of tu_iso0_1 keeps the n+ diffusion
-       clear of the VGND edge, and the drc and abutment checks run on it. The
-       island's part is open until a VDDL cell is built.
+     - Superseded by the two-row rules of S2. The island of tu_lsup_1 starts
+       at 0.635 um, and every n+ diffusion of both cells starts at 0.235 um or
+       higher. The drc and abutment checks pass on both cells.
    * - R3
      - A VDDL cell cuts the row's VPWR n-well, so the cells between two
        shifters sit on a well with no tap (nwell.4). A strip of n-well over
@@ -53,7 +57,9 @@ the geometry core, the PCells, the row template and tu_iso0_1.
        the island carries a VDDL n-tap. The taps inside the cells are listed
        in signoff/pending.
      - The abutment check, and Magic's nwell.4 on the routed block.
-     - Open. No VDDL cell is built yet.
+     - Superseded by the two-row rules of S2. The VPWR band runs across the
+       whole width and meets the neighbours' wells, so tu_lsup_1 has no VPWR
+       tap. The island's VDDL n-tap is the only tap in the cell.
    * - R4
      - The narrowed pull-down was to fail at sf_lo, but this kit's sf section
        has the fast NMOS, so the pull-down fails at fs_lo first.
@@ -62,7 +68,9 @@ the geometry core, the PCells, the row template and tu_iso0_1.
        `Names of the skew corners`_.
      - The ``[[fault]]`` entry on lsup_1_flip, and a pull-down width sweep at
        sf_lo and fs_lo, at −40 and 100 °C, kept in tests/cases.
-     - Open. tu_lsup_1 is not built yet.
+     - Fixed. The fault lsup_1_pulldown_narrow narrows the five fingers of
+       Xdown_q_b to 0.5 um, which does not flip at fs_lo and −40 °C while
+       sf_lo flips in under 0.2 ns. The sweep is in tests/cases/lsup_1_sizing.
    * - R5
      - A cross-coupled shifter wide enough to flip at sf_lo with VDDL at
        1.00 V missed the first delay, leakage and area figures together,
@@ -74,7 +82,9 @@ the geometry core, the PCells, the row template and tu_iso0_1.
        stays 1.00 V.
      - The lsup_1 rows on the extracted netlist, and the sizing sweep in
        tests/cases.
-     - Open. tu_lsup_1 is not built yet.
+     - Fixed for tu_lsup_1. Its rows pass on the extracted netlist with lvt
+       on Xin_p and Xdown_q. The delay row reads 580.0 ps against 600 ps,
+       see D7.
    * - R6
      - With hvt only on devices that never switch, a shifter keeps svt
        pull-ups that leak nanoamps at ff_100, and tu_iso0_2 with hvt at
@@ -97,7 +107,9 @@ the geometry core, the PCells, the row template and tu_iso0_1.
        ``make mc`` runs 300.
      - The mismatch row fails on the planted copy with the narrowed
        pull-down.
-     - Open. tu_lsup_1 is not built yet.
+     - Fixed. lsup_1_flip_mc runs 10 samples at sf_lo and fs_lo, and the
+       fault entry lsup_1_pulldown_narrow_mc expects it to fail on the
+       narrowed copy.
    * - R8
      - With VDDL at 0 V and A at 0, a shifter's latch has two operating
        points. ``.op`` finds the symmetric one, which draws more than the
@@ -153,10 +165,15 @@ the geometry core, the PCells, the row template and tu_iso0_1.
        across VGND in flipped rows are pending rows that no finished
        single-row cell can clear, so no release could be cut.
      - high
-     - None yet, as no VDDL cell is built. It is settled with tu_lsup_1
-       by trying a two-row VDDL cell before it is laid out.
-     - ``signoff run --release``, which allows no pending row.
-     - Open. No VDDL cell is built yet.
+     - Every VDDL cell is two rows high with rails VGND, VPWR and VGND on
+       the site unithddbl. The island lies in the lower row 0.635 um above
+       the VGND edge and 1.46 um from the sides, and the VPWR band starts
+       1.27 um above it across the whole width. The drawer refuses an island
+       or band that breaks these rules.
+     - The abutment check on tu_lsup_1, which lays it beside itself and
+       beside kit cells stacked two high, and the island tests in
+       tests/unit/double_row_test.cpp.
+     - Fixed. drc and abutment pass on tu_lsup_1. The flipped pair is T3.
    * - S3
      - Liberty relates every shifter input to VDDL and logic drives A of
        every VDDL cell from VDDL, yet A of tu_lsdn_1 and every ISO are on
@@ -166,8 +183,11 @@ the geometry core, the PCells, the row template and tu_iso0_1.
      - The cell table gives each pin's supply, and related_power_pin,
        input_voltage_range, bench levels and thresholds follow it. A of
        tu_lsdn_1 and every ISO are on VPWR, and X of tu_lsdn_1 is on VDDL.
-     - None yet.
-     - Open. No VDDL cell is built yet.
+     - The lsup_1 benches and logic levels. Liberty waits for ``tumo char``.
+     - Partly covered. The lsup_1 benches drive A at VDDL levels and time it
+       at half of VDDL, X at half of VPWR, and signoff/tumo.toml gives
+       tu_lsup_1 levels for A only. Liberty is open on signoff/pending as
+       review:S3.
    * - S4
      - The block flow buffers ports and repairs nets with kit buffers on
        VPWR, so a VDDL input can reach a shifter at VPWR level, or the output
@@ -205,10 +225,100 @@ the geometry core, the PCells, the row template and tu_iso0_1.
        bounding box, which includes the n-well and met1 rails past the
        cell's edges, while lvs reports the boundary area of 7.5072 um².
      - low
-     - None in the design: the row is a 'tool:' row on signoff/pending, and
-       a goal holds the lvs figure tu_iso0_1.area_um2 to 7.51 um².
+     - The specification now holds area as goals on CELL.area_um2, see R11.
      - The goals check.
-     - Open, on signoff/pending.
+     - Fixed.
+   * - R11
+     - The area spec rows measure the bounding box of every layer, so every
+       row cell misses its area row for good.
+     - medium
+     - The area limits are goals on CELL.area_um2, the boundary that lvs
+       reports, with the same values.
+     - The goals check on every cell.
+     - Fixed. tu_iso0_1 reads 7.5072 um² against 7.51 and tu_lsup_1
+       27.526 um² against 28.03. The goals of cells not built yet are on
+       signoff/pending.
+   * - T1
+     - A band left at full height beside the island is a strip 0.38 um wide
+       where two VDDL cells meet, under nwell.1.
+     - high
+     - The band starts 1.27 um above the island's top across the whole
+       width. Cells take their pair of rows' orientation.
+     - The abutment arrays, which lay tu_lsup_1 beside itself, and the
+       routed block.
+     - Fixed in the layout. abutment passes on tu_lsup_1. The routed part is
+       T3.
+   * - T2
+     - The island can't hold a 5.0 um svt VDDL PMOS within 11 sites.
+     - medium
+     - Each VDDL cell is sized within the layout's capacity, with lvt on the
+       VDDL PMOS, which is on in sleep.
+     - The sizing sweep in tests/cases/lsup_1_sizing and the area goal.
+     - Fixed for tu_lsup_1. Xin_p is pfet_01v8_lvt at 0.48/0.35 um in an
+       island 0.84 um tall, and the cell is 11 sites.
+   * - T3
+     - No check flips a two-row cell, yet OpenROAD makes pairs of rows
+       alternately R0 and MX.
+     - medium
+     - The block holds a flipped VDDL cell directly under an unflipped one,
+       and VDDL cells side by side.
+     - The routed check.
+     - Open, on signoff/pending as review:T3, until the block exists. The
+       lvtn marker of tu_lsup_1 keeps 0.19 um from the VGND edge so that a
+       flipped copy below keeps lvtn.2.
+   * - T4
+     - The combined cells' sleep row parks a floating input at 0.
+     - medium
+     - S1's rule holds for every isolation cell, with a float row each.
+     - The float rows.
+     - Open. The combined cells are not built yet, and their rows are on
+       signoff/pending.
+   * - T5
+     - ``levels`` on every VDDL cell would drive tu_lsdn_1's A from VDDL.
+     - low
+     - ``levels`` name exactly the pins that belong to VDDL.
+     - tu_lsdn_1's logic check.
+     - Partly covered. tu_lsup_1 has levels for A only and passes logic.
+       tu_lsdn_1 is not built yet.
+   * - D4
+     - Narrow fingers are weaker than one wide device at a gate drive of
+       1.00 V. Three fingers of 0.655 um for Xdown_q_b did not flip at fs_lo
+       and −40 °C on the extracted netlist, and five gave one mismatch sample
+       of 6.0 ns, where one finger of 2.0 um flipped in 0.21 ns in schematic.
+     - high
+     - Five fingers of 0.73 um, with the upper row's nsdm reaching down to
+       4.35 um under them.
+     - lsup_1_flip and lsup_1_flip_mc.
+     - Fixed. The worst sample reads 0.891 ns.
+   * - D5
+     - The kit's tap cell has nsdm up to 4.045 um and psdm across the VPWR
+       rail. An nsdm edge of the lower row at 2.72 um, or an upper nsdm
+       reaching 4.35 um at a side, breaks nsdm.1 beside it.
+     - medium
+     - The lower nsdm and the band's psdm meet at 2.53 um, and the upper
+       nsdm stays at 4.425 um within 0.38 um of the sides. The drawer
+       refuses an upper n+ diffusion that would need it lower there.
+     - The abutment check on tu_lsup_1.
+     - Fixed.
+   * - D6
+     - An lvtn marker near the VGND edge meets the marker of a flipped copy
+       below in less than 0.38 um.
+     - medium
+     - Every lvtn marker keeps 0.19 um from each edge of the cell, which the
+       drawer checks.
+     - The drawer's refusal and the routed block, which flips the cell.
+     - Fixed in the drawer. The flipped case is judged with T3.
+   * - D7
+     - The A-fall edge of tu_lsup_1 reads 580.0 ps at ss_100 against
+       600 ps, 3 % to spare. The bare schematic gives 378.8 ps, so extraction
+       added 53 %.
+     - low
+     - None in this landing. A wider Xdown_q would speed the edge, but its
+       gate contact then meets the poly contact that brings q across the
+       VPWR rail. A single wide pull-down in the lower row would also free
+       the upper row.
+     - lsup_1_delay.
+     - Open as a weakness. The row passes.
 
 Names of the skew corners
 -------------------------

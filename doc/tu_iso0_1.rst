@@ -147,7 +147,7 @@ Sleep state
 
 The sleep state is ISO = 1 with A at 0, at VPWR or anywhere between. The
 sleep row reads the larger supply current of A = 0 and A = VPWR, and the
-project's row iso0_1_float sweeps A from 0 to VPWR and reads the largest.
+row iso0_1_float sweeps A from 0 to VPWR and reads the largest.
 
 Layout
 ------
@@ -192,11 +192,8 @@ that ``signoff extract`` writes.
      - 7.5072 um²
      - 7.51 um²
 
-The wiring capacitance of the extracted netlist is 3.45 fF. The spec row
-iso0_1_area itself reads 10.048 um² because it measures the GDS bounding
-box, which includes the n-well and the met1 rails past the cell's edges; it
-stays on signoff/pending with that reason, and a goal on the boundary area
-stands in.
+The wiring capacitance of the extracted netlist is 3.45 fF. The area is the
+boundary that lvs reports, which the specification holds with a goal.
 
 The kit's isolation cell of the same drive, sky130_fd_sc_hd__lpflow_inputiso0p_1,
 is also 6 sites wide.

@@ -11,6 +11,7 @@
 #include "geom/mag.h"
 #include "geom/output.h"
 #include "pcell/fet.h"
+#include "pcell/tap.h"
 #include "pcell/via.h"
 
 namespace fs = std::filesystem;
@@ -42,7 +43,7 @@ int main(int argc, char** argv) {
     CLI::App app{"tumo: level-shifter and isolation cells for sky130_fd_sc_hd rows"};
     app.require_subcommand(1);
 
-    auto* pcell = app.add_subcommand("pcell", "draw one device or via from its parameters");
+    auto* pcell = app.add_subcommand("pcell", "draw one device, via or tap from its parameters");
     pcell->require_subcommand(1);
 
     auto* fet = pcell->add_subcommand("fet", "a MOS device with shared-diffusion fingers");
@@ -61,6 +62,12 @@ int main(int argc, char** argv) {
     via->add_option("--to", to, "upper layer: met1 to met4")->required();
     via->add_option("--cuts", cuts, "cut array as ROWSxCOLUMNS");
     via->add_option("--out", via_out, "output file, .gds or .mag");
+
+    auto* tap = pcell->add_subcommand("tap", "a contacted diffusion tap, n+ in an n-well or p+");
+    std::string tap_type, tap_cuts = "1x1", tap_out;
+    tap->add_option("--type", tap_type, "n or p")->required();
+    tap->add_option("--cuts", tap_cuts, "licon array as ROWSxCOLUMNS");
+    tap->add_option("--out", tap_out, "output file, .gds or .mag");
 
     auto* draw = app.add_subcommand("draw", "draw a cell from its .cell source");
     std::string cell_path, build = "build";
@@ -83,6 +90,14 @@ int main(int argc, char** argv) {
             p.to = to;
             tumo::parse_cuts(cuts, p);
             write_layout(tumo::draw_via(p), via_out);
+        } else if (tap->parsed()) {
+            tumo::TapParams p;
+            p.type = tumo::parse_tap_type(tap_type);
+            tumo::ViaParams cut_array;
+            tumo::parse_cuts(tap_cuts, cut_array);
+            p.rows = cut_array.rows;
+            p.columns = cut_array.columns;
+            write_layout(tumo::draw_tap(p), tap_out);
         } else if (draw->parsed()) {
             auto source = tumo::read_cell(cell_path);
             auto cell = tumo::draw_cell(source);

@@ -111,7 +111,7 @@ CellSource parse_cell(const std::string& content, const std::string& path) {
         message << path << ":" << e.source().begin.line << ": " << e.description();
         throw std::runtime_error(message.str());
     }
-    r.only(doc, "top level", {"schematic", "sites", "strip", "gate", "wire", "shape", "via", "pin"});
+    r.only(doc, "top level", {"schematic", "sites", "rows", "island", "strip", "gate", "wire", "shape", "via", "contact", "pin"});
 
     CellSource cell;
     cell.path = path;
@@ -121,6 +121,36 @@ CellSource parse_cell(const std::string& content, const std::string& path) {
     auto sites = doc["sites"].value_exact<int64_t>();
     if (!sites || *sites < 1 || *sites > 200) r.fail("top level", "'sites' must be a whole number from 1 to 200");
     cell.sites = static_cast<int>(*sites);
+    if (doc["rows"]) {
+        auto rows = doc["rows"].value_exact<int64_t>();
+        if (!rows || (*rows != 1 && *rows != 2)) r.fail("top level", "'rows' must be 1 or 2");
+        cell.rows = static_cast<int>(*rows);
+    }
+
+    if (auto node = doc["island"]) {
+        if (!node.is_table()) r.fail("island", "must be written as an [island] table");
+        if (cell.rows != 2) r.fail("island", "only a two-row cell has an island");
+        const auto& t = *node.as_table();
+        r.only(t, "island", {"rect", "band", "tap", "tap_cuts", "supply"});
+        cell.has_island = true;
+        cell.island.rect = r.rect(t["rect"].node(), "island.rect");
+        cell.island.band = r.length(t, "band", "island");
+        cell.island.tap = r.point(t["tap"].node(), "island.tap");
+        std::string cuts = r.text(t, "tap_cuts", "island", false);
+        if (!cuts.empty()) {
+            ViaParams p;
+            try {
+                parse_cuts(cuts, p);
+            } catch (const std::runtime_error& err) {
+                r.fail("island.tap_cuts", err.what());
+            }
+            cell.island.tap_rows = p.rows;
+            cell.island.tap_columns = p.columns;
+        }
+        cell.island.supply = r.rect(t["supply"].node(), "island.supply");
+    } else if (cell.rows == 2) {
+        r.fail("top level", "a two-row cell needs an [island] table");
+    }
 
     if (auto list = r.tables(doc, "strip")) {
         int i = 0;
@@ -130,7 +160,9 @@ CellSource parse_cell(const std::string& content, const std::string& path) {
             r.only(t, where, {"row", "devices", "x", "left", "edges"});
             StripSource s;
             s.row = r.text(t, "row", where);
-            if (s.row != "n" && s.row != "p") r.fail(where, "row must be \"n\" or \"p\"");
+            if (cell.rows == 1 && s.row != "n" && s.row != "p") r.fail(where, "row must be \"n\" or \"p\"");
+            if (cell.rows == 2 && s.row != "lower" && s.row != "island" && s.row != "band" && s.row != "upper")
+                r.fail(where, "row must be \"lower\", \"island\", \"band\" or \"upper\" in a two-row cell");
             s.devices = r.names(t["devices"].node(), where + ".devices");
             if (s.devices.empty()) r.fail(where, "a strip needs a device");
             s.x = r.lengths(t["x"].node(), where + ".x", s.devices.size());
@@ -144,13 +176,16 @@ CellSource parse_cell(const std::string& content, const std::string& path) {
         for (const auto& e : *list) {
             std::string where = "gate " + std::to_string(++i);
             const auto& t = *e.as_table();
-            r.only(t, where, {"devices", "contact", "jog", "li"});
+            r.only(t, where, {"devices", "contact", "contacts", "jog", "li"});
             GateSource g;
             g.devices = r.names(t["devices"].node(), where + ".devices");
             if (g.devices.empty() || g.devices.size() > 2) r.fail(where, "a gate joins one n and one p device, or stands alone");
-            if (t["contact"]) {
-                g.has_contact = true;
-                g.contact = r.point(t["contact"].node(), where + ".contact");
+            if (t["contact"] && t["contacts"]) r.fail(where, "give 'contact' or 'contacts', not both");
+            if (t["contact"]) g.contacts.push_back(r.point(t["contact"].node(), where + ".contact"));
+            if (t["contacts"]) {
+                auto node = t["contacts"].node();
+                if (!node->is_array() || node->as_array()->empty()) r.fail(where, "'contacts' is a list of points");
+                for (const auto& c : *node->as_array()) g.contacts.push_back(r.point(&c, where + ".contacts"));
             }
             if (t["jog"]) {
                 g.has_jog = true;
@@ -220,6 +255,21 @@ CellSource parse_cell(const std::string& content, const std::string& path) {
             v.rows = p.rows;
             v.columns = p.columns;
             cell.vias.push_back(v);
+        }
+    }
+    if (auto list = r.tables(doc, "contact")) {
+        int i = 0;
+        for (const auto& e : *list) {
+            std::string where = "contact " + std::to_string(++i);
+            const auto& t = *e.as_table();
+            r.only(t, where, {"net", "at", "li"});
+            ContactSource c;
+            c.net = r.text(t, "net", where);
+            c.at = r.point(t["at"].node(), where + ".at");
+            std::string li = r.text(t, "li", where, false);
+            if (!li.empty() && li != "x" && li != "y") r.fail(where, "li must be \"x\" or \"y\"");
+            c.li_along_x = li == "x";
+            cell.contacts.push_back(c);
         }
     }
     if (auto list = r.tables(doc, "pin")) {

@@ -8,7 +8,7 @@
 namespace tumo {
 
 struct StripSource {
-    std::string row;  // "n" or "p"
+    std::string row;  // "n" or "p"; in a two-row cell "lower", "island", "band" or "upper"
     std::vector<std::string> devices;
     std::vector<Coord> x;  // left edge of each gate
     std::string left;      // net at the left end, where the order alone leaves a choice
@@ -17,8 +17,7 @@ struct StripSource {
 
 struct GateSource {
     std::vector<std::string> devices;
-    bool has_contact = false;
-    Point contact;          // centre of the poly contact
+    std::vector<Point> contacts;  // centres of the poly contacts
     bool li_along_x = false;  // li1 overlaps the contact along x rather than y
     bool has_jog = false;
     Coord jog = 0;          // centre line of the step between an offset n and p gate
@@ -46,6 +45,24 @@ struct ViaSource {
     int columns = 1;
 };
 
+// A poly contact of its own, on a poly wire that the source draws.
+struct ContactSource {
+    std::string net;
+    Point at;
+    bool li_along_x = false;
+};
+
+// The VDDL n-well of a two-row cell, the VPWR band above it, the island's
+// n-tap and the met2 segment that brings VDDL in.
+struct IslandSource {
+    Rect rect;
+    Coord band = 0;
+    Point tap;  // lower left of the tap's diffusion
+    int tap_rows = 1;
+    int tap_columns = 1;
+    Rect supply;  // the VDDL pin on met2
+};
+
 struct PinSource {
     std::string name;
     std::string layer = "li1";
@@ -58,11 +75,15 @@ struct CellSource {
     std::string name;
     std::string schematic;  // resolved against the .cell file's folder
     int sites = 0;
+    int rows = 1;
+    bool has_island = false;
+    IslandSource island;
     std::vector<StripSource> strips;
     std::vector<GateSource> gates;
     std::vector<WireSource> wires;
     std::vector<ShapeSource> shapes;
     std::vector<ViaSource> vias;
+    std::vector<ContactSource> contacts;
     std::vector<PinSource> pins;
 };
 

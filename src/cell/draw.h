@@ -12,6 +12,7 @@ struct DrawnCell {
     Layout layout;
     Subcircuit schematic;
     int sites = 0;
+    int rows = 1;
 };
 
 // Builds the layout of a cell from its source and schematic: the row

@@ -30,7 +30,11 @@ std::string lef_text(const DrawnCell& cell) {
     out << "MACRO " << L.name << "\n";
     out << "  CLASS CORE ;\n  FOREIGN " << L.name << " ;\n  ORIGIN 0.000 0.000 ;\n";
     out << "  SIZE " << um(L.boundary.width()) << " BY " << um(L.boundary.height()) << " ;\n";
-    out << "  SYMMETRY X Y R90 ;\n  SITE unithd ;\n";
+    // a two-row cell takes its pair of rows' orientation and may be mirrored side to side
+    if (cell.rows == 2)
+        out << "  SYMMETRY X Y ;\n  SITE unithddbl ;\n";
+    else
+        out << "  SYMMETRY X Y R90 ;\n  SITE unithd ;\n";
 
     // pins in port order, all shapes of a name in one port
     std::map<int, std::vector<const Label*>> ports;

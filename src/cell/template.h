@@ -19,6 +19,25 @@ constexpr Coord implant_overhang = 190;
 constexpr Coord threshold_bottom = 1250;
 constexpr Coord rail_contact_offset = 145;  // mcon on the rails sit on the 0.46 um tracks
 
+// the double-height site unithddbl, with rails VGND, VPWR and VGND
+constexpr Coord double_height = 2 * height;
+constexpr Coord band_top = double_height - nwell_bottom;
+constexpr Coord upper_n_edge = double_height - n_edge;
+constexpr Coord upper_nsdm_bottom = double_height - nsdm_top;
+constexpr Coord upper_psdm_top = double_height - psdm_bottom;
+constexpr Coord upper_threshold_top = double_height - threshold_bottom;
+constexpr Coord rail_psdm_bottom = double_height - height - implant_overhang;  // psdm runs across the VPWR rail, as in kit cells
+
+// The VDDL island and the VPWR band above it. A flipped VDDL cell below puts
+// its island as close to the shared VGND rail, so 0.635 um keeps the two
+// islands 1.27 um apart (nwell.2a). From the sides, a neighbour's n-well
+// reaches 0.19 um into the cell.
+constexpr Coord island_bottom_min = 635;
+constexpr Coord island_side_min = 1460;
+constexpr Coord island_size_min = 840;   // nwell.1
+constexpr Coord island_to_band = 1270;   // nwell.2a
+constexpr Coord track_offset = 230;      // met2 tracks at x = 0.23 + 0.46 k
+
 }
 
 namespace tumo {
@@ -26,5 +45,16 @@ namespace tumo {
 // Rails, wells, implants, markers and the supply ports of a cell of `sites`
 // sites. Port numbers follow the schematic.
 void add_row_template(Layout& layout, int sites, int vpwr_port, int vgnd_port, int vpb_port, int vnb_port);
+
+// The two-row template: VGND rails at the bottom and top edges, the VPWR rail
+// between the rows, the VPWR band from `band` to 2.72 + 1.415 um across the
+// whole width, and the upper row's implants. The lower row's implants depend
+// on its devices, so the drawer adds them.
+void add_double_row_template(Layout& layout, int sites, Coord band, int vpwr_port, int vgnd_port, int vpb_port,
+                             int vnb_port);
+
+// Throws, naming the rule, when the island or the band above it breaks the
+// two-row rules of a cell of `sites` sites.
+void check_island(const Rect& island, Coord band, int sites);
 
 }

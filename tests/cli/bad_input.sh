@@ -109,6 +109,13 @@ for source in "$sources"/*.cell; do
     expect_refusal "draw refuses $(basename "$source")" draw "$source" --build "$run/build"
 done
 
+# the reason must name the rule, not some other fault of the source
+next_case
+expect_refusal "draw refuses an island 5 nm too low" draw "$sources/island_low/tu_lsup_1.cell" --build "$run/build"
+if ! grep -q "below 0.635 um" "$work/$count.stderr"; then
+    report "the refusal of the low island names its rule" "stderr was: $(head -n 1 "$work/$count.stderr")"
+fi
+
 # A file in place of the build folder stands for an unwritable one, because
 # root writes into a read-only folder. /proc takes no new files even from root.
 next_case
@@ -125,6 +132,10 @@ expect_refusal "draw refuses a LEF path that is a folder" draw "$root/cells/tu_i
 next_case
 expect_output "draw writes tu_iso0_1" "build/gds/tu_iso0_1.gds build/mag/tu_iso0_1.mag build/lef/tu_iso0_1.lef" \
     draw "$root/cells/tu_iso0_1.cell" --build build
+
+next_case
+expect_output "draw writes tu_lsup_1" "build/gds/tu_lsup_1.gds build/mag/tu_lsup_1.mag build/lef/tu_lsup_1.lef" \
+    draw "$root/cells/tu_lsup_1.cell" --build build
 
 next_case
 expect_output "draw writes the inverter" "build/gds/inverter.gds build/mag/inverter.mag build/lef/inverter.lef" \
@@ -184,6 +195,28 @@ expect_refusal "via refuses an --out folder that is a file" pcell via --from li1
 
 next_case
 expect_output "via writes li1 to met1" "via.gds" pcell via --from li1 --to met1 --cuts 2x1 --out via.gds
+
+# pcell tap
+next_case
+expect_refusal "tap refuses an unknown type" pcell tap --type q --out tap.gds
+
+next_case
+expect_refusal "tap refuses cuts 0x1" pcell tap --type n --cuts 0x1 --out tap.gds
+
+next_case
+expect_refusal "tap refuses cuts 1x" pcell tap --type p --cuts 1x --out tap.gds
+
+next_case
+expect_refusal "tap refuses --out ending in .txt" pcell tap --type n --out tap.txt
+
+next_case
+expect_refusal "tap refuses a missing --type" pcell tap --cuts 1x1 --out tap.gds
+
+next_case
+expect_output "tap writes an n tap as GDS" "tap.gds" pcell tap --type n --out tap.gds
+
+next_case
+expect_output "tap writes a p tap 2x3 as Magic" "tap.mag" pcell tap --type p --cuts 2x3 --out tap.mag
 
 # a case that reported nothing failed too
 if ((reported != count)); then

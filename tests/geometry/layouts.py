@@ -24,11 +24,13 @@ FET_TYPES = ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt", "pfet_0
 LAYERS = {
     "nwell": (64, 20),
     "diff": (65, 20),
+    "tap": (65, 44),
     "poly": (66, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "hvtp": (78, 44),
     "lvtn": (125, 44),
+    "licon1": (66, 44),
     "li1": (67, 20),
     "mcon": (67, 44),
     "met1": (68, 20),
@@ -126,6 +128,32 @@ def read_shape_list(path, name):
     if sample.kind is None:
         raise Failure(f"{path} does not say what the layout is")
     return sample
+
+
+# The taps come from the command line rather than the sample program, as type, rows and columns.
+TAPS = [("n", 1, 1), ("p", 1, 1), ("n", 2, 3)]
+
+
+# Draws every tap through the tool into the folder, one file for each ending.
+# Returns the samples and, by name, what the tool said when it refused one.
+def draw_taps(build, folder, endings=("gds",)):
+    program = tool(build)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    samples, refusals = [], {}
+    for tap_type, rows, columns in TAPS:
+        sample = Sample(f"{tap_type}tap_r{rows}_c{columns}")
+        sample.kind = "tap"
+        sample.parameters = [tap_type, rows, columns]
+        arguments = ["pcell", "tap", "--type", tap_type, "--cuts", f"{rows}x{columns}"]
+        for ending in endings:
+            out = Path(folder) / f"{sample.name}.{ending}"
+            result = subprocess.run([str(program), *arguments, "--out", str(out)], capture_output=True, text=True)
+            if result.returncode != 0:
+                refusals.setdefault(sample.name, []).append(
+                    f"tumo {' '.join(arguments)} --out {out.name} failed: {result.stderr.strip()}"
+                )
+        samples.append(sample)
+    return samples, refusals
 
 
 def build_samples(build, folder):

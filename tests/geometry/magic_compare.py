@@ -150,9 +150,22 @@ def main():
         samples = layouts.build_samples(build, work / "samples")
         layouts.check_coverage(samples)
         pairs = {s.name: (work / "samples" / f"{s.name}.mag", work / "samples" / f"{s.name}.gds") for s in samples}
+
+        # taps through the command line, as .mag and .gds
+        taps, refusals = layouts.draw_taps(build, work / "taps", ("mag", "gds"))
+        tap_names = {tap.name for tap in taps}
+        tap_problems = []
+        for tap in taps:
+            mag, gds = work / "taps" / f"{tap.name}.mag", work / "taps" / f"{tap.name}.gds"
+            missing = [f"{path} is missing" for path in (mag, gds) if not path.is_file()]
+            if tap.name in refusals or missing:
+                tap_problems.append(f"{tap.name} (tap): {'; '.join(refusals.get(tap.name, []) + missing)}")
+            else:
+                pairs[tap.name] = (mag, gds)
+
         cells, pairing_problems = drawn_cells(cells_folder)
         for name in cells:
-            if name in pairs:
+            if name in pairs or name in tap_names:
                 raise Failure(f"the drawn cell {name} has the name of a sample")
         pairs.update(cells)
 
@@ -169,7 +182,7 @@ def main():
             problems += [f"Magic: {line.strip()}" for line in trouble]
             warnings += sum(HINT_WARNING in line for line in logs[name])
             rectangles += hint_rectangles(mag)
-            kind = "cell" if name in cells else "sample"
+            kind = "cell" if name in cells else "tap" if name in tap_names else "sample"
             if problems:
                 failed += 1
                 print(f"FAIL {name} ({kind})")
@@ -177,7 +190,7 @@ def main():
                     print(f"     {problem}")
             else:
                 print(f"ok   {name} ({kind}): {layers} layers and {texts} texts equal")
-        for problem in pairing_problems:
+        for problem in pairing_problems + tap_problems:
             failed += 1
             print(f"FAIL {problem}")
 
@@ -188,10 +201,10 @@ def main():
             print(f"FAIL self-check: {label} went unnoticed")
 
     if not cells and not pairing_problems:
-        print(f"no drawn cells in {cells_folder}/mag, so only the samples were compared")
+        print(f"no drawn cells in {cells_folder}/mag, so only the samples and taps were compared")
     print(f"Magic printed '{HINT_WARNING}' {warnings} times for {rectangles} mask-hint rectangles")
     print(
-        f"magic compare: {len(samples)} samples and {len(cells)} cells, {failed} differ, "
+        f"magic compare: {len(samples)} samples, {len(taps)} taps and {len(cells)} cells, {failed} differ, "
         f"{2 - len(unnoticed)} of 2 wrong cases caught"
     )
     return layouts.DIFFERENT if failed or unnoticed else 0

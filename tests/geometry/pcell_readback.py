@@ -9,6 +9,14 @@ from layouts import Failure, db, region
 STACK = ["li1", "met1", "met2", "met3", "met4"]
 CUTS = {"li1": ("mcon", 170), "met1": ("via", 150), "met2": ("via2", 200), "met3": ("via3", 200)}
 
+# tap rules in nm: licon.1 cuts at licon.2 spacing, enclosed by the tap by licon.7 along x and licon.5a
+# along y, under an implant by nsd.5b or psd.5b and nsd.1 wide, and for an n tap in an n-well by
+# difftap.10 and nwell.1 wide
+LICON, LICON_SPACE = 170, 170
+TAP_OVER_LICON_END, TAP_OVER_LICON = 120, 40
+IMPLANT_OVER_TAP, IMPLANT_WIDTH = 125, 380
+NWELL_OVER_NTAP, NWELL_WIDTH = 180, 840
+
 
 def covers(outer, inner):
     return (inner - outer).is_empty()
@@ -89,6 +97,78 @@ def recover_via(path):
     return STACK[levels[0]], STACK[levels[-1] + 1], arrays
 
 
+# a layer's one rectangle, its least enclosure of the tap on any side and its lesser side
+def enclosure(path, regions, name, tap):
+    shapes = region(regions, name)
+    if shapes.count() != 1 or not next(iter(shapes.each())).is_box():
+        raise Failure(f"{path}: {name} is {shapes.count()} polygons, not one rectangle")
+    outer = shapes.bbox()
+    sides = (tap.left - outer.left, tap.bottom - outer.bottom, outer.right - tap.right, outer.top - tap.top)
+    return min(sides), min(outer.width(), outer.height())
+
+
+# type, size and cut array of the one tap in a GDS, with its implant and well, from its geometry alone
+def recover_tap(path):
+    name, _ = layouts.gds_shapes(path)
+    regions, _ = layouts.gds_geometry(path)
+    taps = region(regions, "tap")
+    if taps.count() != 1 or not next(iter(taps.each())).is_box():
+        raise Failure(f"{path}: the tap layer holds {taps.count()} polygons, not one rectangle")
+    tap = taps.bbox()
+
+    cuts = region(regions, "licon1")
+    if cuts.is_empty():
+        raise Failure(f"{path}: no licon1 cut")
+    if any(not c.is_box() or c.bbox().width() != LICON or c.bbox().height() != LICON for c in cuts.each()):
+        raise Failure(f"{path}: a licon1 cut is not a {LICON} nm square")
+    if not covers(taps, cuts):
+        raise Failure(f"{path}: a licon1 cut lies outside the tap")
+    if not covers(region(regions, "li1"), cuts):
+        raise Failure(f"{path}: li1 does not cover every licon1 cut")
+    boxes = [c.bbox() for c in cuts.each()]
+    rows, columns = len({b.center().y for b in boxes}), len({b.center().x for b in boxes})
+
+    n_implant, p_implant = covers(region(regions, "nsdm"), taps), covers(region(regions, "psdm"), taps)
+    if n_implant == p_implant:
+        raise Failure(f"{path}: the tap lies under {'both' if n_implant else 'neither'} nsdm and psdm")
+    tap_type = "n" if n_implant else "p"
+    implant = enclosure(path, regions, "nsdm" if n_implant else "psdm", tap)
+    well = enclosure(path, regions, "nwell", tap) if not region(regions, "nwell").is_empty() else None
+    return name, tap_type, tap.width(), tap.height(), rows, columns, len(boxes), implant, well
+
+
+def tap_problems(path, expected):
+    tap_type, rows, columns = expected
+    name, found_type, width, height, found_rows, found_columns, count, implant, well = recover_tap(path)
+    summary = f"{found_type} tap {width} x {height} nm, licon1 {found_rows}x{found_columns}"
+    problems = []
+    if name != f"{tap_type}tap_r{rows}_c{columns}":
+        problems.append(f"the top cell is {name}")
+    if found_type != tap_type:
+        problems.append(f"type is {found_type}, not {tap_type}")
+    want = (
+        columns * LICON + (columns - 1) * LICON_SPACE + 2 * TAP_OVER_LICON_END,
+        rows * LICON + (rows - 1) * LICON_SPACE + 2 * TAP_OVER_LICON,
+    )
+    if (width, height) != want:
+        problems.append(f"tap is {width} x {height} nm, not {want[0]} x {want[1]}")
+    if (found_rows, found_columns) != (rows, columns) or count != rows * columns:
+        problems.append(
+            f"licon1 has {count} cuts in {found_rows}x{found_columns}, not {rows * columns} in {rows}x{columns}"
+        )
+    if implant[0] < IMPLANT_OVER_TAP or implant[1] < IMPLANT_WIDTH:
+        problems.append(f"the implant encloses the tap by {implant[0]} nm and is {implant[1]} nm wide")
+    if tap_type == "p" and well is not None:
+        problems.append("a p tap has an n-well")
+    if tap_type == "n" and well is None:
+        problems.append("an n tap has no n-well")
+    if tap_type == "n" and well is not None and (well[0] < NWELL_OVER_NTAP or well[1] < NWELL_WIDTH):
+        problems.append(f"the n-well encloses the tap by {well[0]} nm and is {well[1]} nm wide")
+    if well is not None:
+        summary += f", well over {well[0]} nm"
+    return summary + f", implant over {implant[0]} nm", problems
+
+
 def fet_problems(path, expected):
     fet_type, w, l, nf = expected
     found = recover_fet(path)
@@ -119,7 +199,8 @@ def via_problems(path, expected):
 
 def problems_of(sample, path, expected=None):
     expected = expected if expected is not None else sample.parameters
-    return fet_problems(path, expected) if sample.kind == "fet" else via_problems(path, expected)
+    checks = {"fet": fet_problems, "via": via_problems, "tap": tap_problems}
+    return checks[sample.kind](path, expected)
 
 
 def wider_diffusion(source, target, step=5):
@@ -134,9 +215,54 @@ def wider_diffusion(source, target, step=5):
     layout.write(str(target))
 
 
+# a copy of a tap's GDS with one edge of a layer's shapes moved out (a positive step) or in
+def moved_edge(source, target, name, step):
+    layout, top = layouts.read_gds(source)
+    index = layout.layer(*layouts.LAYERS[name])
+    shapes = db.Region(top.shapes(index))
+    changed = (shapes + shapes.moved(step, 0)).merged() if step > 0 else shapes & shapes.moved(step, 0)
+    top.shapes(index).clear()
+    top.shapes(index).insert(changed)
+    layout.write(str(target))
+
+
+def with_nwell(source, target):
+    layout, top = layouts.read_gds(source)
+    top.shapes(layout.layer(*layouts.LAYERS["nwell"])).insert(db.Box(-500, -500, 1000, 1000))
+    layout.write(str(target))
+
+
+def tap_cases(sample, path, work):
+    cases = []
+    if sample.parameters == ["n", 1, 1]:
+        wider, narrower = work / f"{sample.name}.wider.gds", work / f"{sample.name}.narrower.gds"
+        moved_edge(path, wider, "tap", 5)
+        moved_edge(path, narrower, "nsdm", -5)
+        truncated = work / f"{sample.name}.truncated.gds"
+        truncated.write_bytes(path.read_bytes()[: path.stat().st_size // 2])
+        cases.append((f"{sample.name} with the tap drawn 5 nm wider", sample, wider, None, "tap is"))
+        cases.append((f"{sample.name} with nsdm 5 nm short of a side", sample, narrower, None, "implant encloses"))
+        cases.append((f"{sample.name} against a p tap", sample, path, ["p", 1, 1], "type is"))
+        cases.append((f"{sample.name} cut to half its bytes", sample, truncated, None, "cannot read"))
+        cases.append((f"{sample.name} missing", sample, work / "missing.gds", None, "is missing"))
+    if sample.parameters == ["n", 2, 3]:
+        narrower = work / f"{sample.name}.narrower.gds"
+        moved_edge(path, narrower, "nwell", -5)
+        cases.append((f"{sample.name} with the n-well 5 nm short of a side", sample, narrower, None, "n-well encloses"))
+        cases.append((f"{sample.name} against 2x2", sample, path, ["n", 2, 2], "cuts in"))
+    if sample.parameters[0] == "p":
+        welled = work / f"{sample.name}.welled.gds"
+        with_nwell(path, welled)
+        cases.append((f"{sample.name} in an n-well", sample, welled, None, "p tap has an n-well"))
+    return cases
+
+
 # Each comparison must fail on a layout one step off, or it proves nothing.
+# A sample whose wrong copies cannot be made counts among the unnoticed.
 def self_check(samples, folder, work):
     cases = []
+    unnoticed = []
+    unmade = 0
     for sample in samples:
         path = folder / f"{sample.name}.gds"
         if sample.kind == "fet" and sample.parameters[3] == 2:
@@ -150,7 +276,12 @@ def self_check(samples, folder, work):
         if sample.kind == "via" and sample.parameters[2:] == [2, 1]:
             lower, upper, rows, columns = sample.parameters
             cases.append((f"{sample.name} against 1x1", sample, path, [lower, upper, 1, 1], "cuts in"))
-    unnoticed = []
+        if sample.kind == "tap":
+            try:
+                cases += tap_cases(sample, path, work)
+            except Failure as failure:
+                unmade += 1
+                unnoticed.append(f"every wrong copy of {sample.name}, which cannot be made ({failure})")
     for label, sample, path, expected, reason in cases:
         try:
             _, problems = problems_of(sample, path, expected)
@@ -158,7 +289,7 @@ def self_check(samples, folder, work):
             problems = [str(failure)]
         if not any(reason in p for p in problems):
             unnoticed.append(label)
-    return len(cases), unnoticed
+    return len(cases) + unmade, unnoticed
 
 
 def main():
@@ -172,20 +303,27 @@ def main():
         samples = layouts.build_samples(build, folder)
         layouts.check_coverage(samples)
         pcells = [s for s in samples if s.kind in ("fet", "via")]
+        taps, refusals = layouts.draw_taps(build, work / "taps")
+        pcells += taps
 
         failed = 0
         for sample in pcells:
+            path = (work / "taps" if sample.kind == "tap" else folder) / f"{sample.name}.gds"
             try:
-                found, problems = problems_of(sample, folder / f"{sample.name}.gds")
+                found, problems = problems_of(sample, path)
             except Failure as failure:
                 problems = [str(failure)]
+            problems = refusals.get(sample.name, []) + problems
             if problems:
                 failed += 1
                 print(f"FAIL {sample.name} ({sample.describe()}): {'; '.join(problems)}")
             else:
                 print(f"ok   {sample.name}: {found}")
 
-        checked, unnoticed = self_check(pcells, folder, work)
+        checked, unnoticed = self_check([s for s in pcells if s.kind != "tap"], folder, work)
+        tap_checked, tap_unnoticed = self_check(taps, work / "taps", work)
+        checked += tap_checked
+        unnoticed += tap_unnoticed
         for label in unnoticed:
             print(f"FAIL self-check: {label} went unnoticed")
 

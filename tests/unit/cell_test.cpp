@@ -15,38 +15,16 @@
 #include "cell/lef.h"
 #include "cell/template.h"
 #include "geom/region.h"
+#include "cell_support.h"
 
 using namespace tumo;
+using namespace tumo::testing_support;
 
 namespace {
 
 const std::string sources = std::string(TUMO_SOURCE_DIR) + "/tests/cases/cell_sources/";
 const std::string inverter_path = sources + "inverter.cell";
 const std::string iso_path = std::string(TUMO_SOURCE_DIR) + "/cells/tu_iso0_1.cell";
-
-std::string read_text(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error("test input missing: " + path);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-    auto at = text.find(from);
-    if (at == std::string::npos) throw std::runtime_error("test input lacks '" + from + "'");
-    return text.replace(at, from.size(), to);
-}
-
-// The message of the runtime_error that the call throws, or nothing when it throws none.
-std::string message_of(const std::function<void()>& call) {
-    try {
-        call();
-    } catch (const std::runtime_error& e) {
-        return e.what();
-    }
-    return {};
-}
 
 void expect_refused(const std::function<void()>& call, const std::string& file, const std::string& reason) {
     std::string message = message_of(call);
@@ -58,13 +36,6 @@ void expect_refused(const std::function<void()>& call, const std::string& file, 
 std::string stem(const testing::TestParamInfo<std::string>& info) {
     auto slash = info.param.rfind('/');
     return info.param.substr(slash + 1, info.param.rfind('.') - slash - 1);
-}
-
-Region drawn(const Layout& L, const std::string& name) {
-    Region r;
-    for (const auto& s : L.shapes)
-        if (s.layer.name == name && s.layer.purpose == "drawing") r.add(s.rect);
-    return r;
 }
 
 const Label* label_of(const Layout& L, const std::string& text) {
@@ -158,8 +129,8 @@ TEST(ParseCell, ReadsTheInverter) {
 
     ASSERT_EQ(c.gates.size(), 1u);
     EXPECT_EQ(c.gates[0].devices, (std::vector<std::string>{"Xn", "Xp"}));
-    EXPECT_TRUE(c.gates[0].has_contact);
-    EXPECT_EQ(c.gates[0].contact, (Point{375, 1160}));
+    ASSERT_EQ(c.gates[0].contacts.size(), 1u);
+    EXPECT_EQ(c.gates[0].contacts[0], (Point{375, 1160}));
     EXPECT_FALSE(c.gates[0].has_jog);
     EXPECT_FALSE(c.gates[0].li_along_x);
 

@@ -1,0 +1,32 @@
+tu_lsup_1 delay from A at VDDL levels to X at VPWR levels
+
+* The flip bench's stimulus, read in ps. A is timed at half of VDDL and X at
+* half of VPWR.
+xdut a x vpwr 0 vpb 0 vddl tu_lsup_1
+vpwr vpwr 0 {vdd}
+vpb vpb 0 {vdd}
+vddl vddl 0 {vddl}
+va a 0 pwl(0 0 2n 0 2.05n {vddl} 12n {vddl} 12.05n 0)
+cload x 0 10f
+
+.tran 1p 22n
+
+.control
+run
+let level_a = v(vddl)[0] / 2
+let level_x = v(vpwr)[0] / 2
+let t_rise = -1
+let t_fall = -1
+meas tran t_rise trig v(a) val=$&level_a td=1n rise=1 targ v(x) val=$&level_x td=1n rise=1
+meas tran t_fall trig v(a) val=$&level_a td=11n fall=1 targ v(x) val=$&level_x td=11n fall=1
+if (t_rise > 0) and (t_fall > 0)
+  let t_rise_ps = t_rise * 1e12
+  let t_fall_ps = t_fall * 1e12
+  let t_max_ps = (t_rise_ps + t_fall_ps + abs(t_rise_ps - t_fall_ps)) / 2
+  print t_rise_ps t_fall_ps t_max_ps
+else
+  echo "X did not follow A on both edges"
+end
+.endc
+
+.end

@@ -1,6 +1,6 @@
 # tumo
 
-tumo is a library of level-shifter and isolation standard cells for sky130_fd_sc_hd rows on the SKY130 PDK, together with `tumo`, the C++17 tool that draws, places, flavours and characterises them. The cells are 2.72 um high and a whole number of unithd sites wide, so they abut the kit's cells in a row. ISO is active high and belongs to the VPWR domain. The reference manual is in doc/, and the locked specification is signoff/tumo.limits.toml.
+tumo is a library of level-shifter and isolation standard cells for sky130_fd_sc_hd rows on the SKY130 PDK, together with `tumo`, the C++17 tool that draws, places, flavours and characterises them. The cells without VDDL are 2.72 um high and a whole number of unithd sites wide, so they abut the kit's cells in a row. The cells with VDDL are two rows high. ISO is active high and belongs to the VPWR domain. The reference manual is in doc/, and the locked specification is signoff/tumo.limits.toml.
 
 The first release has four cells.
 
@@ -11,7 +11,7 @@ The first release has four cells.
 | tu_iso1_1 | X = A \| ISO, clamped to 1 | VPWR, VGND |
 | tu_lsiso0_1 | X = A & !ISO, with A on VDDL, shifted and clamped | VDDL, VPWR, VGND |
 
-Only tu_iso0_1 is built so far.
+tu_iso0_1 and tu_lsup_1 are built so far. The VDDL cells are two rows high on the site unithddbl, as the kit's own shifters are.
 
 ## Setting up a fresh machine
 
@@ -20,7 +20,7 @@ Two commands build and check everything from the project's root.
     make
     make test
 
-`make` installs what the machine lacks, builds the tool, draws every cell's views under build/ and extracts their netlists with `signoff extract`. `make test` builds the tool, runs the unit tests, the command-line tests and the test of the benches' worst-case picks, draws and extracts the cells, runs the geometry tests and ends with `signoff run signoff/tumo.toml`. It prints the time of each stage and a table of all stage times at the end, also when a stage fails.
+`make` installs what the machine lacks, builds the tool, draws every cell's views under build/ and extracts their netlists with `signoff extract`. `make test` builds the tool, runs the unit tests, the command-line tests and the tests of the benches' worst-case picks for each built cell, draws and extracts the cells, runs the geometry tests and ends with `signoff run signoff/tumo.toml`. It prints the time of each stage and a table of all stage times at the end, also when a stage fails.
 
 `signoff` is the project's sign-off tool. It is installed on the machine and is not part of this repository. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
 
@@ -36,7 +36,7 @@ Two commands build and check everything from the project's root.
 | unit | the unit tests through ctest in build/tool, then tests/cli/bad_input.sh |
 | geometry | tests/geometry/run.sh |
 | signoff | `signoff run signoff/tumo.toml`, failing when signoff exits non-zero |
-| test | the stages tool, unit, cli, picks, cells, extract, geometry and signoff, each timed into build/stages.txt |
+| test | the stages tool, unit, cli, iso_picks, lsup_picks, cells, extract, geometry and signoff, each timed into build/stages.txt |
 | views | copies the drawn LEF views into lef/, after a layout change |
 | bench | times the drawing of every cell and the transistor generator, and writes reports/bench.md |
 | clean | removes build/ |
