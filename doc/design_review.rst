@@ -7,7 +7,7 @@ it. Rows R1 to R10 come from the design review of the plan. Rows S1 to S4 come
 from a second review of the plan, whose cases were found by reading the plan
 without simulation and carry no grade of their own, so their severities are
 the project's. Rows R11 and T1 to T5 come from the review of the two-row
-plan. Rows D1 to D3 come from laying out tu_iso0_1, and rows D4 to D7 from
+plan. Rows D1 to D3 come from laying out tu_iso0_1, and rows D4 to D8 from
 tu_lsup_1. A row stays open until the part it concerns is built and the test
 it names runs. The status is that of the landing that brings the two-row
 template and tu_lsup_1.
@@ -69,8 +69,8 @@ template and tu_lsup_1.
      - The ``[[fault]]`` entry on lsup_1_flip, and a pull-down width sweep at
        sf_lo and fs_lo, at −40 and 100 °C, kept in tests/cases.
      - Fixed. The fault lsup_1_pulldown_narrow narrows the five fingers of
-       Xdown_q_b to 0.5 um, which does not flip at fs_lo and −40 °C while
-       sf_lo flips in under 0.2 ns. The sweep is in tests/cases/lsup_1_sizing.
+       Xdown_q_b to 0.42 um, which does not flip at fs_lo and −40 °C while
+       sf_lo still flips in 0.586 ns. The sweep is in tests/cases/lsup_1_sizing.
    * - R5
      - A cross-coupled shifter wide enough to flip at sf_lo with VDDL at
        1.00 V missed the first delay, leakage and area figures together,
@@ -319,6 +319,18 @@ template and tu_lsup_1.
        the upper row.
      - lsup_1_delay.
      - Open as a weakness. The row passes.
+   * - D8
+     - The architecture's length check, that the current falls as L grows,
+       fails at the kit's shortest length in six cases of tu_lsup_1. Xout_p
+       and Xup_q (pfet_01v8_hvt) draw slightly more at L = 0.18 um than at
+       0.15 um at ff_100 or the skew corners, and Xin_n draws more at
+       0.18 and 0.25 um than at 0.15 um at fs_lo and −40 °C.
+     - low
+     - None needed in this cell, which uses no length as a lever. A longer
+       channel on these devices must first be checked at those corners.
+     - The channel-length table of the sizing sweep in
+       tests/cases/lsup_1_sizing.
+     - Open, a listed miss of the check.
 
 Names of the skew corners
 -------------------------

@@ -148,9 +148,11 @@ sweep in tests/cases/lsup_1_sizing records the choice.
 
 Xdown_q_b is drawn as five fingers of 0.73 um because the upper row's n+
 region is no taller. Narrow fingers in the kit's models are markedly weaker
-at a gate drive of 1.00 V than one wide device. Three fingers of 0.655 um
-did not flip at fs_lo and −40 °C, where one finger of 2.0 um did, so the
-total width is larger than the sweep on a single device asked for.
+at a gate drive of 1.00 V than one wide device. On the extracted netlist
+three fingers of 0.655 um did not flip at fs_lo and −40 °C, where one finger
+of 2.0 um had flipped in schematic, so the total width is well above the
+2.0 um that the sweep on a single device asked for. The sizing record,
+section "On the extracted netlist", gives those runs.
 
 Layout
 ------

@@ -1,0 +1,593 @@
+import argparse
+import hashlib
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+from collections import namedtuple
+from concurrent.futures import ThreadPoolExecutor
+
+from bench_output import NUMBER, BenchOutputError, read_figures
+
+ROOT = pathlib.Path(__file__).resolve().parents[3]
+LIMITS = ROOT / "signoff/tumo.limits.toml"
+BENCHES = ROOT / "benches"
+SCHEMATIC = ROOT / "cells/tu_lsup_1.spice"
+LIB = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / \
+    "libs.tech/combined/sky130.lib.spice"
+
+# the settings of signoff's own runs, so that the figures can be compared digit for digit
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+Device = namedtuple("Device", "model w l nf copies", defaults=(1, 1))
+
+# in the order of cells/tu_lsup_1.spice, so that a mismatch sample draws as signoff's does
+NETS = {
+    "Xin_p": "a_b A VDDL VDDL",
+    "Xin_n": "a_b A VGND VNB",
+    "Xdown_q": "q a_b VGND VNB",
+    "Xdown_q_b": "q_b A VGND VNB",
+    "Xup_q": "q q_b VPWR VPB",
+    "Xup_q_b": "q_b q VPWR VPB",
+    "Xout_p": "X q_b VPWR VPB",
+    "Xout_n": "X q_b VGND VNB",
+}
+
+FIRST_CHOICE = {
+    "Xin_p": Device("pfet_01v8_lvt", 0.42, 0.35),
+    "Xin_n": Device("nfet_01v8", 0.42, 0.15),
+    "Xdown_q_b": Device("nfet_01v8", 2.0, 0.15),
+    "Xdown_q": Device("nfet_01v8_lvt", 1.0, 0.15),
+    "Xup_q_b": Device("pfet_01v8", 0.42, 0.15),
+    "Xup_q": Device("pfet_01v8_hvt", 0.42, 0.15),
+    "Xout_p": Device("pfet_01v8_hvt", 1.0, 0.15),
+    "Xout_n": Device("nfet_01v8", 0.5, 0.15),
+}
+
+DRAWN = {
+    **FIRST_CHOICE,
+    "Xin_p": Device("pfet_01v8_lvt", 0.48, 0.35),
+    "Xdown_q_b": Device("nfet_01v8", 0.73, 0.15, copies=5),
+    "Xup_q_b": Device("pfet_01v8", 0.55, 0.15),
+    "Xout_n": Device("nfet_01v8", 0.655, 0.15),
+}
+
+OFF_IN_SLEEP = {"Xin_n", "Xdown_q_b", "Xup_q", "Xout_p"}
+VDDL_GATE = {"Xin_p", "Xin_n", "Xdown_q_b", "Xdown_q"}
+VDDL_DRAIN = {"Xin_p", "Xin_n"}
+
+
+def vary(base, **changes):
+    return {**base, **{name: base[name]._replace(**fields) for name, fields in changes.items()}}
+
+
+def first(**changes):
+    return vary(FIRST_CHOICE, **changes)
+
+
+def drawn(**changes):
+    return vary(DRAWN, **changes)
+
+
+FASTER = {"Xin_p": {"w": 0.48}, "Xout_n": {"w": 0.655}}
+
+# one change at a time from the first choice, then combinations, then the drawn cell
+CANDIDATES = [
+    ("first choice", FIRST_CHOICE),
+    ("down_q_b 1.0", first(Xdown_q_b={"w": 1.0})),
+    ("down_q_b 1.5", first(Xdown_q_b={"w": 1.5})),
+    ("down_q 0.6", first(Xdown_q={"w": 0.6})),
+    ("down_q 1.5", first(Xdown_q={"w": 1.5})),
+    ("down_q 2.0", first(Xdown_q={"w": 2.0})),
+    ("down_q svt 1.0", first(Xdown_q={"model": "nfet_01v8"})),
+    ("down_q svt 2.0", first(Xdown_q={"model": "nfet_01v8", "w": 2.0})),
+    ("in_p svt 0.42/0.15", first(Xin_p={"model": "pfet_01v8", "l": 0.15})),
+    ("in_p svt 0.48/0.15", first(Xin_p={"model": "pfet_01v8", "w": 0.48, "l": 0.15})),
+    ("in_p lvt 0.48/0.35", first(Xin_p={"w": 0.48})),
+    ("in_p lvt 2 x 0.48/0.35", first(Xin_p={"w": 0.96, "nf": 2})),
+    ("in_n 0.59", first(Xin_n={"w": 0.59})),
+    ("up_q_b 0.5", first(Xup_q_b={"w": 0.5})),
+    ("up_q_b 0.55", first(Xup_q_b={"w": 0.55})),
+    ("up_q_b 0.6", first(Xup_q_b={"w": 0.6})),
+    ("up_q_b 0.65", first(Xup_q_b={"w": 0.65})),
+    ("up_q_b 0.84", first(Xup_q_b={"w": 0.84})),
+    ("up_q_b 1.03", first(Xup_q_b={"w": 1.03})),
+    ("up_q_b L 0.18", first(Xup_q_b={"l": 0.18})),
+    ("up_q_b L 0.25", first(Xup_q_b={"l": 0.25})),
+    ("up_q L 0.18", first(Xup_q={"l": 0.18})),
+    ("out_p 0.84", first(Xout_p={"w": 0.84})),
+    ("out_p 1.03", first(Xout_p={"w": 1.03})),
+    ("out_p L 0.18", first(Xout_p={"l": 0.18})),
+    ("out_n 0.42", first(Xout_n={"w": 0.42})),
+    ("out_n 0.655", first(Xout_n={"w": 0.655})),
+    ("in_p 0.48, out_n 0.655", first(**FASTER)),
+    ("in_p 0.48, out_n 0.655, up_q_b 0.5", first(**FASTER, Xup_q_b={"w": 0.5})),
+    ("in_p 0.48, out_n 0.655, up_q_b 0.55", first(**FASTER, Xup_q_b={"w": 0.55})),
+    ("in_p 0.48, out_n 0.655, down_q 1.5", first(**FASTER, Xdown_q={"w": 1.5})),
+    ("in_p 0.48, out_n 0.655, up_q L 0.18", first(**FASTER, Xup_q={"l": 0.18})),
+    ("in_p 0.48, out_n 0.655, out_p L 0.18", first(**FASTER, Xout_p={"l": 0.18})),
+    ("drawn", DRAWN),
+    ("drawn, down_q_b 5 x 0.655", drawn(Xdown_q_b={"w": 0.655})),
+    ("drawn, down_q_b 4 x 0.73", drawn(Xdown_q_b={"copies": 4})),
+    ("drawn, down_q_b 2.0", drawn(Xdown_q_b={"w": 2.0, "copies": 1})),
+    ("drawn, up_q_b 0.42", drawn(Xup_q_b={"w": 0.42})),
+    ("drawn, up_q_b 0.65", drawn(Xup_q_b={"w": 0.65})),
+    ("drawn, up_q_b 0.84", drawn(Xup_q_b={"w": 0.84})),
+    ("drawn, up_q L 0.18", drawn(Xup_q={"l": 0.18})),
+    ("drawn, out_p 0.84", drawn(Xout_p={"w": 0.84})),
+    ("drawn, out_p L 0.18", drawn(Xout_p={"l": 0.18})),
+    ("drawn, down_q 1.5", drawn(Xdown_q={"w": 1.5})),
+    ("drawn, up_q_b 0.6", drawn(Xup_q_b={"w": 0.6})),
+    ("drawn, down_q_b 4 x 0.73, up_q_b 0.6", drawn(Xdown_q_b={"copies": 4}, Xup_q_b={"w": 0.6})),
+    ("drawn, down_q_b 4 x 0.73, up_q_b 0.65", drawn(Xdown_q_b={"copies": 4}, Xup_q_b={"w": 0.65})),
+    ("drawn, down_q_b 4 x 0.73, up_q L 0.18, out_p 0.84",
+     drawn(Xdown_q_b={"copies": 4}, Xup_q={"l": 0.18}, Xout_p={"w": 0.84})),
+]
+
+PULL_DOWNS = [
+    ("first choice", FIRST_CHOICE, "Xdown_q_b", [0.42, 0.5, 0.6, 0.7, 0.8, 0.84, 0.9, 1.0, 1.1, 1.2, 1.5, 2.0]),
+    ("first choice", FIRST_CHOICE, "Xdown_q", [0.42, 0.5, 0.6, 0.8, 1.0]),
+    ("drawn", DRAWN, "Xdown_q_b", [0.42, 0.45, 0.5, 0.55, 0.56, 0.57, 0.58, 0.59, 0.6, 0.65, 0.73]),
+    ("drawn", DRAWN, "Xdown_q", [0.42, 0.5, 0.6, 0.8, 1.0]),
+]
+
+MISMATCH = [
+    ("first choice", FIRST_CHOICE),
+    ("drawn", DRAWN),
+    ("drawn, up_q_b 0.6", drawn(Xup_q_b={"w": 0.6})),
+    ("drawn, up_q_b 0.65", drawn(Xup_q_b={"w": 0.65})),
+    ("drawn, down_q_b 4 x 0.73", drawn(Xdown_q_b={"copies": 4})),
+    ("drawn, down_q_b 4 x 0.73, up_q_b 0.6", drawn(Xdown_q_b={"copies": 4}, Xup_q_b={"w": 0.6})),
+    ("drawn, down_q_b 5 x 0.5 (fault)", drawn(Xdown_q_b={"w": 0.5})),
+    ("drawn, down_q_b 5 x 0.45 (fault)", drawn(Xdown_q_b={"w": 0.45})),
+    ("drawn, down_q_b 5 x 0.42 (fault)", drawn(Xdown_q_b={"w": 0.42})),
+]
+
+FAULTS = [("drawn", DRAWN, "Xdown_q_b", 0.42), ("drawn", DRAWN, "Xdown_q_b", 0.5),
+          ("first choice", FIRST_CHOICE, "Xdown_q_b", 1.0)]
+
+LENGTHS = [0.15, 0.18, 0.25, 0.35, 0.40, 0.45]
+LENGTH_CORNERS = [("ss_100", None), ("ff_100", None), ("sf_lo", -40), ("fs_lo", -40)]
+
+
+def capacity(sizes):
+    misses = []
+    in_p = sizes["Xin_p"]
+    if in_p.w / in_p.nf > 0.48:
+        misses.append("Xin_p finger over 0.48 um")
+    if in_p.nf > 1 or in_p.copies > 1:
+        misses.append("Xin_p in 2 fingers, not shown to fit the island")
+    for name in ("Xup_q_b", "Xup_q", "Xout_p"):
+        if sizes[name].w / sizes[name].nf > 1.03:
+            misses.append(f"{name} finger over 1.03 um")
+    pull_down = sizes["Xdown_q_b"]
+    if pull_down.copies == 1 and pull_down.nf == 1:
+        if pull_down.w > 2.0:
+            misses.append("Xdown_q_b over 2.0 um")
+    elif pull_down.w / pull_down.nf > 0.73:
+        misses.append(f"Xdown_q_b upper-row fingers of {pull_down.w / pull_down.nf:g} um, over 0.73 um")
+    if sizes["Xdown_q"].nf > 1 or sizes["Xdown_q"].copies > 1 or sizes["Xdown_q"].w > 2.0:
+        misses.append("Xdown_q over one finger of 2.0 um")
+    if sizes["Xin_n"].w > 0.59:
+        misses.append("Xin_n over 0.59 um")
+    if sizes["Xout_n"].w / sizes["Xout_n"].nf > 0.655:
+        misses.append("Xout_n finger over 0.655 um")
+    for name in ("Xin_n", "Xout_n"):
+        if sizes[name].model.endswith("_lvt"):
+            misses.append(f"{name} lvt outside the lower row")
+    for name in OFF_IN_SLEEP:
+        model = sizes[name].model
+        if model.startswith("pfet") and not model.endswith("_hvt"):
+            misses.append(f"{name} is off in sleep and not hvt")
+        if model.endswith("_lvt"):
+            misses.append(f"{name} is off in sleep and lvt")
+    for name, device in sizes.items():
+        if device.model == "pfet_01v8_lvt" and device.l < 0.35:
+            misses.append(f"{name} pfet_01v8_lvt under L 0.35 um")
+        if device.model == "nfet_01v8_lvt" and device.w / device.nf < 0.42:
+            misses.append(f"{name} nfet_01v8_lvt under W 0.42 um")
+    return "; ".join(misses) or "yes"
+
+
+# the xschem template for one finger
+def diffusion(w):
+    return f" ad={w * 0.29:.4g} as={w * 0.29:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}"
+
+
+def subcircuit(sizes, with_diffusion=False):
+    lines = [".subckt tu_lsup_1 A X VPWR VGND VPB VNB VDDL"]
+    for name, nets in NETS.items():
+        device = sizes[name]
+        extra = diffusion(device.w) if with_diffusion else ""
+        names = [name] if device.copies == 1 else [f"{name}{i + 1}" for i in range(device.copies)]
+        for instance in names:
+            lines.append(f"{instance} {nets} sky130_fd_pr__{device.model} L={device.l:g} W={device.w:g} "
+                         f"nf={device.nf} m=1{extra}")
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def schematic_sizes():
+    found = {}
+    for line in SCHEMATIC.read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].startswith("X"):
+            continue
+        values = dict(field.upper().split("=", 1) for field in fields[6:])
+        device = Device(fields[5].removeprefix("sky130_fd_pr__"), float(values["W"]), float(values["L"]),
+                        int(values.get("NF", 1)))
+        name = re.sub(r"\d+$", "", fields[0])
+        if name in found:
+            if found[name]._replace(copies=1) != device:
+                return None
+            found[name] = found[name]._replace(copies=found[name].copies + 1)
+        else:
+            found[name] = device
+    return found
+
+
+def corners():
+    limits = tomllib.loads(LIMITS.read_text())
+    table = {entry["name"]: entry for entry in limits["corner"]}
+    specs = {entry["name"]: entry for entry in limits["spec"]}
+    return table, specs
+
+
+class Sweep:
+    def __init__(self, folder, jobs, reuse, with_diffusion):
+        self.folder = folder
+        self.jobs = jobs
+        self.reuse = reuse
+        self.with_diffusion = with_diffusion
+        self.corners, self.specs = corners()
+        self.wanted = {}
+        self.results = {}
+
+    def key(self, bench, corner, temp, sizes, seed=None):
+        entry = self.corners[corner]
+        temp = entry["temp"] if temp is None else temp
+        body = (BENCHES / f"{bench}.sp").read_text().splitlines()[1:]
+        if seed is None:
+            head = [f"* {bench}, {corner} at {temp} C", f".lib {LIB} {entry['process']}"]
+        else:
+            head = [f"* {bench}, {corner} at {temp} C, mismatch sample {seed}", f".lib {LIB} {entry['process']}_mm",
+                    f".option seed={seed}"]
+        deck = "\n".join(head + [f".temp {temp}", f".param vdd={entry['vdd']} vddl={entry['params']['vddl']}",
+                                 subcircuit(sizes, self.with_diffusion)] + body) + "\n"
+        digest = hashlib.sha1(deck.encode()).hexdigest()[:10]
+        name = f"{bench}_{corner}_{str(temp).replace('-', 'm')}_{digest}"
+        self.wanted[name] = (bench, deck, entry)
+        return name
+
+    def run_all(self):
+        pending = [name for name in self.wanted if name not in self.results]
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            for name, figures in zip(pending, pool.map(self.simulate, pending)):
+                self.results[name] = figures
+
+    def simulate(self, name):
+        bench, deck, entry = self.wanted[name]
+        path = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        if self.reuse and path.exists() and path.read_text() == deck and log.exists():
+            return parse(bench, log.read_text(), path, entry)
+        path.write_text(deck)
+        try:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True,
+                                    text=True, timeout=600)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise SystemExit(f"ngspice did not run on {path}: {error}")
+        output = result.stdout + result.stderr
+        log.write_text(output)
+        if result.returncode != 0:
+            raise SystemExit(f"ngspice exited with {result.returncode} on {path}")
+        return parse(bench, output, path, entry)
+
+
+FIGURES = {
+    "lsup_1_flip": ("t_rise_ns", "t_fall_ns", "t_max_ns"),
+    "lsup_1_delay": ("t_rise_ps", "t_fall_ps", "t_max_ps"),
+    "lsup_1_sleep": ("x_v", "i_vpwr_pa", "i_vddl_pa", "i_max_pa"),
+}
+
+
+def parse(bench, output, path, entry):
+    try:
+        figures, missed, said_no_flip = read_figures(output, path)
+    except BenchOutputError as error:
+        raise SystemExit(str(error))
+
+    wanted = FIGURES[bench]
+    present = [key for key in wanted if key in figures]
+    if said_no_flip and bench != "lsup_1_sleep":
+        if present:
+            raise SystemExit(f"{path}: {', '.join(present)} printed although X did not flip")
+        if not missed:
+            raise SystemExit(f"{path}: no flip reported without a failed measure")
+        return {"flip": False, "missed": missed}
+    if len(present) != len(wanted):
+        missing = [key for key in wanted if key not in figures]
+        raise SystemExit(f"{path}: {', '.join(missing)} not printed")
+    if missed:
+        raise SystemExit(f"{path}: {', '.join(missed)} failed although the bench printed its figures")
+    if bench == "lsup_1_sleep" and abs(figures["x_v"]) > 0.1 * entry["vdd"]:
+        raise SystemExit(f"{path}: X is at {figures['x_v']:.3f} V with A parked at 0")
+    return {"flip": True, **figures}
+
+
+def flip_text(result, limit):
+    if not result["flip"]:
+        return "no flip, rise" if "t_rise" in result["missed"] else "no flip, fall"
+    edge = "rise" if result["t_rise_ns"] >= result["t_fall_ns"] else "fall"
+    text = f"{result['t_max_ns']:.3f} {edge}"
+    return text + ", over" if result["t_max_ns"] > limit else text
+
+
+def flip_met(result, limit):
+    return result["flip"] and result["t_max_ns"] <= limit
+
+
+def skew_keys(sweep, sizes):
+    temps = sweep.specs["lsup_1_flip"]["at"]["temp"]
+    return [sweep.key("lsup_1_flip", corner, temp, sizes) for corner in SKEWS for temp in temps]
+
+
+def skew_head(sweep):
+    return [f"{corner} {temp} °C (ns)" for corner in SKEWS for temp in sweep.specs["lsup_1_flip"]["at"]["temp"]]
+
+
+SKEWS = ["sf_lo", "fs_lo"]
+
+
+def candidates_table(sweep, rows):
+    flip = sweep.specs["lsup_1_flip"]
+    delay = sweep.specs["lsup_1_delay"]
+    sleep = sweep.specs["lsup_1_sleep"]
+    delay_corner, sleep_corner = delay["corners"][0], sleep["corners"][0]
+    keys = [(skew_keys(sweep, sizes), sweep.key("lsup_1_delay", delay_corner, None, sizes),
+             sweep.key("lsup_1_sleep", sleep_corner, None, sizes), capacity(sizes)) for _, sizes in rows]
+    sweep.run_all()
+
+    head = skew_head(sweep) + [f"fs_lo {min(flip['at']['temp'])} °C, A rise (ns)"]
+    lines = ["| candidate | within capacity | " + " | ".join(head) +
+             f" | {delay_corner} rise (ps) | {delay_corner} fall (ps) | {delay_corner} delay (ps) "
+             f"| {sleep_corner} sleep (pA) | meets all three rows |",
+             "|---" * (len(head) + 7) + "|"]
+    for (label, _), (flips, delay_key, sleep_key, fits) in zip(rows, keys):
+        flip_results = [sweep.results[key] for key in flips]
+        temps = flip["at"]["temp"]
+        coldest = flip_results[SKEWS.index("fs_lo") * len(temps) + temps.index(min(temps))]
+        fight = f"{coldest['t_rise_ns']:.3f}" if coldest["flip"] else flip_text(coldest, flip["max"])
+        delay_result = sweep.results[delay_key]
+        sleep_result = sweep.results[sleep_key]
+        if delay_result["flip"]:
+            delay_cells = [f"{delay_result[k]:.1f}" for k in ("t_rise_ps", "t_fall_ps", "t_max_ps")]
+            delay_met = delay_result["t_max_ps"] <= delay["max"]
+        else:
+            delay_cells = ["no flip"] * 3
+            delay_met = False
+        met = all(flip_met(r, flip["max"]) for r in flip_results) and delay_met and \
+            sleep_result["i_max_pa"] <= sleep["max"]
+        lines.append("| " + " | ".join([label, fits] + [flip_text(r, flip["max"]) for r in flip_results] +
+                                       [fight] + delay_cells + [f"{sleep_result['i_max_pa']:.1f}",
+                                                      "yes" if met else "no"]) + " |")
+    return "\n".join(lines)
+
+
+def pull_down_table(sweep, base, name, widths):
+    flip = sweep.specs["lsup_1_flip"]
+    rows = [(width, skew_keys(sweep, {**base, name: base[name]._replace(w=width)})) for width in widths]
+    sweep.run_all()
+
+    device = base[name]
+    unit = f"W of each of {device.copies} fingers (um)" if device.copies > 1 else "W (um)"
+    head = skew_head(sweep)
+    lines = [f"| {name} {unit} | " + " | ".join(head) + " |", "|---" * (len(head) + 1) + "|"]
+    for width, keys in rows:
+        lines.append(f"| {width:g} | " + " | ".join(flip_text(sweep.results[k], flip["max"]) for k in keys) + " |")
+    return "\n".join(lines)
+
+
+def every_corner_flip(sweep, sizes):
+    temps = sweep.specs["lsup_1_flip"]["at"]["temp"]
+    keys = {corner: [sweep.key("lsup_1_flip", corner, temp, sizes) for temp in temps] for corner in sweep.corners}
+    return temps, keys
+
+
+def fault_table(sweep, base, name, width):
+    sizes = {**base, name: base[name]._replace(w=width)}
+    flip = sweep.specs["lsup_1_flip"]
+    temps, keys = every_corner_flip(sweep, sizes)
+    sweep.run_all()
+    lines = ["| corner | VPWR (V) | VDDL (V) | " + " | ".join(f"{t} °C (ns)" for t in temps) + " |",
+             "|---" * (len(temps) + 3) + "|"]
+    for corner, entry in sweep.corners.items():
+        lines.append(f"| {corner} | {entry['vdd']:.2f} | {entry['params']['vddl']:.2f} | " +
+                     " | ".join(flip_text(sweep.results[k], flip["max"]) for k in keys[corner]) + " |")
+    return "\n".join(lines)
+
+
+def corners_table(sweep, sizes):
+    flip = sweep.specs["lsup_1_flip"]
+    temps, flip_keys = every_corner_flip(sweep, sizes)
+    delay_keys = {corner: sweep.key("lsup_1_delay", corner, None, sizes) for corner in sweep.corners}
+    sleep_keys = {corner: sweep.key("lsup_1_sleep", corner, None, sizes) for corner in sweep.corners}
+    sweep.run_all()
+
+    lines = ["| corner | VPWR (V) | VDDL (V) | temp (°C) | " +
+             " | ".join(f"flip {t} °C, rise / fall (ns)" for t in temps) +
+             " | delay, rise / fall (ps) | sleep, VPWR and VPB / VDDL (pA) | sleep (pA) |",
+             "|---" * (len(temps) + 7) + "|"]
+    for corner, entry in sweep.corners.items():
+        flips = []
+        for key in flip_keys[corner]:
+            result = sweep.results[key]
+            flips.append(f"{result['t_rise_ns']:.3f} / {result['t_fall_ns']:.3f}" if result["flip"]
+                         else flip_text(result, flip["max"]))
+        delay = sweep.results[delay_keys[corner]]
+        sleep = sweep.results[sleep_keys[corner]]
+        delay_cell = f"{delay['t_rise_ps']:.1f} / {delay['t_fall_ps']:.1f}" if delay["flip"] else "no flip"
+        lines.append(f"| {corner} | {entry['vdd']:.2f} | {entry['params']['vddl']:.2f} | {entry['temp']} | " +
+                     " | ".join(flips) + f" | {delay_cell} | {sleep['i_vpwr_pa']:.1f} / {sleep['i_vddl_pa']:.1f} "
+                     f"| {sleep['i_max_pa']:.1f} |")
+    return "\n".join(lines)
+
+
+def mismatch_table(sweep, rows):
+    spec = sweep.specs["lsup_1_flip_mc"]
+    seeds = range(1, spec["samples"] + 1)
+    keys = [{corner: [sweep.key("lsup_1_flip", corner, None, sizes, seed) for seed in seeds]
+             for corner in spec["corners"]} for _, sizes in rows]
+    sweep.run_all()
+
+    temps = {corner: sweep.corners[corner]["temp"] for corner in spec["corners"]}
+    lines = ["| candidate | " + " | ".join(f"{corner} {temps[corner]} °C, least to worst (ns) | {corner} misses"
+                                         for corner in spec["corners"]) + " |",
+             "|---" * (2 * len(spec["corners"]) + 1) + "|"]
+    for (label, _), by_corner in zip(rows, keys):
+        cells = []
+        for corner in spec["corners"]:
+            results = [sweep.results[key] for key in by_corner[corner]]
+            times = [r["t_max_ns"] for r in results if r["flip"]]
+            misses = sum(1 for r in results if not flip_met(r, spec["max"]))
+            cells.append(f"{min(times):.3f} to {max(times):.3f}" if times else "none flips")
+            cells.append(f"{misses} of {len(results)}")
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def levels(name, corner):
+    gate = corner["params"]["vddl"] if name in VDDL_GATE else corner["vdd"]
+    drain = corner["params"]["vddl"] if name in VDDL_DRAIN else corner["vdd"]
+    return gate, drain
+
+
+def binned(device, length):
+    return not (device.model == "pfet_01v8_lvt" and length < 0.35)
+
+
+# each device of the cell alone, its gate and drain at the levels they reach in the cell
+def lengths_table(sweep, sizes):
+    lines = ["| device | model | W (um) | corner | Vgs, Vds (V) | " +
+             " | ".join(f"L {length:g}" for length in LENGTHS) + " | used L | falls from the used L to the next |",
+             "|---" * (len(LENGTHS) + 7) + "|"]
+    for corner, temp in LENGTH_CORNERS:
+        entry = sweep.corners[corner]
+        temp = entry["temp"] if temp is None else temp
+        where = f"{corner} {temp} °C"
+        text = [f"* drain current against L at {where}", f".lib {LIB} {entry['process']}", f".temp {temp}"]
+        tags = []
+        for name, device in sizes.items():
+            gate, drain = levels(name, entry)
+            for index, length in enumerate(LENGTHS):
+                if not binned(device, length):
+                    continue
+                tag = f"{name.lower()}_{index}"
+                if device.model.startswith("pfet"):
+                    text += [f"vs_{tag} s_{tag} 0 {drain}", f"vg_{tag} g_{tag} 0 {drain - gate}",
+                             f"x_{tag} 0 g_{tag} s_{tag} s_{tag} sky130_fd_pr__{device.model} "
+                             f"L={length} W={device.w:g} nf=1"]
+                else:
+                    text += [f"vs_{tag} s_{tag} 0 {drain}", f"vg_{tag} g_{tag} 0 {gate}",
+                             f"x_{tag} s_{tag} g_{tag} 0 0 sky130_fd_pr__{device.model} "
+                             f"L={length} W={device.w:g} nf=1"]
+                tags.append(tag)
+        text += [".control", "op"] + [f"let i_{tag}_ua = abs(i(vs_{tag})) * 1e6" for tag in tags]
+        text += [f"print i_{tag}_ua" for tag in tags] + [".endc", ".end"]
+        deck = "\n".join(text) + "\n"
+        values = run_plain(sweep.folder, f"lengths_{corner}_{str(temp).replace('-', 'm')}", deck)
+        for name, device in sizes.items():
+            gate, drain = levels(name, entry)
+            currents = []
+            for index, length in enumerate(LENGTHS):
+                key = f"i_{name.lower()}_{index}_ua"
+                if not binned(device, length):
+                    currents.append(None)
+                elif key not in values:
+                    raise SystemExit(f"lengths at {where}: {key} not printed")
+                else:
+                    currents.append(values[key])
+            used = LENGTHS.index(device.l)
+            start = next(i for i, value in enumerate(currents) if value is not None)
+            run = currents[start:used + 2]
+            falls = all(a > b for a, b in zip(run, run[1:]))
+            cells = ["no model" if value is None else f"{value:.1f}" for value in currents]
+            lines.append(f"| {name} | {device.model} | {device.w:g} | {where} | {gate:.2f}, {drain:.2f} | " +
+                         " | ".join(cells) + f" | {device.l:g} | {'yes' if falls else 'no'} |")
+    return "\n".join(lines)
+
+
+def run_plain(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SystemExit(f"ngspice did not run on {path}: {error}")
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0 or re.search(r"error", output, re.I):
+        raise SystemExit(f"ngspice failed on {path}, see {folder / (name + '.log')}")
+    values = {}
+    for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", output, re.M):
+        if key in values or not NUMBER.fullmatch(value):
+            raise SystemExit(f"{path}: {key} printed twice or as {value!r}")
+        values[key] = float(value)
+    return values
+
+
+TABLES = ("candidates", "pulldown", "fault", "mismatch", "corners", "lengths")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("tables", nargs="*", help=f"any of {', '.join(TABLES)}; all of them when none is named")
+    parser.add_argument("--out", default="/tmp/tumo_lsup_1_sizing", help="folder for the decks and logs")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice processes at once")
+    parser.add_argument("--diffusion", action="store_true",
+                        help="give every device the drain and source areas of the xschem template")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the log of an identical deck from an earlier run instead of running it again")
+    parser.add_argument("--markdown", help="write the tables to this file as well as to stdout")
+    args = parser.parse_args()
+    unknown = [table for table in args.tables if table not in TABLES]
+    if unknown:
+        parser.error(f"no table named {', '.join(unknown)}")
+
+    folder = pathlib.Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    if schematic_sizes() != DRAWN:
+        print(f"note: {SCHEMATIC.relative_to(ROOT)} no longer holds the sizes of the row 'drawn'", file=sys.stderr)
+
+    sweep = Sweep(folder, args.jobs, args.reuse, args.diffusion)
+    parts = []
+
+    def emit(title, table):
+        parts.append(f"## {title}\n\n{table}")
+        print(parts[-1] + "\n", flush=True)
+
+    for table in args.tables or TABLES:
+        if table == "candidates":
+            emit("Candidates", candidates_table(sweep, CANDIDATES))
+        elif table == "pulldown":
+            for label, base, name, widths in PULL_DOWNS:
+                emit(f"{name} of the {label}", pull_down_table(sweep, base, name, widths))
+        elif table == "fault":
+            for label, base, name, width in FAULTS:
+                emit(f"Fault copy of the {label}, {name} at {width:g} um", fault_table(sweep, base, name, width))
+        elif table == "mismatch":
+            emit("Mismatch samples", mismatch_table(sweep, MISMATCH))
+        elif table == "corners":
+            emit("The drawn sizes at every corner", corners_table(sweep, DRAWN))
+        elif table == "lengths":
+            emit("Drain current against channel length, drawn sizes", lengths_table(sweep, DRAWN))
+    if args.markdown:
+        pathlib.Path(args.markdown).write_text("\n\n".join(parts) + "\n")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
