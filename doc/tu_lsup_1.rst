@@ -184,9 +184,9 @@ The island's n-tap is the only tap inside a tumo cell. The kit's tap cell
 ties the VPWR band and the substrate from beside the cell, but nothing
 outside the cell can reach the island, so it carries its own tap on VDDL.
 
-The island leaves no room for NMOS above 0.965 um near the cell sides, where
-a kit neighbour's n-well reaches 0.19 um into the cell. Xin_n therefore sits
-low at the left, and Xdown_q, an lvt device, sits right of the island with
+Near the cell sides, where a kit neighbour's n-well reaches 0.19 um into the
+cell, no n+ diffusion may rise above 0.965 um. Xin_n therefore sits low at
+the left, and Xdown_q, an lvt device, sits right of the island with
 its diffusion starting at 0.37 um so that its lvtn marker stays 0.19 um from
 the VGND edge. Two nets cross the VPWR rail, where li1 and met1 are taken by
 the rail. A crosses on a poly line from the fingers of Xdown_q_b down to the

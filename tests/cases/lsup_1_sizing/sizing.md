@@ -198,7 +198,7 @@ The delay row is the one with least room. The A-fall edge sets it, and the stage
 - Xout_p at L = 0.18 um cuts the sleep current from 453.1 to 270.1 pA for 5.3 ps. The sleep row has ten times its figure to spare, so the length is not taken.
 - Xin_p as two fingers of 0.48 um would give 336.2 ps, but the sweep has not shown that they fit the island with its n-tap, so the row is marked and not taken.
 
-On the bare schematic the drawn sizes meet every row, with 0.512 ns at fs_lo and −40 °C (0.635 ns in the worst of ten mismatch samples) against 3 ns, 378.8 ps at ss_100 against 600 ps and 494.4 pA at ff_100 against 5000 pA. They are confirmed. Their five fingers of Xdown_q_b cost delay against one finger of 2.0 um. With the same Xin_p, Xup_q_b and Xout_n, one finger gives 348.3 ps against 378.8 ps (412.6 against 460.5 ps with drain and source areas) and 453.1 against 494.4 pA, because 3.65 um of off NMOS loads q_b. The fingers are there because one finger of 2.0 um has not been shown to fit beside the island. Narrow fingers are also weaker at a gate drive of 1.00 V. Five fingers of 0.6 um (3.0 um in all) take 1.803 ns on the A-rise edge at fs_lo and −40 °C, where one finger of 2.0 um takes 0.299 ns.
+On the bare schematic the drawn sizes meet every row, with 0.512 ns at fs_lo and −40 °C (0.635 ns in the worst of ten mismatch samples) against 3 ns, 378.8 ps at ss_100 against 600 ps and 494.4 pA at ff_100 against 5000 pA, and they are kept. Their five fingers of Xdown_q_b cost delay against one finger of 2.0 um. With the same Xin_p, Xup_q_b and Xout_n, one finger gives 348.3 ps against 378.8 ps (412.6 against 460.5 ps with drain and source areas) and 453.1 against 494.4 pA, because 3.65 um of off NMOS loads q_b. The fingers are there because one finger of 2.0 um does not fit beside the island in the drawn layout. Narrow fingers are also weaker at a gate drive of 1.00 V. Five fingers of 0.6 um (3.0 um in all) take 1.803 ns on the A-rise edge at fs_lo and −40 °C, where one finger of 2.0 um takes 0.299 ns.
 
 The cell's page reports 580.0 ps at ss_100 on the extracted netlist, so the delay row has little room left after wiring. The changes to the drawn sizes in the next table buy delay, and each moves the A-rise fight towards its limit.
 
