@@ -132,7 +132,6 @@ CellSource parse_cell(const std::string& content, const std::string& path) {
         if (cell.rows != 2) r.fail("island", "only a two-row cell has an island");
         const auto& t = *node.as_table();
         r.only(t, "island", {"rect", "band", "tap", "tap_cuts", "supply"});
-        cell.has_island = true;
         cell.island.rect = r.rect(t["rect"].node(), "island.rect");
         cell.island.band = r.length(t, "band", "island");
         cell.island.tap = r.point(t["tap"].node(), "island.tap");

@@ -76,7 +76,6 @@ struct CellSource {
     std::string schematic;  // resolved against the .cell file's folder
     int sites = 0;
     int rows = 1;
-    bool has_island = false;
     IslandSource island;
     std::vector<StripSource> strips;
     std::vector<GateSource> gates;

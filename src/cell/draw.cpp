@@ -42,13 +42,6 @@ struct RowSpec {
     std::vector<std::pair<std::string, Coord>> straps;
 };
 
-std::string um(Coord nm) {
-    std::string text = std::to_string(to_um(nm));
-    while (text.size() > 1 && text.back() == '0') text.pop_back();
-    if (!text.empty() && text.back() == '.') text.pop_back();
-    return text;
-}
-
 RowSpec row_spec(const std::string& name, const CellSource& src) {
     Coord clear = li1_rail / 2 + li_space + li_over_licon_end;
     Coord band = src.island.band;
@@ -132,7 +125,7 @@ Region threshold_marker(const std::vector<const Placed*>& marked, const std::vec
         opening = std::max(opening, g->gate_poly.y1 - poly_endcap + threshold_over_gate);
     }
     if (!plain.empty() && top - opening < threshold_width)
-        fail("a standard-threshold p gate ends above " + um(top - threshold_width - threshold_over_gate) +
+        fail("a standard-threshold p gate ends above " + um_text(top - threshold_width - threshold_over_gate) +
              " um, which leaves no legal hvtp bridge over it; lower its strip's edge");
     Region marker({{0, bottom, width, top}});
     for (const auto& [a, b] : marker_spans(spans, width)) marker = marker - Region({{a, bottom, b, opening}});
@@ -242,7 +235,7 @@ DrawnCell draw_cell(const CellSource& src) {
             Coord lo = spec.grows_down ? e - d->w : e;
             Coord hi = spec.grows_down ? e : e + d->w;
             if (lo < spec.low || hi > spec.high)
-                fail(where + ": " + d->name + " leaves the " + s.row + " row, which runs from " + um(spec.low) + " to " + um(spec.high) + " um");
+                fail(where + ": " + d->name + " leaves the " + s.row + " row, which runs from " + um_text(spec.low) + " to " + um_text(spec.high) + " um");
             strip.gates.push_back({parse_fet_type(d->model), d->w, d->l, s.x[k], e});
         }
         for (std::size_t k = 0; k < nodes.size(); ++k) {
@@ -337,7 +330,7 @@ DrawnCell draw_cell(const CellSource& src) {
                 for (const auto& [m, q] : placed) {
                     Coord need = q.type == FetType::pfet_01v8_hvt ? 740 : is_lvt(q.type) ? 0 : 360;
                     if (need && separation(gate_area(p.gate_poly), gate_area(q.gate_poly)) < need)
-                        fail("lvt " + n + " comes within " + um(need) + " um of " + m);
+                        fail("lvt " + n + " comes within " + um_text(need) + " um of " + m);
                 }
                 continue;
             }
@@ -347,8 +340,7 @@ DrawnCell draw_cell(const CellSource& src) {
 
         // half the marker spacing at every edge keeps two cells' markers 0.38 um apart (lvtn.2)
         for (auto& b : boxes) {
-            if (b.width() < threshold_width) b = b.grown((threshold_width - b.width() + 2 * grid - 1) / (2 * grid) * grid, 0);
-            if (b.height() < threshold_width) b = b.grown(0, (threshold_width - b.height() + 2 * grid - 1) / (2 * grid) * grid);
+            b = at_least(b, threshold_width);
             Coord half = threshold_width / 2;
             if (b.x0 < half || b.x1 > width - half || b.y0 < half || b.y1 > cell_height - half)
                 fail("an lvtn marker comes within 0.19 um of the cell's edge; move its devices inwards");
@@ -384,10 +376,7 @@ DrawnCell draw_cell(const CellSource& src) {
 
         Region psdm;
         for (const auto& d : island_diffusions) {
-            Rect r = d.grown(implant_over_diff);
-            if (r.width() < implant_width) r = r.grown((implant_width - r.width() + 2 * grid - 1) / (2 * grid) * grid, 0);
-            if (r.height() < implant_width) r = r.grown(0, (implant_width - r.height() + 2 * grid - 1) / (2 * grid) * grid);
-            psdm.add(r);
+            psdm.add(at_least(d.grown(implant_over_diff), implant_width));
         }
         if (!(psdm & tap_implant).empty()) fail("island: the n-tap's nsdm meets the psdm of the island's p+ diffusion");
         Region nsdm({{0, -row::implant_overhang, width, row::rail_psdm_bottom}});

@@ -9,13 +9,6 @@ using namespace row;
 
 namespace {
 
-std::string um(Coord nm) {
-    std::string text = std::to_string(to_um(nm));
-    while (text.size() > 1 && text.back() == '0') text.pop_back();
-    if (!text.empty() && text.back() == '.') text.pop_back();
-    return text;
-}
-
 void add_rail(Layout& layout, Coord width, Coord y, int sites) {
     layout.add("met1", {0, y - met1_rail / 2, width, y + met1_rail / 2});
     layout.add("li1", {0, y - li1_rail / 2, width, y + li1_rail / 2});
@@ -82,19 +75,19 @@ void add_double_row_template(Layout& layout, int sites, Coord band, int vpwr_por
 void check_island(const Rect& island, Coord band, int sites) {
     Coord w = sites * site_width;
     if (island.y0 < island_bottom_min)
-        throw std::runtime_error("the island starts at y = " + um(island.y0) +
+        throw std::runtime_error("the island starts at y = " + um_text(island.y0) +
                                  " um, below 0.635 um, so a flipped VDDL cell below comes closer than 1.27 um (nwell.2a)");
     if (island.x0 < island_side_min || w - island.x1 < island_side_min)
-        throw std::runtime_error("the island comes within " + um(std::min(island.x0, w - island.x1)) +
+        throw std::runtime_error("the island comes within " + um_text(std::min(island.x0, w - island.x1)) +
                                  " um of a cell side, under 1.46 um, so a neighbour's n-well comes closer than 1.27 um (nwell.2a)");
     if (island.width() < island_size_min || island.height() < island_size_min)
-        throw std::runtime_error("the island is " + um(island.width()) + " by " + um(island.height()) +
+        throw std::runtime_error("the island is " + um_text(island.width()) + " by " + um_text(island.height()) +
                                  " um, under 0.84 um (nwell.1)");
     if (band - island.y1 < island_to_band)
-        throw std::runtime_error("the VPWR band starts " + um(band - island.y1) +
+        throw std::runtime_error("the VPWR band starts " + um_text(band - island.y1) +
                                  " um above the island, under 1.27 um (nwell.2a)");
     if (band_top - band < island_size_min)
-        throw std::runtime_error("the VPWR band is " + um(band_top - band) + " um tall, under 0.84 um (nwell.1)");
+        throw std::runtime_error("the VPWR band is " + um_text(band_top - band) + " um tall, under 0.84 um (nwell.1)");
 }
 
 }

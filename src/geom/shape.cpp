@@ -2,6 +2,29 @@
 
 namespace tumo {
 
+Rect at_least(Rect r, Coord size) {
+    if (r.width() < size) {
+        Coord extra = size - r.width();
+        Coord left = extra / 2 / grid * grid;
+        r.x0 -= left;
+        r.x1 += extra - left;
+    }
+    if (r.height() < size) {
+        Coord extra = size - r.height();
+        Coord below = extra / 2 / grid * grid;
+        r.y0 -= below;
+        r.y1 += extra - below;
+    }
+    return r;
+}
+
+std::string um_text(Coord nm) {
+    std::string text = std::to_string(to_um(nm));
+    while (text.size() > 1 && text.back() == '0') text.pop_back();
+    if (!text.empty() && text.back() == '.') text.pop_back();
+    return text;
+}
+
 void check_grid(const Layout& layout) {
     auto check = [&](Coord c, const std::string& where) {
         if (!on_grid(c))

@@ -111,6 +111,12 @@ struct Layout {
     }
 };
 
+// Grows a box about its centre to at least `size` in width and height, on the grid.
+Rect at_least(Rect r, Coord size);
+
+// A length in um for messages, without trailing zeros: 635 gives "0.635".
+std::string um_text(Coord nm);
+
 // Throws if any coordinate is off the manufacturing grid.
 void check_grid(const Layout& layout);
 

@@ -25,23 +25,6 @@ Coord snap_down(Coord v) {
     return r < 0 ? v - r - grid : v - r;
 }
 
-// grows a box to a minimum width and height about its centre, on the grid
-Rect at_least(Rect r, Coord size) {
-    if (r.width() < size) {
-        Coord extra = size - r.width();
-        Coord left = snap_down(extra / 2);
-        r.x0 -= left;
-        r.x1 += extra - left;
-    }
-    if (r.height() < size) {
-        Coord extra = size - r.height();
-        Coord below = snap_down(extra / 2);
-        r.y0 -= below;
-        r.y1 += extra - below;
-    }
-    return r;
-}
-
 }
 
 FetType parse_fet_type(const std::string& name) {

@@ -12,23 +12,6 @@ namespace {
 
 Coord cut_span(int count) { return count * licon + (count - 1) * licon_space; }
 
-// grows a box about its centre to a minimum width and height, on the grid
-Rect at_least(Rect r, Coord size) {
-    if (r.width() < size) {
-        Coord extra = size - r.width();
-        Coord left = extra / 2 / grid * grid;
-        r.x0 -= left;
-        r.x1 += extra - left;
-    }
-    if (r.height() < size) {
-        Coord extra = size - r.height();
-        Coord below = extra / 2 / grid * grid;
-        r.y0 -= below;
-        r.y1 += extra - below;
-    }
-    return r;
-}
-
 }
 
 TapType parse_tap_type(const std::string& name) {

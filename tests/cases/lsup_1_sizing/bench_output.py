@@ -1,4 +1,5 @@
 import re
+import subprocess
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 NO_FLIP = "X did not follow A on both edges"
@@ -6,6 +7,22 @@ NO_FLIP = "X did not follow A on both edges"
 
 class BenchOutputError(Exception):
     pass
+
+
+def run_deck(folder, name, deck, timeout):
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchOutputError(f"ngspice did not run on {path}: {error}")
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        raise BenchOutputError(f"ngspice exited with {result.returncode} on {path}, see {log}")
+    return output
 
 
 def read_figures(output, where):

@@ -1,11 +1,10 @@
 import argparse
 import pathlib
 import re
-import subprocess
 import sys
 from functools import partial
 
-from bench_output import BenchOutputError, read_figures
+from bench_output import BenchOutputError, read_figures, run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parents[3]
 
@@ -101,22 +100,11 @@ def run(folder, name, bench, stand_in):
     levels = LEVELS[bench.stem]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join([lines[0], f".param vdd={levels['vdd']} vddl={levels['vddl']}",
-                               stand_in.rstrip()] + lines[1:]) + "\n")
+    deck = "\n".join([lines[0], f".param vdd={levels['vdd']} vddl={levels['vddl']}",
+                      stand_in.rstrip()] + lines[1:]) + "\n"
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                timeout=120)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise RunFailure(f"ngspice did not run on {deck}: {error}")
-    output = result.stdout + result.stderr
-    log = folder / f"{name}.log"
-    log.write_text(output)
-    if result.returncode != 0:
-        raise RunFailure(f"ngspice exited with {result.returncode} on {deck}, see {log}")
-
-    try:
-        return read_figures(output, f"{deck}, see {log}")
+        output = run_deck(folder, name, deck, 120)
+        return read_figures(output, f"{folder / name}.sp, see {folder / name}.log")
     except BenchOutputError as error:
         raise RunFailure(str(error))
 

@@ -3,13 +3,12 @@ import hashlib
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import tomllib
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 
-from bench_output import NUMBER, BenchOutputError, read_figures
+from bench_output import NUMBER, BenchOutputError, read_figures, run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parents[3]
 LIMITS = ROOT / "signoff/tumo.limits.toml"
@@ -273,16 +272,10 @@ class Sweep:
         log = self.folder / f"{name}.log"
         if self.reuse and path.exists() and path.read_text() == deck and log.exists():
             return parse(bench, log.read_text(), path, entry)
-        path.write_text(deck)
         try:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True,
-                                    text=True, timeout=600)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise SystemExit(f"ngspice did not run on {path}: {error}")
-        output = result.stdout + result.stderr
-        log.write_text(output)
-        if result.returncode != 0:
-            raise SystemExit(f"ngspice exited with {result.returncode} on {path}")
+            output = run_deck(self.folder, name, deck, 600)
+        except BenchOutputError as error:
+            raise SystemExit(str(error))
         return parse(bench, output, path, entry)
 
 
@@ -521,15 +514,11 @@ def lengths_table(sweep, sizes):
 
 def run_plain(folder, name, deck):
     path = folder / f"{name}.sp"
-    path.write_text(deck)
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SystemExit(f"ngspice did not run on {path}: {error}")
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0 or re.search(r"error", output, re.I):
+        output = run_deck(folder, name, deck, 600)
+    except BenchOutputError as error:
+        raise SystemExit(str(error))
+    if re.search(r"error", output, re.I):
         raise SystemExit(f"ngspice failed on {path}, see {folder / (name + '.log')}")
     values = {}
     for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", output, re.M):
