@@ -119,7 +119,7 @@ pair of rows and may be mirrored side to side.
    * - hvtp
      - from 2.72 to 4.19 um over the band, opened from below around a standard-threshold PMOS
    * - lvtn
-     - 0.18 um around each lvt gate, 0.19 um clear of every edge of the cell
+     - 0.18 um around each lvt gate, 0.19 um clear of every edge of the cell, and 0.415 um from any other gate beside it in the source-drain direction (lvtn.3b)
    * - tap
      - the island's n-tap, from ``tumo pcell tap``, on VDDL
    * - met2

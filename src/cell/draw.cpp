@@ -310,7 +310,8 @@ DrawnCell draw_cell(const CellSource& src) {
 
     // Low-threshold markers enclose their gates by 0.18 um, merge where they
     // would come closer than 0.38 um, and keep clear of every other gate by the
-    // kit's 0.36 um (lvtn.3a), and of hvt gates by 0.74 um (lvtn.9).
+    // kit's 0.36 um (lvtn.3a), of a gate beside them in the source-drain
+    // direction by 0.415 um (lvtn.3b), and of hvt gates by 0.74 um (lvtn.9).
     {
         std::vector<Rect> boxes;
         for (const auto& [n, p] : placed)
@@ -326,16 +327,23 @@ DrawnCell draw_cell(const CellSource& src) {
                     }
         }
         for (const auto& [n, p] : placed) {
-            if (is_lvt(p.type)) {
-                for (const auto& [m, q] : placed) {
-                    Coord need = q.type == FetType::pfet_01v8_hvt ? 740 : is_lvt(q.type) ? 0 : 360;
-                    if (need && separation(gate_area(p.gate_poly), gate_area(q.gate_poly)) < need)
-                        fail("lvt " + n + " comes within " + um_text(need) + " um of " + m);
-                }
-                continue;
+            if (!is_lvt(p.type)) continue;
+            for (const auto& [m, q] : placed) {
+                Coord need = q.type == FetType::pfet_01v8_hvt ? 740 : is_lvt(q.type) ? 0 : 360;
+                if (need && separation(gate_area(p.gate_poly), gate_area(q.gate_poly)) < need)
+                    fail("lvt " + n + " comes within " + um_text(need) + " um of " + m);
             }
-            for (const auto& b : boxes)
-                if (b.overlaps(gate_area(p.gate_poly))) fail("the lvtn marker reaches the gate of " + n);
+        }
+        for (const auto& [n, p] : placed) {
+            if (is_lvt(p.type)) continue;
+            Rect gate = gate_area(p.gate_poly);
+            for (const auto& b : boxes) {
+                if (b.overlaps(gate)) fail("the lvtn marker reaches the gate of " + n);
+                // Magic's deck also holds the marker 0.415 um from a gate beside it in the source-drain direction
+                bool beside = gate.y0 < b.y1 && gate.y1 > b.y0;
+                if (beside && std::max(gate.x0 - b.x1, b.x0 - gate.x1) < 415)
+                    fail("the lvtn marker comes within 0.415 um of " + n + " in its source-drain direction (lvtn.3b)");
+            }
         }
 
         // half the marker spacing at every edge keeps two cells' markers 0.38 um apart (lvtn.2)

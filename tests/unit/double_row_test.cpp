@@ -127,6 +127,21 @@ TEST(DoubleRowSource, LvtNearAnHvtGateIsRefused) {
     expect_refused([&] { draw_cell(read_cell(cell)); }, "lvt Xup_q_b comes within 0.74 um of Xup_q");
 }
 
+TEST(DoubleRowSource, LvtnBesideAStandardGateAtTheLimitPassesAndJustInsideFails) {
+    // the standard gate sits 0.415 um from the lvtn marker in the source-drain direction (lvtn.3b)
+    const std::string path = std::string(TUMO_SOURCE_DIR) + "/tests/cases/cell_sources/lvtn_beside/tu_lvtn_beside.cell";
+    const std::string text = read_text(path);
+    EXPECT_NO_THROW(draw_cell(parse_cell(text, path)));
+    expect_refused([&] { draw_cell(parse_cell(replaced(text, "x = [4.01, 4.755]", "x = [4.01, 4.75]"), path)); },
+                   "within 0.415 um of Xplain in its source-drain direction (lvtn.3b)");
+
+    // the same with the standard gate on the marker's left
+    const std::string swapped = replaced(text, "devices = [\"Xlow\", \"Xplain\"]", "devices = [\"Xplain\", \"Xlow\"]");
+    EXPECT_NO_THROW(draw_cell(parse_cell(swapped, path)));
+    expect_refused([&] { draw_cell(parse_cell(replaced(swapped, "x = [4.01, 4.755]", "x = [4.01, 4.75]"), path)); },
+                   "within 0.415 um of Xplain in its source-drain direction (lvtn.3b)");
+}
+
 // drawing
 
 TEST(DoubleRow, BoundaryRailsAndBand) {
