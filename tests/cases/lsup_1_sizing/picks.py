@@ -1,21 +1,10 @@
-import argparse
 import pathlib
-import re
 import sys
 from functools import partial
 
-from bench_output import BenchOutputError, read_figures, run_deck
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-ROOT = pathlib.Path(__file__).resolve().parents[3]
-
-
-class RunFailure(Exception):
-    pass
-
-
-class WrongPick(Exception):
-    pass
-
+from picks_support import RunFailure, WrongPick, close, main, need, outcomes, run_stand_in  # noqa: E402
 
 # X follows A through an XSPICE buffer whose rise and fall delays the case sets
 FOLLOW = """.subckt tu_lsup_1 A X VPWR VGND VPB VNB VDDL
@@ -81,38 +70,8 @@ SLEEP_CASES = [
 ]
 
 
-def report(good, text):
-    print(f"{'ok' if good else 'FAIL':4}  {text}")
-
-
-def close(value, expected, tolerance):
-    return abs(value - expected) <= tolerance
-
-
 def run(folder, name, bench, stand_in):
-    try:
-        lines = bench.read_text().splitlines()
-    except OSError as error:
-        raise RunFailure(f"cannot read {bench}: {error.strerror}")
-    if not lines:
-        raise RunFailure(f"{bench} is empty")
-
-    levels = LEVELS[bench.stem]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    deck = "\n".join([lines[0], f".param vdd={levels['vdd']} vddl={levels['vddl']}",
-                      stand_in.rstrip()] + lines[1:]) + "\n"
-    try:
-        output = run_deck(folder, name, deck, 120)
-        return read_figures(output, f"{folder / name}.sp, see {folder / name}.log")
-    except BenchOutputError as error:
-        raise RunFailure(str(error))
-
-
-def need(figures, names, bench):
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise RunFailure(f"{bench.name} printed no {', '.join(missing)}")
+    return run_stand_in(folder, name, bench, stand_in, LEVELS[bench.stem])[1]
 
 
 def edge_case(folder, bench, label, rise, fall):
@@ -179,21 +138,6 @@ def cases(benches):
                                                 currents=currents)
 
 
-def outcomes(folder, benches, prefix=""):
-    found = []
-    for label, case in cases(benches):
-        if not label.startswith(prefix):
-            continue
-        try:
-            found.append((label, case(folder), None))
-        except (RunFailure, WrongPick) as error:
-            found.append((label, None, error))
-    return found
-
-
-# Each copy changes one line of a bench and must then give a wrong answer in
-# at least one case. The replaced text must be found, or the copy would equal
-# the bench and its rejection would prove nothing.
 MUTANTS = [
     ("lsup_1_flip", "pick reversed", "(t_rise_ns + t_fall_ns + abs(t_rise_ns - t_fall_ns)) / 2",
      "(t_rise_ns + t_fall_ns - abs(t_rise_ns - t_fall_ns)) / 2"),
@@ -206,71 +150,5 @@ MUTANTS = [
     ("lsup_1_sleep", "VPB left out", "(-i(vpwr) - i(vpb))", "(-i(vpwr))"),
 ]
 
-
-def self_checks(folder, benches):
-    texts = {}
-    for name in LEVELS:
-        try:
-            texts[name] = (benches / f"{name}.sp").read_text()
-        except OSError as error:
-            report(False, f"cannot read {benches / (name + '.sp')} to copy it: {error.strerror}")
-    if len(texts) < len(LEVELS):
-        return ["benches that cannot be read cannot be copied"]
-
-    failures = []
-    for index, (name, change, original, replacement) in enumerate(MUTANTS):
-        text = texts[name]
-        if original not in text:
-            report(False, f"{name}.sp no longer holds {original!r}, so the copy with its {change} cannot be made")
-            failures.append(f"{name} has no line for its {change}")
-            continue
-        mutant = folder / f"mutant_{index}"
-        mutant.mkdir(parents=True, exist_ok=True)
-        (mutant / f"{name}.sp").write_text(text.replace(original, replacement))
-        found = outcomes(mutant, mutant, name)
-        caught = [f"{label}: {error}" for label, _, error in found if isinstance(error, WrongPick)]
-        other = [f"{label}: {error}" for label, _, error in found if isinstance(error, RunFailure)]
-        good = bool(caught) and not other
-        report(good, f"{name} with its {change}: {'; '.join(caught + other) if caught or other else 'not caught'}")
-        if not good:
-            failures.append(f"{name} with its {change}")
-
-    truncated = folder / "truncated"
-    truncated.mkdir(parents=True, exist_ok=True)
-    for name, text in texts.items():
-        lines = text.splitlines()
-        (truncated / f"{name}.sp").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
-    missing = folder / "no_such_folder"
-    if missing.exists():
-        raise SystemExit(f"{missing} exists, so it cannot stand for a missing bench folder")
-    for label, where in (("benches cut off halfway", truncated), ("a missing bench folder", missing)):
-        found = outcomes(folder / label.replace(" ", "_"), where)
-        caught = [error for _, _, error in found if error is not None]
-        good = len(caught) == len(found)
-        report(good, f"{label}: {len(caught)} of {len(found)} cases fail")
-        if not good:
-            failures.append(f"{label}: only {len(caught)} of {len(found)} cases fail")
-    return failures
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--benches", default=str(ROOT / "benches"))
-    parser.add_argument("--out", default="/tmp/tumo_lsup_1_picks")
-    args = parser.parse_args()
-    benches = pathlib.Path(args.benches)
-    folder = pathlib.Path(args.out)
-
-    failures = []
-    for label, result, error in outcomes(folder / "benches", benches):
-        report(error is None, f"{label}: {result or error}")
-        if error is not None:
-            failures.append(label)
-    failures += self_checks(folder, benches)
-    if failures:
-        print(f"{len(failures)} case(s) or self-check(s) failed")
-    return 1 if failures else 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(partial(outcomes, cases), LEVELS, MUTANTS, "/tmp/tumo_lsup_1_picks"))

@@ -1,26 +1,16 @@
-import argparse
-import hashlib
-import os
 import pathlib
 import re
 import sys
-import tomllib
-from collections import namedtuple
-from concurrent.futures import ThreadPoolExecutor
-
-from bench_output import NUMBER, BenchOutputError, read_figures, run_deck
+from functools import partial
 
 ROOT = pathlib.Path(__file__).resolve().parents[3]
-LIMITS = ROOT / "signoff/tumo.limits.toml"
-BENCHES = ROOT / "benches"
+sys.path.insert(0, str(ROOT / "tests/cases"))
+
+from sweep_support import (LIB, Device, bench_figures, bias_lines, both_edges_text, corners_head,  # noqa: E402
+                           corners_row, fight_text, flip_met, flip_text, length_currents, main, mismatch_table,
+                           require_figures, skew_head, skew_keys, write_subcircuit)
+
 SCHEMATIC = ROOT / "cells/tu_lsup_1.spice"
-LIB = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / \
-    "libs.tech/combined/sky130.lib.spice"
-
-# the settings of signoff's own runs, so that the figures can be compared digit for digit
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-
-Device = namedtuple("Device", "model w l nf copies", defaults=(1, 1))
 
 # in the order of cells/tu_lsup_1.spice, so that a mismatch sample draws as signoff's does
 NETS = {
@@ -190,22 +180,8 @@ def capacity(sizes):
     return "; ".join(misses) or "yes"
 
 
-# the xschem template for one finger
-def diffusion(w):
-    return f" ad={w * 0.29:.4g} as={w * 0.29:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}"
-
-
 def subcircuit(sizes, with_diffusion=False):
-    lines = [".subckt tu_lsup_1 A X VPWR VGND VPB VNB VDDL"]
-    for name, nets in NETS.items():
-        device = sizes[name]
-        extra = diffusion(device.w) if with_diffusion else ""
-        names = [name] if device.copies == 1 else [f"{name}{i + 1}" for i in range(device.copies)]
-        for instance in names:
-            lines.append(f"{instance} {nets} sky130_fd_pr__{device.model} L={device.l:g} W={device.w:g} "
-                         f"nf={device.nf} m=1{extra}")
-    lines.append(".ends")
-    return "\n".join(lines)
+    return write_subcircuit(".subckt tu_lsup_1 A X VPWR VGND VPB VNB VDDL", NETS, sizes, with_diffusion)
 
 
 def schematic_sizes():
@@ -227,58 +203,6 @@ def schematic_sizes():
     return found
 
 
-def corners():
-    limits = tomllib.loads(LIMITS.read_text())
-    table = {entry["name"]: entry for entry in limits["corner"]}
-    specs = {entry["name"]: entry for entry in limits["spec"]}
-    return table, specs
-
-
-class Sweep:
-    def __init__(self, folder, jobs, reuse, with_diffusion):
-        self.folder = folder
-        self.jobs = jobs
-        self.reuse = reuse
-        self.with_diffusion = with_diffusion
-        self.corners, self.specs = corners()
-        self.wanted = {}
-        self.results = {}
-
-    def key(self, bench, corner, temp, sizes, seed=None):
-        entry = self.corners[corner]
-        temp = entry["temp"] if temp is None else temp
-        body = (BENCHES / f"{bench}.sp").read_text().splitlines()[1:]
-        if seed is None:
-            head = [f"* {bench}, {corner} at {temp} C", f".lib {LIB} {entry['process']}"]
-        else:
-            head = [f"* {bench}, {corner} at {temp} C, mismatch sample {seed}", f".lib {LIB} {entry['process']}_mm",
-                    f".option seed={seed}"]
-        deck = "\n".join(head + [f".temp {temp}", f".param vdd={entry['vdd']} vddl={entry['params']['vddl']}",
-                                 subcircuit(sizes, self.with_diffusion)] + body) + "\n"
-        digest = hashlib.sha1(deck.encode()).hexdigest()[:10]
-        name = f"{bench}_{corner}_{str(temp).replace('-', 'm')}_{digest}"
-        self.wanted[name] = (bench, deck, entry)
-        return name
-
-    def run_all(self):
-        pending = [name for name in self.wanted if name not in self.results]
-        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            for name, figures in zip(pending, pool.map(self.simulate, pending)):
-                self.results[name] = figures
-
-    def simulate(self, name):
-        bench, deck, entry = self.wanted[name]
-        path = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        if self.reuse and path.exists() and path.read_text() == deck and log.exists():
-            return parse(bench, log.read_text(), path, entry)
-        try:
-            output = run_deck(self.folder, name, deck, 600)
-        except BenchOutputError as error:
-            raise SystemExit(str(error))
-        return parse(bench, output, path, entry)
-
-
 FIGURES = {
     "lsup_1_flip": ("t_rise_ns", "t_fall_ns", "t_max_ns"),
     "lsup_1_delay": ("t_rise_ps", "t_fall_ps", "t_max_ps"),
@@ -287,10 +211,7 @@ FIGURES = {
 
 
 def parse(bench, output, path, entry):
-    try:
-        figures, missed, said_no_flip = read_figures(output, path)
-    except BenchOutputError as error:
-        raise SystemExit(str(error))
+    figures, missed, said_no_flip = bench_figures(output, path)
 
     wanted = FIGURES[bench]
     present = [key for key in wanted if key in figures]
@@ -300,38 +221,10 @@ def parse(bench, output, path, entry):
         if not missed:
             raise SystemExit(f"{path}: no flip reported without a failed measure")
         return {"flip": False, "missed": missed}
-    if len(present) != len(wanted):
-        missing = [key for key in wanted if key not in figures]
-        raise SystemExit(f"{path}: {', '.join(missing)} not printed")
-    if missed:
-        raise SystemExit(f"{path}: {', '.join(missed)} failed although the bench printed its figures")
+    require_figures(path, figures, missed, wanted)
     if bench == "lsup_1_sleep" and abs(figures["x_v"]) > 0.1 * entry["vdd"]:
         raise SystemExit(f"{path}: X is at {figures['x_v']:.3f} V with A parked at 0")
     return {"flip": True, **figures}
-
-
-def flip_text(result, limit):
-    if not result["flip"]:
-        return "no flip, rise" if "t_rise" in result["missed"] else "no flip, fall"
-    edge = "rise" if result["t_rise_ns"] >= result["t_fall_ns"] else "fall"
-    text = f"{result['t_max_ns']:.3f} {edge}"
-    return text + ", over" if result["t_max_ns"] > limit else text
-
-
-def flip_met(result, limit):
-    return result["flip"] and result["t_max_ns"] <= limit
-
-
-def skew_keys(sweep, sizes):
-    temps = sweep.specs["lsup_1_flip"]["at"]["temp"]
-    return [sweep.key("lsup_1_flip", corner, temp, sizes) for corner in SKEWS for temp in temps]
-
-
-def skew_head(sweep):
-    return [f"{corner} {temp} °C (ns)" for corner in SKEWS for temp in sweep.specs["lsup_1_flip"]["at"]["temp"]]
-
-
-SKEWS = ["sf_lo", "fs_lo"]
 
 
 def candidates_table(sweep, rows):
@@ -339,20 +232,18 @@ def candidates_table(sweep, rows):
     delay = sweep.specs["lsup_1_delay"]
     sleep = sweep.specs["lsup_1_sleep"]
     delay_corner, sleep_corner = delay["corners"][0], sleep["corners"][0]
-    keys = [(skew_keys(sweep, sizes), sweep.key("lsup_1_delay", delay_corner, None, sizes),
+    keys = [(skew_keys(sweep, "lsup_1_flip", sizes), sweep.key("lsup_1_delay", delay_corner, None, sizes),
              sweep.key("lsup_1_sleep", sleep_corner, None, sizes), capacity(sizes)) for _, sizes in rows]
     sweep.run_all()
 
-    head = skew_head(sweep) + [f"fs_lo {min(flip['at']['temp'])} °C, A rise (ns)"]
+    head = skew_head(flip["at"]["temp"]) + [f"fs_lo {min(flip['at']['temp'])} °C, A rise (ns)"]
     lines = ["| candidate | within capacity | " + " | ".join(head) +
              f" | {delay_corner} rise (ps) | {delay_corner} fall (ps) | {delay_corner} delay (ps) "
              f"| {sleep_corner} sleep (pA) | meets all three rows |",
              "|---" * (len(head) + 7) + "|"]
     for (label, _), (flips, delay_key, sleep_key, fits) in zip(rows, keys):
         flip_results = [sweep.results[key] for key in flips]
-        temps = flip["at"]["temp"]
-        coldest = flip_results[SKEWS.index("fs_lo") * len(temps) + temps.index(min(temps))]
-        fight = f"{coldest['t_rise_ns']:.3f}" if coldest["flip"] else flip_text(coldest, flip["max"])
+        fight = fight_text(flip_results, flip["at"]["temp"], flip["max"])
         delay_result = sweep.results[delay_key]
         sleep_result = sweep.results[sleep_key]
         if delay_result["flip"]:
@@ -371,12 +262,13 @@ def candidates_table(sweep, rows):
 
 def pull_down_table(sweep, base, name, widths):
     flip = sweep.specs["lsup_1_flip"]
-    rows = [(width, skew_keys(sweep, {**base, name: base[name]._replace(w=width)})) for width in widths]
+    rows = [(width, skew_keys(sweep, "lsup_1_flip", {**base, name: base[name]._replace(w=width)}))
+            for width in widths]
     sweep.run_all()
 
     device = base[name]
     unit = f"W of each of {device.copies} fingers (um)" if device.copies > 1 else "W (um)"
-    head = skew_head(sweep)
+    head = skew_head(flip["at"]["temp"])
     lines = [f"| {name} {unit} | " + " | ".join(head) + " |", "|---" * (len(head) + 1) + "|"]
     for width, keys in rows:
         lines.append(f"| {width:g} | " + " | ".join(flip_text(sweep.results[k], flip["max"]) for k in keys) + " |")
@@ -409,45 +301,14 @@ def corners_table(sweep, sizes):
     sleep_keys = {corner: sweep.key("lsup_1_sleep", corner, None, sizes) for corner in sweep.corners}
     sweep.run_all()
 
-    lines = ["| corner | VPWR (V) | VDDL (V) | temp (°C) | " +
-             " | ".join(f"flip {t} °C, rise / fall (ns)" for t in temps) +
-             " | delay, rise / fall (ps) | sleep, VPWR and VPB / VDDL (pA) | sleep (pA) |",
-             "|---" * (len(temps) + 7) + "|"]
+    lines = corners_head(temps, ["delay, rise / fall (ps)", "sleep, VPWR and VPB / VDDL (pA)", "sleep (pA)"])
     for corner, entry in sweep.corners.items():
-        flips = []
-        for key in flip_keys[corner]:
-            result = sweep.results[key]
-            flips.append(f"{result['t_rise_ns']:.3f} / {result['t_fall_ns']:.3f}" if result["flip"]
-                         else flip_text(result, flip["max"]))
+        flips = [both_edges_text(sweep.results[key], flip["max"]) for key in flip_keys[corner]]
         delay = sweep.results[delay_keys[corner]]
         sleep = sweep.results[sleep_keys[corner]]
         delay_cell = f"{delay['t_rise_ps']:.1f} / {delay['t_fall_ps']:.1f}" if delay["flip"] else "no flip"
-        lines.append(f"| {corner} | {entry['vdd']:.2f} | {entry['params']['vddl']:.2f} | {entry['temp']} | " +
-                     " | ".join(flips) + f" | {delay_cell} | {sleep['i_vpwr_pa']:.1f} / {sleep['i_vddl_pa']:.1f} "
-                     f"| {sleep['i_max_pa']:.1f} |")
-    return "\n".join(lines)
-
-
-def mismatch_table(sweep, rows):
-    spec = sweep.specs["lsup_1_flip_mc"]
-    seeds = range(1, spec["samples"] + 1)
-    keys = [{corner: [sweep.key("lsup_1_flip", corner, None, sizes, seed) for seed in seeds]
-             for corner in spec["corners"]} for _, sizes in rows]
-    sweep.run_all()
-
-    temps = {corner: sweep.corners[corner]["temp"] for corner in spec["corners"]}
-    lines = ["| candidate | " + " | ".join(f"{corner} {temps[corner]} °C, least to worst (ns) | {corner} misses"
-                                         for corner in spec["corners"]) + " |",
-             "|---" * (2 * len(spec["corners"]) + 1) + "|"]
-    for (label, _), by_corner in zip(rows, keys):
-        cells = []
-        for corner in spec["corners"]:
-            results = [sweep.results[key] for key in by_corner[corner]]
-            times = [r["t_max_ns"] for r in results if r["flip"]]
-            misses = sum(1 for r in results if not flip_met(r, spec["max"]))
-            cells.append(f"{min(times):.3f} to {max(times):.3f}" if times else "none flips")
-            cells.append(f"{misses} of {len(results)}")
-        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+        lines.append(corners_row(corner, entry, flips, [delay_cell, f"{sleep['i_vpwr_pa']:.1f} / "
+                                                        f"{sleep['i_vddl_pa']:.1f}", f"{sleep['i_max_pa']:.1f}"]))
     return "\n".join(lines)
 
 
@@ -463,14 +324,11 @@ def binned(device, length):
 
 # each device of the cell alone, its gate and drain at the levels they reach in the cell
 def lengths_table(sweep, sizes):
-    lines = ["| device | model | W (um) | corner | Vgs, Vds (V) | " +
-             " | ".join(f"L {length:g}" for length in LENGTHS) + " | used L | falls from the used L to the next |",
-             "|---" * (len(LENGTHS) + 7) + "|"]
+    points = []
     for corner, temp in LENGTH_CORNERS:
         entry = sweep.corners[corner]
         temp = entry["temp"] if temp is None else temp
-        where = f"{corner} {temp} °C"
-        text = [f"* drain current against L at {where}", f".lib {LIB} {entry['process']}", f".temp {temp}"]
+        text = [f"* drain current against L at {corner} {temp} °C", f".lib {LIB} {entry['process']}", f".temp {temp}"]
         tags = []
         for name, device in sizes.items():
             gate, drain = levels(name, entry)
@@ -478,30 +336,23 @@ def lengths_table(sweep, sizes):
                 if not binned(device, length):
                     continue
                 tag = f"{name.lower()}_{index}"
-                if device.model.startswith("pfet"):
-                    text += [f"vs_{tag} s_{tag} 0 {drain}", f"vg_{tag} g_{tag} 0 {drain - gate}",
-                             f"x_{tag} 0 g_{tag} s_{tag} s_{tag} sky130_fd_pr__{device.model} "
-                             f"L={length} W={device.w:g} nf=1"]
-                else:
-                    text += [f"vs_{tag} s_{tag} 0 {drain}", f"vg_{tag} g_{tag} 0 {gate}",
-                             f"x_{tag} s_{tag} g_{tag} 0 0 sky130_fd_pr__{device.model} "
-                             f"L={length} W={device.w:g} nf=1"]
+                text += bias_lines(tag, device, length, gate, drain)
                 tags.append(tag)
         text += [".control", "op"] + [f"let i_{tag}_ua = abs(i(vs_{tag})) * 1e6" for tag in tags]
         text += [f"print i_{tag}_ua" for tag in tags] + [".endc", ".end"]
-        deck = "\n".join(text) + "\n"
-        values = run_plain(sweep.folder, f"lengths_{corner}_{str(temp).replace('-', 'm')}", deck)
+        deck = sweep.plain(f"lengths_{corner}_{str(temp).replace('-', 'm')}", "\n".join(text) + "\n")
+        points.append((corner, entry, temp, deck))
+    sweep.run_all()
+
+    lines = ["| device | model | W (um) | corner | Vgs, Vds (V) | " +
+             " | ".join(f"L {length:g}" for length in LENGTHS) + " | used L | falls from the used L to the next |",
+             "|---" * (len(LENGTHS) + 7) + "|"]
+    for corner, entry, temp, deck in points:
+        where = f"{corner} {temp} °C"
+        values = sweep.results[deck]
         for name, device in sizes.items():
             gate, drain = levels(name, entry)
-            currents = []
-            for index, length in enumerate(LENGTHS):
-                key = f"i_{name.lower()}_{index}_ua"
-                if not binned(device, length):
-                    currents.append(None)
-                elif key not in values:
-                    raise SystemExit(f"lengths at {where}: {key} not printed")
-                else:
-                    currents.append(values[key])
+            currents = length_currents(values, name, device, LENGTHS, binned, where, suffix="_ua")
             used = LENGTHS.index(device.l)
             start = next(i for i, value in enumerate(currents) if value is not None)
             run = currents[start:used + 2]
@@ -512,71 +363,22 @@ def lengths_table(sweep, sizes):
     return "\n".join(lines)
 
 
-def run_plain(folder, name, deck):
-    path = folder / f"{name}.sp"
-    try:
-        output = run_deck(folder, name, deck, 600)
-    except BenchOutputError as error:
-        raise SystemExit(str(error))
-    if re.search(r"error", output, re.I):
-        raise SystemExit(f"ngspice failed on {path}, see {folder / (name + '.log')}")
-    values = {}
-    for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", output, re.M):
-        if key in values or not NUMBER.fullmatch(value):
-            raise SystemExit(f"{path}: {key} printed twice or as {value!r}")
-        values[key] = float(value)
-    return values
-
-
-TABLES = ("candidates", "pulldown", "fault", "mismatch", "corners", "lengths")
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("tables", nargs="*", help=f"any of {', '.join(TABLES)}; all of them when none is named")
-    parser.add_argument("--out", default="/tmp/tumo_lsup_1_sizing", help="folder for the decks and logs")
-    parser.add_argument("--jobs", type=int, default=3, help="ngspice processes at once")
-    parser.add_argument("--diffusion", action="store_true",
-                        help="give every device the drain and source areas of the xschem template")
-    parser.add_argument("--reuse", action="store_true",
-                        help="read the log of an identical deck from an earlier run instead of running it again")
-    parser.add_argument("--markdown", help="write the tables to this file as well as to stdout")
-    args = parser.parse_args()
-    unknown = [table for table in args.tables if table not in TABLES]
-    if unknown:
-        parser.error(f"no table named {', '.join(unknown)}")
-
-    folder = pathlib.Path(args.out)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+def schematic_note():
     if schematic_sizes() != DRAWN:
-        print(f"note: {SCHEMATIC.relative_to(ROOT)} no longer holds the sizes of the row 'drawn'", file=sys.stderr)
+        return f"note: {SCHEMATIC.relative_to(ROOT)} no longer holds the sizes of the row 'drawn'"
+    return None
 
-    sweep = Sweep(folder, args.jobs, args.reuse, args.diffusion)
-    parts = []
 
-    def emit(title, table):
-        parts.append(f"## {title}\n\n{table}")
-        print(parts[-1] + "\n", flush=True)
-
-    for table in args.tables or TABLES:
-        if table == "candidates":
-            emit("Candidates", candidates_table(sweep, CANDIDATES))
-        elif table == "pulldown":
-            for label, base, name, widths in PULL_DOWNS:
-                emit(f"{name} of the {label}", pull_down_table(sweep, base, name, widths))
-        elif table == "fault":
-            for label, base, name, width in FAULTS:
-                emit(f"Fault copy of the {label}, {name} at {width:g} um", fault_table(sweep, base, name, width))
-        elif table == "mismatch":
-            emit("Mismatch samples", mismatch_table(sweep, MISMATCH))
-        elif table == "corners":
-            emit("The drawn sizes at every corner", corners_table(sweep, DRAWN))
-        elif table == "lengths":
-            emit("Drain current against channel length, drawn sizes", lengths_table(sweep, DRAWN))
-    if args.markdown:
-        pathlib.Path(args.markdown).write_text("\n\n".join(parts) + "\n")
-
+TABLES = {
+    "candidates": [("Candidates", partial(candidates_table, rows=CANDIDATES))],
+    "pulldown": [(f"{name} of the {label}", partial(pull_down_table, base=base, name=name, widths=widths))
+                 for label, base, name, widths in PULL_DOWNS],
+    "fault": [(f"Fault copy of the {label}, {name} at {width:g} um",
+               partial(fault_table, base=base, name=name, width=width)) for label, base, name, width in FAULTS],
+    "mismatch": [("Mismatch samples", partial(mismatch_table, rows=MISMATCH, bench="lsup_1_flip"))],
+    "corners": [("The drawn sizes at every corner", partial(corners_table, sizes=DRAWN))],
+    "lengths": [("Drain current against channel length, drawn sizes", partial(lengths_table, sizes=DRAWN))],
+}
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(TABLES, subcircuit, parse, schematic_note, out="/tmp/tumo_lsup_1_sizing", jobs=3))

@@ -9,20 +9,25 @@ class BenchOutputError(Exception):
     pass
 
 
-def run_deck(folder, name, deck, timeout):
+# the deck and its log are left in the folder, whatever ngspice exits with
+def run_ngspice(folder, name, deck, timeout):
     path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
     path.write_text(deck)
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                                 timeout=timeout)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise BenchOutputError(f"ngspice did not run on {path}: {error}")
-    output = result.stdout + result.stderr
-    log.write_text(output)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    return result
+
+
+def run_deck(folder, name, deck, timeout):
+    result = run_ngspice(folder, name, deck, timeout)
     if result.returncode != 0:
-        raise BenchOutputError(f"ngspice exited with {result.returncode} on {path}, see {log}")
-    return output
+        raise BenchOutputError(f"ngspice exited with {result.returncode} on {folder / name}.sp, "
+                               f"see {folder / name}.log")
+    return result.stdout + result.stderr
 
 
 def read_figures(output, where):

@@ -1,0 +1,168 @@
+import argparse
+import pathlib
+
+from bench_output import BenchOutputError, read_figures, run_deck, run_ngspice
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+
+
+class RunFailure(Exception):
+    pass
+
+
+class WrongPick(Exception):
+    pass
+
+
+def report(good, text):
+    print(f"{'ok' if good else 'FAIL':4}  {text}")
+
+
+def close(value, expected, tolerance):
+    return abs(value - expected) <= tolerance
+
+
+def need(figures, names, bench):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise RunFailure(f"{bench.name} printed no {', '.join(missing)}")
+
+
+# the bench's title, the supplies, the stand-in and then the rest of the bench unchanged
+def stand_in_deck(folder, bench, stand_in, supplies):
+    try:
+        lines = bench.read_text().splitlines()
+    except OSError as error:
+        raise RunFailure(f"cannot read {bench}: {error.strerror}")
+    if not lines:
+        raise RunFailure(f"{bench} is empty")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    parameters = " ".join(f"{name}={value}" for name, value in supplies.items())
+    return "\n".join([lines[0], f".param {parameters}", stand_in.rstrip()] + lines[1:]) + "\n"
+
+
+def run_stand_in(folder, name, bench, stand_in, supplies):
+    deck = stand_in_deck(folder, bench, stand_in, supplies)
+    try:
+        output = run_deck(folder, name, deck, 120)
+        return output, read_figures(output, f"{folder / name}.sp, see {folder / name}.log")
+    except BenchOutputError as error:
+        raise RunFailure(str(error))
+
+
+# for a deck whose exit code and output the case judges itself
+def run_unchecked(folder, name, deck):
+    try:
+        return run_ngspice(folder, name, deck, 120)
+    except BenchOutputError as error:
+        raise RunFailure(str(error))
+
+
+def outcomes(cases, folder, benches, prefix=""):
+    found = []
+    for label, case in cases(benches):
+        if not label.startswith(prefix):
+            continue
+        try:
+            found.append((label, case(folder), None))
+        except (RunFailure, WrongPick) as error:
+            found.append((label, None, error))
+    return found
+
+
+def read_benches(benches, names):
+    texts = {}
+    for name in names:
+        try:
+            texts[name] = (benches / f"{name}.sp").read_text()
+        except OSError as error:
+            report(False, f"cannot read {benches / (name + '.sp')} to copy it: {error.strerror}")
+    return texts if len(texts) == len(names) else None
+
+
+# Each copy changes one line of a bench and must then give a wrong answer in
+# at least one case. The replaced text must be found, or the copy would equal
+# the bench and its rejection would prove nothing.
+def mutant_checks(outcomes, folder, texts, mutants, copy="mutant_{index}",
+                  unmade="so the copy with its {change} cannot be made", lost="has no line for its {change}"):
+    failures = []
+    for index, (name, change, original, replacement) in enumerate(mutants):
+        text = texts[name]
+        if original not in text:
+            report(False, f"{name}.sp no longer holds {original!r}, {unmade.format(change=change)}")
+            failures.append(f"{name} {lost.format(change=change)}")
+            continue
+        mutant = folder / copy.format(index=index, name=name)
+        mutant.mkdir(parents=True, exist_ok=True)
+        (mutant / f"{name}.sp").write_text(text.replace(original, replacement))
+        found = outcomes(mutant, mutant, name)
+        caught = [f"{label}: {error}" for label, _, error in found if isinstance(error, WrongPick)]
+        other = [f"{label}: {error}" for label, _, error in found if isinstance(error, RunFailure)]
+        good = bool(caught) and not other
+        report(good, f"{name} with its {change}: {'; '.join(caught + other) if caught or other else 'not caught'}")
+        if not good:
+            failures.append(f"{name} with its {change}")
+    return failures
+
+
+def cut_in_half(texts, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in texts.items():
+        lines = text.splitlines()
+        (folder / f"{name}.sp").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+
+
+def every_case_fails(outcomes, checks):
+    failures = []
+    for label, folder, benches in checks:
+        found = outcomes(folder, benches)
+        caught = [error for _, _, error in found if error is not None]
+        good = len(caught) == len(found)
+        report(good, f"{label}: {len(caught)} of {len(found)} cases fail")
+        if not good:
+            failures.append(f"{label}: only {len(caught)} of {len(found)} cases fail")
+    return failures
+
+
+def self_checks(outcomes, folder, benches, names, mutants):
+    texts = read_benches(benches, names)
+    if texts is None:
+        return ["benches that cannot be read cannot be copied"]
+
+    failures = mutant_checks(outcomes, folder, texts, mutants)
+    truncated = folder / "truncated"
+    cut_in_half(texts, truncated)
+    missing = folder / "no_such_folder"
+    if missing.exists():
+        raise SystemExit(f"{missing} exists, so it cannot stand for a missing bench folder")
+    checks = [(label, folder / label.replace(" ", "_"), where)
+              for label, where in (("benches cut off halfway", truncated), ("a missing bench folder", missing))]
+    return failures + every_case_fails(outcomes, checks)
+
+
+def arguments(out):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--benches", default=str(ROOT / "benches"))
+    parser.add_argument("--out", default=out)
+    args = parser.parse_args()
+    return pathlib.Path(args.benches), pathlib.Path(args.out)
+
+
+def bench_cases(outcomes, folder, benches):
+    failures = []
+    for label, result, error in outcomes(folder / "benches", benches):
+        report(error is None, f"{label}: {result or error}")
+        if error is not None:
+            failures.append(label)
+    return failures
+
+
+def main(outcomes, names, mutants, out):
+    benches, folder = arguments(out)
+    failures = bench_cases(outcomes, folder, benches)
+    failures += self_checks(outcomes, folder, benches, names, mutants)
+    if failures:
+        print(f"{len(failures)} case(s) or self-check(s) failed")
+    return 1 if failures else 0

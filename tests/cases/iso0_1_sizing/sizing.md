@@ -138,8 +138,8 @@ The device sum shows that Xout_p now carries nearly nine tenths of the sleep cur
 
 | bench | stand-in | cases | passes when |
 |---|---|---|---|
-| iso0_1_delay | XSPICE gates with their own delay for each of the four arcs, 120 to 300 ps | each arc slowest in turn | every arc is within 3 ps of the delay the stand-in sets, plus the 7 ps of its bridges, and t_max_ps equals the slowest |
+| iso0_1_delay | XSPICE gates with their own delay for each of the four arcs, 120 to 300 ps | each arc slowest in turn, then A fall and ISO fall 5 ps apart in both orders | every arc is within 3 ps of the delay the stand-in sets, plus the 7 ps of its bridges, and t_max_ps equals the slowest |
 | iso0_1_sleep | a supply current linear in A, 20 pA of it on VPB | 300 pA at A = 0 and 100 pA at VPWR, then the reverse | i_a0_pa and i_a1_pa match the stand-in and i_max_pa equals the larger |
 | iso0_1_float | as for the sleep bench, with a peak at mid-rail in the third case | largest at A = 0, at VPWR and at mid-rail | i_max_pa is within 1 % of the stand-in's largest current |
 
-After the cases pass, the script shows that they can fail. Each bench is copied with its pick reversed (min for max, vecmin for vecmax), and the copy must give a wrong pick. Copies cut off halfway and an empty folder must fail every case. A figure that is missing, printed twice or printed as anything other than a number, an error from ngspice, or a bench that can't be read fails its case.
+After the cases pass, the script shows that they can fail. Each bench is copied with its pick reversed (min for max, vecmin for vecmax), and the copy must give a wrong pick. A copy of the float bench whose sweep stops 10 mV short of VPWR must print no i_max_pa in any case. Copies cut off halfway and an empty folder must fail every case. A figure that is missing, printed twice or printed as anything other than a number, an error from ngspice, or a bench that can't be read fails its case. The cases and checks are those of tests/cases/isolation_picks.py, which tu_iso1_1 shares. All 11 cases and the six checks that they can fail passed on the benches as committed.

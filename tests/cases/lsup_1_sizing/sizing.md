@@ -44,7 +44,7 @@ The upper row's n+ diffusion may reach down to 4.475 um, 0.34 um above the VPWR 
 
 `sweep.py` builds each deck from the project's benches unchanged, in the way `signoff sim` does. A deck holds a title line, `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice SECTION`, `.temp`, `.param vdd=... vddl=...`, the candidate's subcircuit and then every line of the bench after its title. The corners, their supplies and temperatures, the flip row's temperatures (−40 and 100 °C), the number of mismatch samples and the limits are read from `signoff/tumo.limits.toml`. A mismatch sample takes the section SECTION_mm and `.option seed=N`, with N from 1 to 10, as signoff's samples do. The devices are written in the order of `cells/tu_lsup_1.spice`, so each sample draws the same mismatch as signoff's sample of the same number.
 
-ngspice 45 runs in batch in the output folder, whose `.spiceinit` holds signoff's settings (`num_threads=1`, `ng_nomodcheck`, `norefvalue`, `numdgt=10`, `ngbehavior=hsa`), with at most `--jobs` processes at once (3 unless given). The sweep stops with the deck's name on a non-zero exit, on any line from ngspice that reports an error other than a measure that found no crossing, on a figure printed twice or not as a number, and on a figure that is missing. A flip or delay bench that prints "X did not follow A on both edges" after a failed measure is recorded as "no flip", with the edge that did not follow. A sleep run in which X is above a tenth of VPWR also stops the sweep. The flip cells give t_max_ns and its slower edge, and "over" marks a time above the row's 3 ns.
+ngspice 45 runs in batch in the output folder, whose `.spiceinit` holds signoff's settings (`num_threads=1`, `ng_nomodcheck`, `norefvalue`, `numdgt=10`, `ngbehavior=hsa`), with at most `--jobs` processes at once (3 unless given). `--decks-only` writes the decks that the named tables need and stops before ngspice runs. The sweep stops with the deck's name on a non-zero exit, on any line from ngspice that reports an error other than a measure that found no crossing, on a figure printed twice or not as a number, and on a figure that is missing. A flip or delay bench that prints "X did not follow A on both edges" after a failed measure is recorded as "no flip", with the edge that did not follow. A sleep run in which X is above a tenth of VPWR also stops the sweep. The flip cells give t_max_ns and its slower edge, and "over" marks a time above the row's 3 ns.
 
 The tables below come from these two commands, run from the project's root with the default of three processes. The first took 32 minutes and the second 16 minutes.
 
