@@ -53,6 +53,8 @@ test:
 	-.ci/stage cli --needs tool tests/cli/bad_input.sh
 	-.ci/stage iso_picks python3 tests/cases/iso0_1_sizing/picks.py
 	-.ci/stage lsup_picks python3 tests/cases/lsup_1_sizing/picks.py
+	-.ci/stage iso1_picks python3 tests/cases/iso1_1_sizing/picks.py
+	-.ci/stage lsiso_picks python3 tests/cases/lsiso0_1_sizing/picks.py
 	-.ci/stage cells --needs tool $(MAKE) --no-print-directory cells
 	-.ci/stage extract --needs cells $(EXTRACT)
 	-.ci/stage geometry --needs cells $(GEOMETRY)

@@ -7,10 +7,14 @@ it. Rows R1 to R10 come from the design review of the plan. Rows S1 to S4 come
 from a second review of the plan, whose cases were found by reading the plan
 without simulation and carry no grade of their own, so their severities are
 the project's. Rows R11 and T1 to T5 come from the review of the two-row
-plan. Rows D1 to D3 come from laying out tu_iso0_1, and rows D4 to D8 from
-tu_lsup_1. A row stays open until the part it concerns is built and the test
-it names runs. The status is that of the landing that brings the two-row
-template and tu_lsup_1.
+plan. Rows D1 to D3 come from laying out tu_iso0_1, rows D4 to D8 from
+tu_lsup_1, and rows D9 to D13 from tu_lsiso0_1. Rows RV1 to RV8 come from a
+fresh review of tu_lsiso0_1's departures from the plan, which read the plan,
+the cell and its benches and ran about 60 decks of its own on the extracted
+netlist, without a layout, Magic or OpenROAD run. A row stays open until the
+part it concerns is built and the test it names runs. The status is that of
+the landing that brings tu_iso1_1 and tu_lsiso0_1, the last two cells of the
+first release.
 
 .. list-table::
    :header-rows: 1
@@ -120,11 +124,13 @@ template and tu_lsup_1.
        shift-plus-clamp cells drive their latch from ISO.
      - lsiso0_1_sleep in both latch states, and a flavour test on a latch
        with VDDL at 0 V.
-     - Open. tu_lsiso0_1 and ``tumo flavour`` are not built yet. As
-       planned the test cannot fail, because tu_lsiso0_1 drives its latch
-       from ISO and so has one operating point in sleep. A shifter bench
-       with VDDL at 0 V, such as the lsup_1 sleep bench run in that state,
-       is the case that shows two.
+     - Covered for tu_lsiso0_1, open for ``tumo flavour``, which is not
+       built yet. Xclamp_q, gated by ISO, holds q at 0, and the sleep and
+       float benches print the current of each latch state. Both copies read
+       127.8 pA in lsiso0_1_sleep in the signoff run of this landing, so
+       they settle at one operating point. As planned the test cannot fail
+       on this cell. A shifter bench with VDDL at 0 V, such as the lsup_1
+       sleep bench run in that state, is the case that shows two.
    * - R9
      - Each ngspice process spends 5 to 7 s loading the models, so one
        process per point puts the first release's characterisation far over
@@ -157,9 +163,12 @@ template and tu_lsup_1.
      - The spec row iso0_1_float, which sweeps A from 0 to VPWR with ISO = 1
        at ff_100 and holds the largest VPWR current to the sleep limit of
        500 pA.
-     - Fixed in tu_iso0_1, where iso0_1_float reads 220.0 pA on the
-       extracted netlist in the signoff run of this landing. Open for the
-       isolation cells not built yet.
+     - Fixed in the first release's three isolation cells. On the extracted
+       netlists of the signoff run of this landing, iso0_1_float reads
+       220.0 pA, iso1_1_float 28.9 pA and lsiso0_1_float 172.9 pA. The
+       fault lsiso0_1_cut_on_a, which gates the cut device of tu_lsiso0_1
+       by A, passes lsiso0_1_sleep and fails lsiso0_1_float. Open for
+       tu_iso0_2 and tu_lsiso1_1, which are not built yet.
    * - S2
      - The taps inside VDDL cells and the abutment failure of islands facing
        across VGND in flipped rows are pending rows that no finished
@@ -263,16 +272,20 @@ template and tu_lsup_1.
      - The block holds a flipped VDDL cell directly under an unflipped one,
        and VDDL cells side by side.
      - The routed check.
-     - Open, on signoff/pending as review:T3, until the block exists. The
-       lvtn marker of tu_lsup_1 keeps 0.19 um from the VGND edge so that a
+     - Open, on signoff/pending as review:T3, until the block exists, where
+       a flipped tu_lsiso0_1 lies under an unflipped tu_lsup_1. The lvtn
+       markers of both cells keep 0.19 um from the VGND edges so that a
        flipped copy below keeps lvtn.2.
    * - T4
      - The combined cells' sleep row parks a floating input at 0.
      - medium
      - S1's rule holds for every isolation cell, with a float row each.
      - The float rows.
-     - Open. The combined cells are not built yet, and their rows are on
-       signoff/pending.
+     - Fixed in tu_lsiso0_1. A gates Xin_n and Xin_p, whose supply VDDL is
+       at 0 V in sleep, and Xdown_q_b, which the cut device Xcut separates
+       from q_b while ISO is asserted. lsiso0_1_float sweeps A from 0 to
+       1.32 V with VDDL at 0 V and reads 172.9 pA in the signoff run of this
+       landing. Open for tu_lsiso1_1.
    * - T5
      - ``levels`` on every VDDL cell would drive tu_lsdn_1's A from VDDL.
      - low
@@ -331,6 +344,149 @@ template and tu_lsup_1.
      - The channel-length table of the sizing sweep in
        tests/cases/lsup_1_sizing.
      - Open, a listed miss of the check.
+   * - D9
+     - The drawer kept an lvtn marker 0.36 um from other gates (lvtn.3a)
+       only. Magic's deck also holds it 0.415 um from a gate beside it in
+       the source-drain direction (lvtn.3b), and a standard-threshold Xcut
+       next to the lvt pull-down of tu_lsiso0_1 failed drc.
+     - medium
+     - The drawer refuses an lvtn marker within 0.415 um of a gate beside it
+       and names lvtn.3b. The three NMOS of tu_lsiso0_1's lower row are all
+       lvt, with Xcut at L = 0.25 um to hold its off current.
+     - The unit test DoubleRowSource.LvtnBesideAStandardGateAtTheLimitPassesAndJustInsideFails,
+       and drc.
+     - Fixed.
+   * - D10
+     - The first sizing of tu_lsiso0_1 cut the A branch on the source side
+       of two fingers, which needs four gates beside the island, where three
+       fit, and would lift the source of each A finger.
+     - high
+     - One cut device, Xcut, sits between q_b and the single A pull-down as
+       a cascode with its gate on iso_b.
+     - lsiso0_1_float, the fault lsiso0_1_cut_on_a and the sizing record in
+       tests/cases/lsiso0_1_sizing.
+     - Fixed.
+   * - D11
+     - The A-fall edge of tu_lsiso0_1 reads 625.2 ps at ss_100 against
+       650 ps, 4 % to spare. The bare schematic gives 411.7 ps for its
+       slowest edge (ISO fall) and 395.7 ps for A fall, so extraction adds
+       58 % to the A-fall edge.
+     - low
+     - None in this landing. Xout_n is held to 0.655 um near the cell side,
+       and a wider Xup_q_b loses the ISO-fall fight at fs_lo.
+     - lsiso0_1_delay.
+     - Open as a weakness. The row passes.
+   * - D12
+     - q and q_b of tu_lsiso0_1 cross the VPWR rail on met2, beside the
+       VDDL segment, so the LEF obstructs three met2 segments of the cell.
+     - low
+     - None in this landing. RV7 gives the case it opens.
+     - The routed check.
+     - Open until the block exists.
+   * - D13
+     - The threshold-flavour method of the plan never places lvt on a device
+       that is off in sleep. In tu_lsiso0_1, Xdown_q and Xcut are off in
+       sleep and are nfet_01v8_lvt, and Xin_p, whose supply VDDL is at 0 V
+       in sleep, is pfet_01v8_lvt.
+     - medium
+     - None within 13 sites. With a standard-threshold Xdown_q the delay
+       row cannot be met, and Xdown_q carries no voltage in sleep, since q
+       is held at 0 and a_b is at 0. A standard-threshold Xcut needs 0.595 um
+       to the lvt gate beside it (lvtn.3b), which the lower row does not
+       have, so Xcut is lvt with L = 0.25 um. Its off current is part of
+       lsiso0_1_float. Xin_p is lvt, as in tu_lsup_1, because the flip rows
+       at VDDL = 1.00 V need it, and it carries no current in sleep.
+     - lsiso0_1_sleep, lsiso0_1_float, the flavour table of the sizing
+       record in tests/cases/lsiso0_1_sizing, and the fresh review of this
+       departure (rows RV1 onwards).
+     - Open as a departure from the plan. The rows pass.
+   * - RV1
+     - With VDDL on and A high, Xin_p (pfet_01v8_lvt, 0.48/0.35 um) leaks
+       373.6 nA from VDDL at ff_100 and 2.10 nA at tt_27, in tu_lsiso0_1
+       with ISO at either level and in tu_lsup_1. No row reads that state,
+       since the sleep rows hold VDDL at 0 V or A at 0.
+     - medium
+     - None within the rows. A standard-threshold Xin_p of 0.48/0.15 um
+       leaks 5.4 nA but flips in 5.99 ns at sf_lo and −40 °C, and an lvt
+       Xin_p at L = 0.4 um leaks 161 nA and puts lsiso0_1_delay at 670.3 ps.
+       Both cells' pages state the figure and advise parking A low before
+       VDDL stays on idle.
+     - Leakage by state in the Liberty that ``tumo char`` will write.
+     - Open, on signoff/pending as review:RV1.
+   * - RV2
+     - With ISO = 1, VDDL on and A at mid-rail, as while VDDL ramps with A
+       floating, the VDDL inverter of tu_lsiso0_1 draws up to 7.69 uA from
+       VDDL at ff_100. The VPWR current stays at 172.9 pA or less and X at
+       11 nV or less.
+     - low
+     - None needed. The current comes from the collapsing domain's own
+       supply. The cell's page says so.
+     - The review's ramp decks.
+     - Accepted.
+   * - RV3
+     - The delay rows are read at ss_100 only, and the cells are slower
+       cold. At ss and −40 °C the A-fall edge of tu_lsiso0_1 takes 742.9 ps
+       against the row's 650 ps, and that of tu_lsup_1 681.6 ps against
+       600 ps.
+     - medium
+     - A decision for the plan, whose locked limits read delay at 100 °C:
+       add −40 °C to the delay rows and to the Liberty of the ss corner, or
+       state the gap. Both cells' pages state it.
+     - ``signoff sim signoff/tumo.toml lsiso0_1_delay --corner ss_100 --at temp=-40,100``.
+     - Open, on signoff/pending as review:RV3.
+   * - RV4
+     - Xdown_q of tu_lsiso0_1 is lvt although it is off in sleep (D13).
+     - low
+     - It stands. With a standard-threshold Xdown_q the delay row reads
+       700.4 ps at 1.3 um, 696.1 ps at 1.8 um and 704.1 ps at 2.1 um, and
+       its lvt adds nothing in the four sleep states with ISO = 1. The
+       method should allow lvt on a device that is off in sleep with no
+       voltage across it in every sleep case, and ``tumo flavour`` must
+       follow that, or it will refuse this cell.
+     - The flavour test of ``tumo flavour``, when it is built.
+     - Open with plan:flavour.
+   * - RV5
+     - Xcut of tu_lsiso0_1 is lvt for a layout reason only (D13). A
+       standard-threshold Xcut of the same size meets every row (626.6 ps,
+       flips of 0.743 ns or less) and gives 80.8 pA of sleep and 81.9 pA of
+       float current against 127.8 and 172.9 pA.
+     - low
+     - None in this landing. Two standard-threshold fingers of Xcut in the
+       free part of the upper row, with mid crossing the rail in place of
+       q_b, would fit in 13 sites, but that layout is neither drawn nor
+       simulated.
+     - lsiso0_1_sleep and lsiso0_1_float.
+     - Open as a priced departure. The rows pass.
+   * - RV6
+     - The sizing record in tests/cases/lsiso0_1_sizing held sizes other
+       than the drawn ones and said that no layout was extracted.
+     - low
+     - The sweep was run again with the drawn sizes as its choice.
+     - sweep.py and picks.py of the case folder.
+     - Fixed.
+   * - RV7
+     - q and q_b of tu_lsiso0_1 cross the VPWR rail on met2. Where a met4
+       strap of the block's power grid crosses the rail over one of them,
+       the via stack from met1 to met4 puts a met2 pad on q or q_b, which
+       is a short or, if the grid generator honours the cell's
+       obstructions, a dropped rail via. Four of the cell's 13 met2 tracks
+       are blocked.
+     - medium
+     - Keep met4 straps about 0.5 um clear of x = 3.85 and 5.45 um in the
+       cell, mirrored as placed, when the block is built, or cross the rail
+       on poly as iso_b does.
+     - The routed check with one tu_lsiso0_1 under a met4 strap.
+     - Open, on signoff/pending as review:RV7.
+   * - RV8
+     - The sleep and float benches of tu_lsiso0_1 summed signed supply
+       currents, so current from VPWR into the grounded VDDL would cancel.
+     - low
+     - Each supply now counts only the current it delivers. The sleep
+       bench of tu_lsup_1, where VDDL is on, still sums signed currents.
+     - The stand-in cases with VDDL sinking 200 pA in
+       tests/cases/lsiso0_1_sizing/picks.py, and their copies of the benches
+       with the sum signed again, which the cases catch.
+     - Fixed for tu_lsiso0_1. Open for tu_lsup_1.
 
 Names of the skew corners
 -------------------------

@@ -302,3 +302,13 @@ reference, since the rows are specified at ss_100 and ff_100 only.
 
 At the skew corners VDDL is at 1.00 V, so the A-fall edge is slower there
 than at ss_100. Those corners carry the flip rows only.
+
+With VDDL on and A held high, Xin_p is off with VDDL across it and, being
+lvt, leaks 373.6 nA from VDDL at ff_100, a state that no row reads (review
+row RV1). The figure comes from the lsup_1_sleep deck that
+``signoff sim signoff/tumo.toml lsup_1_sleep --corner ff_100`` writes, run
+again with A at VDDL. Parking A low while the VDDL domain idles avoids it.
+The delay row is read at 100 °C, and at ss and −40 °C the A-fall edge takes
+681.6 ps, over the row's 600 ps, from
+``signoff sim signoff/tumo.toml lsup_1_delay --corner ss_100 --at temp=-40,100``
+(review row RV3).
