@@ -166,3 +166,22 @@ def main(outcomes, names, mutants, out):
     if failures:
         print(f"{len(failures)} case(s) or self-check(s) failed")
     return 1 if failures else 0
+
+
+def never_rises(header):
+    return f"{header}\nrx X VGND 1k\n.ends\n"
+
+
+# a flip-flop clocked by A with its data tied high: X rises with A and stays up
+def never_falls(header):
+    return header + """
+abridge [A] [a_digital] to_digital
+ahigh one high
+aflop one a_digital NULL NULL x_digital NULL flop
+aout [x_digital] [X] to_analog
+.model to_digital adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=1p fall_delay=1p)
+.model high d_pullup
+.model flop d_dff(clk_delay=1p rise_delay=300p fall_delay=300p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
+.ends
+"""

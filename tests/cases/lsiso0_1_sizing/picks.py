@@ -5,8 +5,8 @@ from functools import partial
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from picks_support import (RunFailure, WrongPick, close, main, need, outcomes, run_stand_in,  # noqa: E402
-                           run_unchecked, stand_in_deck)
+from picks_support import (RunFailure, WrongPick, close, main, need, never_falls, never_rises, outcomes,  # noqa: E402
+                           run_stand_in, run_unchecked, stand_in_deck)
 
 DELAY_MISSED = "X did not follow A and ISO on every edge"
 FLIP_MISSED = "X did not follow A on both edges"
@@ -32,23 +32,9 @@ aout [x_digital] [X] to_analog
 .ends
 """
 
-NEVER_RISES = """.subckt tu_lsiso0_1 A ISO X VPWR VGND VPB VNB VDDL
-rx X VGND 1k
-.ends
-"""
-
-# a flip-flop clocked by A with its data tied high: X rises with A and stays up
-NEVER_FALLS = """.subckt tu_lsiso0_1 A ISO X VPWR VGND VPB VNB VDDL
-abridge [A] [a_digital] to_digital
-ahigh one high
-aflop one a_digital NULL NULL x_digital NULL flop
-aout [x_digital] [X] to_analog
-.model to_digital adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=1p fall_delay=1p)
-.model high d_pullup
-.model flop d_dff(clk_delay=1p rise_delay=300p fall_delay=300p)
-.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
-.ends
-"""
+HEADER = ".subckt tu_lsiso0_1 A ISO X VPWR VGND VPB VNB VDDL"
+NEVER_RISES = never_rises(HEADER)
+NEVER_FALLS = never_falls(HEADER)
 
 IGNORES_ISO = """.subckt tu_lsiso0_1 A ISO X VPWR VGND VPB VNB VDDL
 abridge [A] [a_digital] to_digital

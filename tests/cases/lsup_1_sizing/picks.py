@@ -4,7 +4,8 @@ from functools import partial
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from picks_support import RunFailure, WrongPick, close, main, need, outcomes, run_stand_in  # noqa: E402
+from picks_support import (RunFailure, WrongPick, close, main, need, never_falls, never_rises, outcomes,  # noqa: E402
+                           run_stand_in)
 
 # X follows A through an XSPICE buffer whose rise and fall delays the case sets
 FOLLOW = """.subckt tu_lsup_1 A X VPWR VGND VPB VNB VDDL
@@ -17,23 +18,9 @@ aout [x_digital] [X] to_analog
 .ends
 """
 
-NEVER_RISES = """.subckt tu_lsup_1 A X VPWR VGND VPB VNB VDDL
-rx X VGND 1k
-.ends
-"""
-
-# a flip-flop clocked by A with its data tied high: X rises with A and stays up
-NEVER_FALLS = """.subckt tu_lsup_1 A X VPWR VGND VPB VNB VDDL
-abridge [A] [a_digital] to_digital
-ahigh one high
-aflop one a_digital NULL NULL x_digital NULL flop
-aout [x_digital] [X] to_analog
-.model to_digital adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=1p fall_delay=1p)
-.model high d_pullup
-.model flop d_dff(clk_delay=1p rise_delay=300p fall_delay=300p)
-.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
-.ends
-"""
+HEADER = ".subckt tu_lsup_1 A X VPWR VGND VPB VNB VDDL"
+NEVER_RISES = never_rises(HEADER)
+NEVER_FALLS = never_falls(HEADER)
 
 # fixed currents from each supply pin to VGND, with X held at 0
 SUPPLIES = """.subckt tu_lsup_1 A X VPWR VGND VPB VNB VDDL
