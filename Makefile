@@ -8,13 +8,16 @@ UNIT := ctest --test-dir build/tool --output-on-failure
 EXTRACT := signoff extract $(CONFIG)
 GEOMETRY := tests/geometry/run.sh
 SIGNOFF := signoff run $(CONFIG)
+CHAR_CELLS := $(CELLS)
+CHAR_CORNERS := tt_27,ss_100,ff_100
+CHAR := $(TUMO) char $(CHAR_CELLS) --corners $(CHAR_CORNERS) --lib build/lib/tumo_{corner}.lib --verilog build/verilog -j $(JOBS)
 
 # the build and the checks run one after another; cmake and signoff use the cores themselves
 .NOTPARALLEL:
 
-.PHONY: all deps tool cells extract unit geometry signoff test bench views clean $(DRAWINGS)
+.PHONY: all deps tool cells extract char unit geometry signoff test bench views clean $(DRAWINGS)
 
-all: deps tool cells extract
+all: deps tool cells extract char
 
 deps:
 	.ci/install
@@ -35,6 +38,9 @@ $(DRAWINGS): draw-%: tool
 extract: cells
 	$(EXTRACT)
 
+char: extract
+	$(CHAR)
+
 unit: tool
 	$(UNIT)
 	tests/cli/bad_input.sh
@@ -42,7 +48,7 @@ unit: tool
 geometry: cells
 	$(GEOMETRY)
 
-signoff: cells
+signoff: char
 	$(SIGNOFF)
 
 # every stage runs and is timed; one whose prerequisite stage failed is recorded as not run
@@ -57,17 +63,23 @@ test:
 	-.ci/stage lsiso_picks python3 tests/cases/lsiso0_1_sizing/picks.py
 	-.ci/stage cells --needs tool $(MAKE) --no-print-directory cells
 	-.ci/stage extract --needs cells $(EXTRACT)
+	-.ci/stage char_cli --needs extract tests/cli/char_bad_input.sh
+	-.ci/stage char --needs extract $(CHAR)
+	-.ci/stage char_check --needs char sh -c 'python3 tests/cases/char_checks/test_check.py && python3 tests/cases/char_checks/check.py'
+	-.ci/stage pin_caps --needs char sh -c 'python3 tests/cases/pin_capacitance/test_match.py && python3 tests/cases/pin_capacitance/match.py'
 	-.ci/stage geometry --needs cells $(GEOMETRY)
-	-.ci/stage signoff --needs cells $(SIGNOFF)
+	-.ci/stage signoff --needs char $(SIGNOFF)
 	.ci/stage --summary
 
 bench: tool
 	tests/bench/bench.sh
 
-# the committed abstracts, renewed from the drawings after a layout change
-views: cells
-	mkdir -p lef
+# the committed abstracts, libraries and models, renewed after a change
+views: char
+	mkdir -p lef lib
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v cells/
 
 clean:
 	rm -rf build

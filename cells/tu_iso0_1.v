@@ -37,6 +37,12 @@ module tu_iso0_1 (
     not not0 (pass, ISO);
     and and0 (X, A, pass);
 
+    specify
+        // written by tumo char from the typical library at 30 ps and 10 fF
+        (A +=> X) = (0.154, 0.161);
+        (ISO -=> X) = (0.202, 0.176);
+    endspecify
+
 endmodule
 `endcelldefine
 

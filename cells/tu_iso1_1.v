@@ -34,6 +34,12 @@ module tu_iso1_1 (
     // the or primitive gives 1 for an unknown A while ISO is 1, as the clamp does
     or or0 (X, A, ISO);
 
+    specify
+        // written by tumo char from the typical library at 30 ps and 10 fF
+        (A +=> X) = (0.158, 0.166);
+        (ISO +=> X) = (0.165, 0.188);
+    endspecify
+
 endmodule
 `endcelldefine
 

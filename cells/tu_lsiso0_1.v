@@ -41,6 +41,12 @@ module tu_lsiso0_1 (
     not not0 (pass, ISO);
     and and0 (X, A, pass);
 
+    specify
+        // written by tumo char from the typical library at 30 ps and 10 fF
+        (A +=> X) = (0.231, 0.394);
+        (ISO -=> X) = (0.326, 0.221);
+    endspecify
+
 endmodule
 `endcelldefine
 

@@ -35,6 +35,11 @@ module tu_lsup_1 (
     // A is driven from the VDDL domain and X follows it on VPWR
     buf buf0 (X, A);
 
+    specify
+        // written by tumo char from the typical library at 30 ps and 10 fF
+        (A +=> X) = (0.133, 0.354);
+    endspecify
+
 endmodule
 `endcelldefine
 

@@ -11,10 +11,10 @@ plan. Rows D1 to D3 come from laying out tu_iso0_1, rows D4 to D8 from
 tu_lsup_1, and rows D9 to D13 from tu_lsiso0_1. Rows RV1 to RV8 come from a
 fresh review of tu_lsiso0_1's departures from the plan, which read the plan,
 the cell and its benches and ran about 60 decks of its own on the extracted
-netlist, without a layout, Magic or OpenROAD run. A row stays open until the
+netlist, without a layout, Magic or OpenROAD run. Rows C1 and C2 come from
+building ``tumo char``. A row stays open until the
 part it concerns is built and the test it names runs. The status is that of
-the landing that brings tu_iso1_1 and tu_lsiso0_1, the last two cells of the
-first release.
+the landing that brings ``tumo char`` and the first release's Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +140,11 @@ first release.
        bends, fewer mismatch samples in CI, stage times printed, and a budget
        for the whole library.
      - .ci/run prints each stage's time on every landing.
-     - Partly covered. The stage times are printed. The characterisation
-       budget is open.
+     - Fixed. ``tumo char`` runs one ngspice process for each cell and
+       corner with all its points in one deck. Four cells at three corners
+       took 172.6 s on two cores, and the budget for the whole library is
+       written in the characterisation page. Signoff found no bend that
+       needed a point added.
    * - R10
      - A device is widened and Liberty rebuilt while cells/C.v keeps its old
        delays, and the liberty check still accepts it.
@@ -150,7 +153,11 @@ first release.
        cells/C.v.
      - A deliberate-bug patch in tests/faults that widens the output device
        and leaves C.v alone, which must fail rebuilt.
-     - Open until ``tumo char`` writes the specify block.
+     - Fixed. ``tumo char`` writes build/verilog/C.v, and [[rebuilt]]
+       compares lib/ and cells/C.v with their rebuilt copies. The fault
+       iso1_1_output_wider widens the output NMOS of tu_iso1_1 from 0.5 to
+       0.65 um, rebuilds its tt_27 characterisation and fails rebuilt on
+       cells/tu_iso1_1.v.
    * - S1
      - An isolation cell built as NOR2(!A, ISO) conducts through the inverter
        on A when ISO = 1 and the unpowered A floats near mid-rail. Logic and a
@@ -192,11 +199,14 @@ first release.
      - The cell table gives each pin's supply, and related_power_pin,
        input_voltage_range, bench levels and thresholds follow it. A of
        tu_lsdn_1 and every ISO are on VPWR, and X of tu_lsdn_1 is on VDDL.
-     - The lsup_1 benches and logic levels. Liberty waits for ``tumo char``.
-     - Partly covered. The lsup_1 benches drive A at VDDL levels and time it
-       at half of VDDL, X at half of VPWR, and signoff/tumo.toml gives
-       tu_lsup_1 levels for A only. Liberty is open on signoff/pending as
-       review:S3.
+     - The benches and logic levels of the VDDL cells, the unit tests of
+       ``tumo char`` that read back a shifter's Liberty groups and deck
+       levels, and the liberty and arcs checks.
+     - Fixed for the first release. Each pin of C.cell names its supply.
+       Liberty relates A of tu_lsup_1 and tu_lsiso0_1 to VDDL with
+       ``input_voltage_range (1, 1.95)``, and every ISO and X to VPWR, and
+       ``tumo char`` drives and times each pin at its own supply. tu_lsdn_1's
+       arcs wait for that cell.
    * - S4
      - The block flow buffers ports and repairs nets with kit buffers on
        VPWR, so a VDDL input can reach a shifter at VPWR level, or the output
@@ -411,8 +421,10 @@ first release.
        Xin_p at L = 0.4 um leaks 161 nA and puts lsiso0_1_delay at 670.3 ps.
        Both cells' pages state the figure and advise parking A low before
        VDDL stays on idle.
-     - Leakage by state in the Liberty that ``tumo char`` will write.
-     - Open, on signoff/pending as review:RV1.
+     - Leakage by state in the Liberty that ``tumo char`` writes.
+     - Open, on signoff/pending as review:RV1. Liberty states it. At
+       ff_100 tu_lsup_1 leaks 528.7 nW with A high and 0.97 nW with A low,
+       and tu_lsiso0_1 544.4 nW with A high and ISO low.
    * - RV2
      - With ISO = 1, VDDL on and A at mid-rail, as while VDDL ramps with A
        floating, the VDDL inverter of tu_lsiso0_1 draws up to 7.69 uA from
@@ -487,6 +499,31 @@ first release.
        tests/cases/lsiso0_1_sizing/picks.py, and their copies of the benches
        with the sum signed again, which the cases catch.
      - Fixed for tu_lsiso0_1. Open for tu_lsup_1.
+   * - C1
+     - Charge taken into an input until the output has settled includes the
+       Miller charge of the switching stage. In a trial run it came out
+       21 % to 34 % above the load that gives the same driver delay, and
+       34 % on A of tu_lsup_1, so a capacitance read that way overstates
+       what a driver sees.
+     - low
+     - ``tumo char`` takes the charge over the input's own ramp only.
+     - The pin_caps stage, which matches each pin of the three cell families
+       against a capacitor by the driver's delay and allows 20 %, and
+       signoff's arcs check, which allows a factor of 1.35 against its own
+       charge over swing.
+     - Fixed. Liberty is 1.08 to 1.16 times the matched value in this
+       landing.
+   * - C2
+     - Liberty's leakage states all have VDDL on, since a ``when`` cannot
+       name a supply's level. With VDDL at 0 V and ISO = 1, tu_lsiso0_1
+       draws 127.8 pA from VPWR at ff_100 (lsiso0_1_sleep), or 0.249 nW.
+       A power tool that takes the state !A & ISO reads 0.270 nW, near
+       that, but one that takes A high reads 493.5 nW.
+     - low
+     - None in this landing. The sleep and float rows hold the figure, and
+       the characterisation page says which states Liberty describes.
+     - The spec rows lsiso0_1_sleep and lsiso0_1_float.
+     - Open, on signoff/pending as review:C2.
 
 Names of the skew corners
 -------------------------

@@ -3,8 +3,9 @@ The tumo tool
 
 ``tumo`` is one C++17 program, built with CMake into ``build/tool/tumo``. It
 draws devices and cells on the kit's layers and writes GDS, Magic and LEF
-views. Placement, threshold flavours, characterisation and the chain study
-come with later work.
+views, and it characterises the extracted cells into Liberty and Verilog
+timing. Placement, threshold flavours and the chain study come with later
+work.
 
 Every command fails with a message on standard error and a non-zero exit on
 a missing or garbled input, and then writes nothing. A file is written under
@@ -31,6 +32,9 @@ Commands
    * - ``tumo draw cells/C.cell [--build DIR]``
      - the cell source and its schematic
      - ``DIR/gds/C.gds``, ``DIR/mag/C.mag`` and ``DIR/lef/C.lef``
+   * - ``tumo char C... --corners K,... --lib F [--verilog DIR] [-j N]``
+     - each cell's source, Verilog model and extracted netlist, and the corners of the specification
+     - one Liberty file for each corner, and each model with its specify block in ``DIR``
 
 The device types are nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt and
 pfet_01v8_lvt. A device is refused when the kit's models do not cover it:
@@ -196,8 +200,8 @@ corner.
      - ``net``, ``from``, ``to``, ``at``, ``cuts``
      - a via stack centred at ``at``
    * - ``[[pin]]``
-     - ``name``, ``rect``, ``layer``, ``direction``
-     - a signal pin, on li1 unless given
+     - ``name``, ``rect``, ``layer``, ``direction``, ``supply``, ``function``, ``enable``
+     - a signal pin, on li1 unless given. ``supply`` is VPWR or VDDL, the rail whose levels the pin takes. An output's ``function`` is written as in Liberty, and ``enable = true`` marks the isolation enable
 
 The drawer checks the source against the schematic. Every device is placed
 once, in the row of its type, neighbours on a strip share a terminal, gates
@@ -205,3 +209,5 @@ keep the kit's spacings, and every port has a pin. A shared source or drain
 that joins only its two devices gets no contact. A contact on VPWR or VGND is
 strapped to its rail in li1. The supply pins VPWR, VGND, VPB and VNB come from
 the row template, and VDDL from the island.
+
+``tumo char`` is described in the characterisation page.

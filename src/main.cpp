@@ -1,5 +1,6 @@
 #include <filesystem>
 #include <iostream>
+#include <sstream>
 #include <string>
 
 #include <CLI/CLI.hpp>
@@ -7,6 +8,8 @@
 #include "cell/cell_file.h"
 #include "cell/draw.h"
 #include "cell/lef.h"
+#include "char/bench.h"
+#include "char/characterise.h"
 #include "geom/gds.h"
 #include "geom/mag.h"
 #include "geom/output.h"
@@ -74,6 +77,21 @@ int main(int argc, char** argv) {
     draw->add_option("cell", cell_path, "cells/NAME.cell")->required();
     draw->add_option("--build", build, "folder for mag/, gds/ and lef/");
 
+    auto* characterise = app.add_subcommand("char", "characterise extracted cells into Liberty and Verilog timing");
+    tumo::CharOptions char_options;
+    std::string corner_list, slew_list, load_list;
+    characterise->add_option("cells", char_options.cells, "cell names")->required();
+    characterise->add_option("--corners", corner_list, "corners of the specification, such as ss_100,tt_27")->required();
+    characterise->add_option("--lib", char_options.lib, "Liberty file; {corner} stands for the corner's name")->required();
+    characterise->add_option("--verilog", char_options.verilog, "folder for the Verilog models with specify blocks from the typical corner");
+    characterise->add_option("--limits", char_options.limits, "the specification, for the corners");
+    characterise->add_option("--sources", char_options.sources, "folder of C.cell and C.v");
+    characterise->add_option("--extracted", char_options.extracted, "folder of the netlists that signoff extract writes");
+    characterise->add_option("--work", char_options.work, "folder for the ngspice runs");
+    characterise->add_option("--slews", slew_list, "input slew index, 20 % to 80 %, in ns");
+    characterise->add_option("--loads", load_list, "load index in pF");
+    characterise->add_option("-j,--jobs", char_options.jobs, "ngspice processes at a time");
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -110,6 +128,19 @@ int main(int argc, char** argv) {
                              {(fs::path(build) / "mag" / (name + ".mag")).string(), mag},
                              {(fs::path(build) / "lef" / (name + ".lef")).string(), lef}});
             std::cout << "drew " << name << ": " << cell.sites << " sites, " << cell.layout.shapes.size() << " shapes\n";
+        } else if (characterise->parsed()) {
+            std::stringstream corners(corner_list);
+            for (std::string c; std::getline(corners, c, ',');) {
+                if (c.empty()) throw std::runtime_error("--corners holds an empty name: " + corner_list);
+                char_options.corners.push_back(c);
+            }
+            if (!corner_list.empty() && corner_list.back() == ',')
+                throw std::runtime_error("--corners holds an empty name: " + corner_list);
+            char_options.grid = tumo::default_grid();
+            if (!slew_list.empty()) char_options.grid.slews = tumo::parse_index(slew_list, "slew");
+            if (!load_list.empty()) char_options.grid.loads = tumo::parse_index(load_list, "load");
+            if (char_options.jobs < 1) throw std::runtime_error("--jobs must be at least 1");
+            tumo::characterise(char_options, std::cout);
         }
     } catch (const std::exception& e) {
         std::cerr << "tumo: " << e.what() << "\n";

@@ -276,7 +276,7 @@ CellSource parse_cell(const std::string& content, const std::string& path) {
         for (const auto& e : *list) {
             std::string where = "pin " + std::to_string(++i);
             const auto& t = *e.as_table();
-            r.only(t, where, {"name", "layer", "rect", "direction"});
+            r.only(t, where, {"name", "layer", "rect", "direction", "supply", "function", "enable"});
             PinSource p;
             p.name = r.text(t, "name", where);
             std::string l = r.text(t, "layer", where, false);
@@ -287,6 +287,16 @@ CellSource parse_cell(const std::string& content, const std::string& path) {
             p.direction = r.text(t, "direction", where);
             if (p.direction != "input" && p.direction != "output" && p.direction != "inout")
                 r.fail(where, "direction must be input, output or inout");
+            p.supply = r.text(t, "supply", where, false);
+            if (!p.supply.empty() && p.supply != "VPWR" && p.supply != "VDDL")
+                r.fail(where, "supply must be VPWR or VDDL");
+            p.function = r.text(t, "function", where, false);
+            if (!p.function.empty() && p.direction != "output") r.fail(where, "only an output has a function");
+            if (auto e = t["enable"]) {
+                if (!e.is_boolean()) r.fail(where, "'enable' must be true or false");
+                p.enable = e.value<bool>().value();
+                if (p.enable && p.direction != "input") r.fail(where, "only an input can be the isolation enable");
+            }
             cell.pins.push_back(p);
         }
     }

@@ -68,6 +68,9 @@ struct PinSource {
     std::string layer = "li1";
     Rect rect;
     std::string direction;
+    std::string supply;    // the rail whose levels the pin takes: VPWR or VDDL
+    std::string function;  // an output's logic, as Liberty writes it
+    bool enable = false;   // the isolation enable
 };
 
 struct CellSource {

@@ -305,13 +305,13 @@ TEST(DrawCell, StripDeviceMissingFromTheSchematicIsRefused) {
 
 TEST(DrawCell, PinOfNoPortIsRefused) {
     CellSource src = read_cell(inverter_path);
-    src.pins.push_back({"B", "li1", {290, 995, 460, 1325}, "input"});
+    src.pins.push_back({"B", "li1", {290, 995, 460, 1325}, "input", "VPWR", "", false});
     expect_refused([&] { draw_cell(src); }, src.path, "pin B is not a port of the schematic");
 }
 
 TEST(DrawCell, PinOfASupplyIsRefused) {
     CellSource src = read_cell(inverter_path);
-    src.pins.push_back({"VPWR", "li1", {390, 1630, 560, 2635}, "inout"});
+    src.pins.push_back({"VPWR", "li1", {390, 1630, 560, 2635}, "inout", "VPWR", "", false});
     expect_refused([&] { draw_cell(src); }, src.path, "pin VPWR comes from the row template");
 }
 

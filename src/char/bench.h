@@ -1,0 +1,31 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "cell/cell_file.h"
+#include "char/corner.h"
+#include "char/model.h"
+
+namespace tumo {
+
+// The cell's pins and area from its source, and its ports and netlist from
+// the extracted subcircuit that signoff wrote.
+CellPlan make_plan(const CellSource& source, const std::string& extracted_path);
+
+struct Deck {
+    std::string text;
+    std::vector<std::string> measures;  // every name the run must print
+    int points = 0;                     // grid points simulated
+};
+
+// Time that each input edge is given to settle, ns.
+constexpr double edge_window = 10.0;
+
+Deck write_deck(const CellPlan& cell, const Corner& corner, const Grid& grid);
+
+CellFigures read_figures(const CellPlan& cell, const Corner& corner, const Grid& grid,
+                         const std::map<std::string, double>& measures);
+
+}

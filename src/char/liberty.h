@@ -1,0 +1,19 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "char/corner.h"
+#include "char/model.h"
+
+namespace tumo {
+
+// One corner's library of every characterised cell.
+std::string liberty_text(const std::string& library, const Corner& corner, const Grid& grid,
+                         const std::vector<CellFigures>& cells);
+
+// The input voltage range stated on every input that belongs to VDDL.
+constexpr double vddl_lowest = 1.00;
+constexpr double vddl_highest = 1.95;
+
+}

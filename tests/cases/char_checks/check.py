@@ -1,0 +1,614 @@
+import math
+import pathlib
+import re
+import subprocess
+import sys
+from collections import namedtuple
+
+ROOT = pathlib.Path(__file__).resolve().parents[3]
+CONFIG = "signoff/tumo.toml"
+OUT = pathlib.Path("build/char_checks")
+TYPICAL_LIBERTY = "lib/tumo_tt_27.lib"
+LEAKAGE_CORNER = "ff_100"
+LEAKAGE_LIBERTY = f"lib/tumo_{LEAKAGE_CORNER}.lib"
+MODEL_CORNERS = ("tt_27", "ss_100", "ff_100")
+MODEL_BENCH = "iso0_1_sleep"
+
+# the grid point where tumo char reads the Verilog delays
+SPECIFY_SLEW = 0.03
+SPECIFY_LOAD = 0.01
+SPECIFY_TOLERANCE_PS = 0.5
+LEAKAGE_TOLERANCE = 0.05
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+class CheckError(Exception):
+    pass
+
+
+def number(text, where):
+    text = text.strip()
+    if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
+        raise CheckError(f"{where}: cannot read {text!r} as a number")
+    return float(text)
+
+
+def read_text(path, what):
+    try:
+        return pathlib.Path(path).read_text()
+    except OSError as error:
+        raise CheckError(f"no {what} at {path} ({error.strerror})")
+
+
+def render(headers, rows):
+    cells = [[str(item) for item in row] for row in [headers, *rows]]
+    widths = [max(len(row[column]) for row in cells) for column in range(len(headers))]
+    lines = ["  ".join(item.ljust(width) for item, width in zip(row, widths)).rstrip() for row in cells]
+    lines.insert(1, "  ".join("-" * width for width in widths))
+    return "\n".join(lines)
+
+
+# liberty
+
+TOKEN = re.compile(r'(?P<space>\s+|/\*.*?\*/|\\\r?\n)|"(?P<string>(?:[^"\\]|\\.)*)"|(?P<mark>[{}();:,])'
+                   r'|(?P<word>[^\s{}();:,"\\]+)', re.S)
+Token = namedtuple("Token", "kind text line")
+
+
+class Group:
+    def __init__(self, kind, args, line):
+        self.kind, self.args, self.line = kind, args, line
+        self.simple, self.complex, self.groups = [], [], []
+
+    def attribute(self, name, where):
+        found = [value for key, value in self.simple if key == name]
+        if len(found) != 1:
+            raise CheckError(f"{where}: {name} {'is missing' if not found else f'appears {len(found)} times'}")
+        return found[0]
+
+    def arguments(self, name, where):
+        found = [values for key, values in self.complex if key == name]
+        if len(found) != 1:
+            raise CheckError(f"{where}: {name} {'is missing' if not found else f'appears {len(found)} times'}")
+        return found[0]
+
+    def children(self, kind, name=None):
+        return [g for g in self.groups if g.kind == kind and (name is None or g.args[:1] == [name])]
+
+
+def tokens(text):
+    found, position = [], 0
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        line = text.count("\n", 0, position) + 1
+        if not match:
+            raise CheckError(f"line {line}: cannot read {text[position:position + 20]!r}")
+        if not match.group("space"):
+            found.append(Token(match.lastgroup, match.group(match.lastgroup), line))
+        position = match.end()
+    return found + [Token("end", "", text.count("\n") + 1)]
+
+
+def parse_liberty(text):
+    stream = tokens(text)
+    position = 0
+
+    def peek(mark):
+        return stream[position].kind == "mark" and stream[position].text == mark
+
+    def take(*kinds, mark=None):
+        nonlocal position
+        token = stream[position]
+        if token.kind not in kinds or (mark is not None and token.text != mark):
+            wanted = repr(mark) if mark else " or ".join(kinds)
+            raise CheckError(f"line {token.line}: expected {wanted}, found {token.text or 'the end'!r}")
+        position += 1
+        return token
+
+    def body(group):
+        while not peek("}") and stream[position].kind != "end":
+            key = take("word")
+            if peek(":"):
+                take("mark", mark=":")
+                value = take("word", "string").text
+                take("mark", mark=";")
+                group.simple.append((key.text, value))
+                continue
+            take("mark", mark="(")
+            values = []
+            while not peek(")"):
+                values.append(take("word", "string").text)
+                if not peek(")"):
+                    take("mark", mark=",")
+            take("mark", mark=")")
+            if peek("{"):
+                take("mark", mark="{")
+                group.groups.append(body(Group(key.text, values, key.line)))
+                if stream[position].kind == "end":
+                    raise CheckError(f"line {key.line}: group {key.text} is not closed")
+                take("mark", mark="}")
+            else:
+                take("mark", mark=";")
+                group.complex.append((key.text, values))
+        return group
+
+    top = body(Group("", [], 1))
+    if stream[position].kind != "end":
+        raise CheckError(f"line {stream[position].line}: unexpected {stream[position].text!r}")
+    if len(top.groups) != 1 or top.groups[0].kind != "library" or top.simple or top.complex:
+        raise CheckError("the file must hold one library group and nothing else")
+    return top.groups[0]
+
+
+def load_liberty(path):
+    text = read_text(path, "Liberty file")
+    try:
+        return parse_liberty(text)
+    except CheckError as error:
+        raise CheckError(f"{path}: {error}")
+
+
+def liberty_cell(library, name):
+    found = library.children("cell", name)
+    if len(found) != 1:
+        raise CheckError(f"the Liberty file has {'no' if not found else len(found)} cell {name}")
+    return found[0]
+
+
+def supply_volts(library):
+    volts = {}
+    for key, values in library.complex:
+        if key == "voltage_map":
+            if len(values) != 2:
+                raise CheckError(f"voltage_map {values} is not (RAIL, VOLTS)")
+            volts[values[0]] = number(values[1], f"voltage_map of {values[0]}")
+    return volts
+
+
+Table = namedtuple("Table", "slews loads values")
+
+
+def index_values(text, what):
+    values = [number(item, f"{what} index") for item in text.split(",")]
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise CheckError(f"{what} index {values} does not rise")
+    return values
+
+
+def read_table(group, templates, where):
+    template = templates.get(group.args[0]) if group.args else None
+
+    def index(name):
+        own = [values for key, values in group.complex if key == name]
+        source = group if own else template
+        if source is None:
+            raise CheckError(f"{where}: {name} is missing and no template gives it")
+        values = source.arguments(name, where)
+        if len(values) != 1:
+            raise CheckError(f"{where}: {name} holds {len(values)} strings, not one")
+        return index_values(values[0], f"{where}: {name}")
+
+    slews, loads = index("index_1"), index("index_2")
+    rows = group.arguments("values", where)
+    if len(rows) != len(slews):
+        raise CheckError(f"{where}: {len(rows)} rows of values for {len(slews)} entries of index_1")
+    values = []
+    for place, text in enumerate(rows, 1):
+        row = [number(item, f"{where}: row {place}") for item in text.split(",")]
+        if len(row) != len(loads):
+            raise CheckError(f"{where}: row {place} has {len(row)} values for {len(loads)} entries of index_2")
+        values.append(row)
+    return Table(slews, loads, values)
+
+
+def position(index, value, what):
+    for place, entry in enumerate(index):
+        if abs(entry - value) <= 1e-9 * value:
+            return place
+    raise CheckError(f"the {what} index {index} lacks {value:g}")
+
+
+def templates_of(library):
+    return {g.args[0]: g for g in library.children("lu_table_template") if g.args}
+
+
+# literals joined by & (Liberty) or && (Verilog), as {pin: level}
+def condition(text, where):
+    levels = {}
+    if not text.strip():
+        return levels
+    for literal in re.split(r"&&|&", text):
+        match = re.fullmatch(r"\s*(!?)\s*(\w+)\s*", literal)
+        if not match:
+            raise CheckError(f"{where}: cannot read the condition {text!r}")
+        if match.group(2) in levels:
+            raise CheckError(f"{where}: the condition {text!r} names {match.group(2)} twice")
+        levels[match.group(2)] = not match.group(1)
+    return levels
+
+
+# specify against its table
+
+Path = namedtuple("Path", "input output positive condition rise fall")
+PATH = re.compile(r"(?:if\s*\((?P<condition>[^)]*)\)\s*)?\(\s*(?P<input>\w+)\s*(?P<sense>[+-])=>\s*(?P<output>\w+)\s*\)"
+                  r"\s*=\s*\(\s*(?P<rise>\S+?)\s*,\s*(?P<fall>\S+?)\s*\)\s*;")
+
+
+def specify_paths(text, where):
+    blocks = re.findall(r"^\s*specify\b(.*?)^\s*endspecify\b", text, re.S | re.M)
+    if len(blocks) != 1:
+        raise CheckError(f"{where}: {'no' if not blocks else len(blocks)} specify blocks")
+    paths = []
+    for line in blocks[0].splitlines():
+        line = re.sub(r"//.*", "", line).strip()
+        if not line:
+            continue
+        match = PATH.fullmatch(line)
+        if not match:
+            raise CheckError(f"{where}: cannot read the specify line {line!r}")
+        paths.append(Path(match["input"], match["output"], match["sense"] == "+",
+                          condition(match["condition"] or "", where),
+                          number(match["rise"], f"{where}: rise"), number(match["fall"], f"{where}: fall")))
+    if not paths:
+        raise CheckError(f"{where}: the specify block holds no paths")
+    return paths
+
+
+def timing_group(cell, path, where):
+    pins = cell.children("pin", path.output)
+    if len(pins) != 1:
+        raise CheckError(f"{where}: the Liberty cell has {'no' if not pins else len(pins)} pin {path.output}")
+    related = [g for g in pins[0].children("timing")
+               if [v for k, v in g.simple if k == "related_pin"] == [path.input]]
+    found = []
+    for group in related:
+        whens = [v for k, v in group.simple if k == "when"]
+        if len(whens) > 1:
+            raise CheckError(f"{where}: a timing group of {path.input} has {len(whens)} when attributes")
+        if condition(whens[0] if whens else "", where) == path.condition:
+            found.append(group)
+    if len(found) != 1:
+        state = " with " + " & ".join(("" if v else "!") + k for k, v in path.condition.items()) \
+            if path.condition else ""
+        raise CheckError(f"{where}: {'no' if not found else len(found)} timing groups of related_pin "
+                         f"{path.input}{state} on {path.output}")
+    return found[0]
+
+
+def neighbours(table, row, column):
+    near = []
+    if row > 0:
+        near.append(f"slew {table.slews[row - 1]:g}: {table.values[row - 1][column]:.4f}")
+    if row + 1 < len(table.slews):
+        near.append(f"slew {table.slews[row + 1]:g}: {table.values[row + 1][column]:.4f}")
+    if column > 0:
+        near.append(f"load {table.loads[column - 1]:g}: {table.values[row][column - 1]:.4f}")
+    if column + 1 < len(table.loads):
+        near.append(f"load {table.loads[column + 1]:g}: {table.values[row][column + 1]:.4f}")
+    return ", ".join(near)
+
+
+def within_half_ps(specify, entry):
+    return abs(specify - entry) * 1e3 <= SPECIFY_TOLERANCE_PS + 1e-9
+
+
+# every other grid entry that the specify figure would also pass for
+def other_matches(table, row, column, specify):
+    return [f"({table.slews[r]:g}, {table.loads[c]:g})" for r in range(len(table.slews))
+            for c in range(len(table.loads)) if (r, c) != (row, column)
+            and within_half_ps(specify, table.values[r][c])]
+
+
+def compare_path(cell, templates, path, where):
+    group = timing_group(cell, path, where)
+    sense = group.attribute("timing_sense", where)
+    wanted = "positive_unate" if path.positive else "negative_unate"
+    if sense != wanted:
+        raise CheckError(f"{where}: the specify path is {wanted} but the timing group is {sense}")
+    rows = []
+    for edge, specify in (("rise", path.rise), ("fall", path.fall)):
+        tables = group.children(f"cell_{edge}")
+        if len(tables) != 1:
+            raise CheckError(f"{where}: {'no' if not tables else len(tables)} cell_{edge} tables")
+        table = read_table(tables[0], templates, f"{where} cell_{edge}")
+        row = position(table.slews, SPECIFY_SLEW, f"{where} cell_{edge} index_1")
+        column = position(table.loads, SPECIFY_LOAD, f"{where} cell_{edge} index_2")
+        entry = table.values[row][column]
+        others = other_matches(table, row, column, specify)
+        rows.append([edge, f"{specify:.3f}", f"{entry:g}", f"{round(entry, 3):.3f}", f"{(specify - entry) * 1e3:+.2f}",
+                     neighbours(table, row, column), ", ".join(others) or "none",
+                     "agrees" if within_half_ps(specify, entry) else "differs"])
+    return rows
+
+
+def path_name(path):
+    guard = "if (" + " && ".join(("" if v else "!") + k for k, v in path.condition.items()) + ") " \
+        if path.condition else ""
+    return f"{guard}{path.input} {'+' if path.positive else '-'}=> {path.output}"
+
+
+def check_specify(liberty_path, models):
+    rows = []
+    try:
+        library = load_liberty(liberty_path)
+        templates = templates_of(library)
+    except CheckError as error:
+        return [["-", "-", "-", "", "", "", "", "", "", f"fails: {error}"]]
+    if not models:
+        return [["-", "-", "-", "", "", "", "", "", "", "fails: no cell models found"]]
+    for model in models:
+        name = pathlib.Path(model).stem
+        try:
+            paths = specify_paths(read_text(model, "Verilog model"), model)
+            cell = liberty_cell(library, name)
+        except CheckError as error:
+            rows.append([name, "-", "-", "", "", "", "", "", "", f"fails: {error}"])
+            continue
+        for path in paths:
+            try:
+                found = compare_path(cell, templates, path, f"{name} {path.input} to {path.output}")
+            except CheckError as error:
+                rows.append([name, path_name(path), "-", "", "", "", "", "", "", f"fails: {error}"])
+                continue
+            rows += [[name, path_name(path), *row] for row in found]
+    return rows
+
+
+# sleep leakage against the specification rows
+
+Sleep = namedtuple("Sleep", "bench cell kind states reason", defaults=("",))
+SLEEPS = [
+    Sleep("iso0_1_sleep", "tu_iso0_1", "larger", [{"A": False, "ISO": True}, {"A": True, "ISO": True}]),
+    Sleep("iso1_1_sleep", "tu_iso1_1", "larger", [{"A": False, "ISO": True}, {"A": True, "ISO": True}]),
+    Sleep("lsup_1_sleep", "tu_lsup_1", "sum", [{"A": False}]),
+    Sleep("lsiso0_1_sleep", "tu_lsiso0_1", "none", [],
+          "the bench holds VDDL at 0 V, and every Liberty state has VDDL at the corner's level"),
+]
+FIGURES = {
+    "larger": ["i_a0_pa", "i_a1_pa", "i_max_pa"],
+    "sum": ["i_vpwr_pa", "i_vddl_pa", "i_max_pa"],
+    "none": ["i_max_pa"],
+}
+
+
+def larger(first, second):
+    return first if first[1] >= second[1] else second
+
+
+def within_tolerance(liberty, bench):
+    if not (bench > 0 and math.isfinite(bench)) or not (liberty >= 0 and math.isfinite(liberty)):
+        raise CheckError(f"a bench figure of {bench:g} and a Liberty figure of {liberty:g} cannot be compared")
+    return abs(liberty / bench - 1) <= LEAKAGE_TOLERANCE
+
+
+def read_figures(text, names, where):
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise CheckError(f"{where}: {name} is {'missing' if not found else f'printed {len(found)} times'}")
+        values[name] = number(found[0], f"{where}: {name}")
+    return values
+
+
+def state_name(levels):
+    return " & ".join(("" if high else "!") + pin for pin, high in levels.items())
+
+
+def leakage_state(cell, levels, where):
+    found = []
+    for group in cell.children("leakage_power"):
+        if condition(group.attribute("when", where), where) == levels:
+            found.append(number(group.attribute("value", where), f"{where}: leakage_power value"))
+    if len(found) != 1:
+        raise CheckError(f"{where}: {'no' if not found else len(found)} leakage_power groups "
+                         f"for {state_name(levels)}")
+    return found[0]
+
+
+def deck_volts(text, where):
+    volts = {}
+    for name in ("vdd", "vddl"):
+        found = {number(value, f"{where}: {name}")
+                 for value in re.findall(rf"^\.param\s+.*\b{name}\s*=\s*(\S+)", text, re.M | re.I)}
+        if len(found) != 1:
+            raise CheckError(f"{where}: .param {name} is {'missing' if not found else f'given as {sorted(found)}'}")
+        volts[name] = found.pop()
+    return volts
+
+
+def sleep_row(sleep, library, figures, deck_text):
+    where = f"{sleep.bench} at {LEAKAGE_CORNER}"
+    volts = supply_volts(library)
+    if sleep.kind == "none":
+        reason = f"{sleep.reason} ({volts['VDDL']:g} V)" if "VDDL" in volts else sleep.reason
+        return [sleep.bench, sleep.cell, "-", f"larger latch state {figures['i_max_pa']:.2f}", "-",
+                f"{figures['i_max_pa']:.2f} pA", "-", "-", f"not comparable: {reason}"]
+
+    ran = deck_volts(deck_text, where)
+    for rail, name in (("VPWR", "vdd"), ("VDDL", "vddl")):
+        if rail not in volts:
+            raise CheckError(f"the Liberty file maps no voltage for {rail}")
+        if abs(volts[rail] - ran[name]) > 1e-6:
+            raise CheckError(f"{where}: the bench ran at {name} = {ran[name]:g} V where Liberty maps {rail} "
+                             f"to {volts[rail]:g} V")
+    cell = liberty_cell(library, sleep.cell)
+    states = [(state_name(levels), leakage_state(cell, levels, where)) for levels in sleep.states]
+    shown = ", ".join(f"{name} {watts:.6g}" for name, watts in states)
+
+    if sleep.kind == "larger":
+        state, watts = larger(*states)
+        liberty = watts / volts["VPWR"] * 1e3
+        bench = figures["i_max_pa"]
+        level, _ = larger(("A = 0", figures["i_a0_pa"]), ("A = VPWR", figures["i_a1_pa"]))
+        return [sleep.bench, sleep.cell, f"{shown}, larger {state}",
+                f"A = 0 {figures['i_a0_pa']:.2f}, A = VPWR {figures['i_a1_pa']:.2f}, larger {level}",
+                f"pA, Liberty over VPWR {volts['VPWR']:g} V", f"{bench:.2f} pA", f"{liberty:.2f} pA",
+                f"{liberty / bench:.4f}", "agrees" if within_tolerance(liberty, bench) else "differs"]
+
+    # The bench sums its supply currents, which one Liberty power cannot be
+    # split back into, so both sides are compared as power instead.
+    _, watts = states[0]
+    bench = (figures["i_vpwr_pa"] * volts["VPWR"] + figures["i_vddl_pa"] * volts["VDDL"]) / 1e3
+    return [sleep.bench, sleep.cell, shown,
+            f"VPWR {figures['i_vpwr_pa']:.2f}, VDDL {figures['i_vddl_pa']:.2f}, sum {figures['i_max_pa']:.2f}",
+            "nW, each bench current times its supply", f"{bench:.6g} nW", f"{watts:.6g} nW",
+            f"{watts / bench:.4f}", "agrees" if within_tolerance(watts, bench) else "differs"]
+
+
+def simulate(benches, corners, out):
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--out", str(out)]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise CheckError(f"signoff sim did not start: {error}")
+    if result.returncode != 0:
+        raise CheckError(f"{' '.join(command)} exited with {result.returncode}:\n{result.stdout}{result.stderr}")
+    return ROOT / out / "spec"
+
+
+def check_sleep():
+    try:
+        library = load_liberty(ROOT / LEAKAGE_LIBERTY)
+        runs = simulate([s.bench for s in SLEEPS], [LEAKAGE_CORNER], OUT / "sim")
+    except CheckError as error:
+        return [["-", "-", "", "", "", "", "", "", f"fails: {error}"]]
+    rows = []
+    for sleep in SLEEPS:
+        folder = runs / sleep.bench / LEAKAGE_CORNER
+        try:
+            figures = read_figures(read_text(folder / "run.log", "run log"), FIGURES[sleep.kind], folder / "run.log")
+            rows.append(sleep_row(sleep, library, figures, read_text(folder / "run.sp", "run deck")))
+        except CheckError as error:
+            rows.append([sleep.bench, sleep.cell, "", "", "", "", "", "", f"fails: {error}"])
+    return rows
+
+
+# same model files
+
+Models = namedtuple("Models", "params includes temperature own")
+
+
+def model_lines(text, folder):
+    lines = []
+    for line in text.splitlines()[1:]:
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    folder = pathlib.Path(folder)
+    params, includes, temperatures, before, own = [], [], [], [], []
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".param":
+            before.append(" ".join(fields))
+        elif keyword in (".include", ".inc", ".lib"):
+            if len(fields) < 2:
+                raise CheckError(f"{keyword} without a file: {line!r}")
+            file = (folder / fields[1].strip("\"'")).resolve()
+            # a file beside the deck is the deck's own netlist, not a model file
+            if file.parent == folder.resolve():
+                own.append(file.name)
+                continue
+            includes.append(" ".join([keyword, str(file), *fields[2:]]))
+            params += before
+            before = []
+        elif keyword == ".temp":
+            if len(fields) != 2:
+                raise CheckError(f"cannot read {line!r}")
+            temperatures.append(number(fields[1], ".temp"))
+    if len(temperatures) != 1:
+        raise CheckError(f"{'no' if not temperatures else len(temperatures)} .temp lines")
+    if not includes:
+        raise CheckError("no model files are included")
+    return Models(params, includes, temperatures[0], own)
+
+
+def differences(signoff, char):
+    found = []
+    for what in ("params", "includes"):
+        first, second = getattr(signoff, what), getattr(char, what)
+        for place in range(max(len(first), len(second))):
+            a = first[place] if place < len(first) else "(none)"
+            b = second[place] if place < len(second) else "(none)"
+            if a != b:
+                found.append(f"{what} line {place + 1}: signoff {a}, char {b}")
+    if signoff.temperature != char.temperature:
+        found.append(f"temperature: signoff {signoff.temperature:g}, char {char.temperature:g}")
+    return found
+
+
+def check_models(cells):
+    if not cells:
+        return [["-", "-", "", "", "", "", "fails: no cells to compare"]], []
+    try:
+        runs = simulate([MODEL_BENCH], MODEL_CORNERS, OUT / "models")
+    except CheckError as error:
+        return [["-", "-", "", "", "", "", f"fails: {error}"]], []
+    rows, notes = [], []
+    for corner in MODEL_CORNERS:
+        deck = runs / MODEL_BENCH / corner / "run.sp"
+        try:
+            signoff = model_lines(read_text(deck, "signoff run deck"), deck.parent)
+        except CheckError as error:
+            rows.append([corner, "-", "", "", "", "", f"fails: {deck}: {error}"])
+            continue
+        for cell in cells:
+            path = ROOT / "build/char" / cell / corner / "deck.sp"
+            try:
+                char = model_lines(read_text(path, "tumo char deck"), path.parent)
+            except CheckError as error:
+                rows.append([corner, cell, "", "", "", "", f"fails: {path}: {error}"])
+                continue
+            found = differences(signoff, char)
+            notes += [f"{corner} {cell}: {line}" for line in found]
+            rows.append([corner, cell, f"{len(signoff.params)} / {len(char.params)}",
+                         f"{len(signoff.includes)} / {len(char.includes)}",
+                         f"{signoff.temperature:g} / {char.temperature:g}",
+                         f"{', '.join(signoff.own) or '-'} / {', '.join(char.own) or '-'}",
+                         "same" if not found else f"differs in {len(found)} places"])
+    return rows, notes
+
+
+def failed(rows):
+    return [row for row in rows if row[-1] not in ("agrees", "same") and not row[-1].startswith("not comparable")]
+
+
+def main():
+    models = sorted((ROOT / "cells").glob("*.v"))
+    cells = [model.stem for model in models]
+    failures = 0
+
+    print(f"Specify against {TYPICAL_LIBERTY} at slew {SPECIFY_SLEW:g} ns and load {SPECIFY_LOAD:g} pF "
+          f"(gap within {SPECIFY_TOLERANCE_PS:g} ps)")
+    rows = check_specify(ROOT / TYPICAL_LIBERTY, models)
+    print(render(["cell", "path", "edge", "specify (ns)", "table (ns)", "rounded", "gap (ps)", "neighbours (ns)",
+                  "other entries within 0.5 ps", "status"], rows))
+    failures += len(failed(rows))
+
+    print(f"\nSleep leakage at {LEAKAGE_CORNER} against {LEAKAGE_LIBERTY} (within {LEAKAGE_TOLERANCE:.0%}, "
+          f"runs in {OUT / 'sim'})")
+    rows = check_sleep()
+    print(render(["row", "cell", "Liberty states (nW)", "bench figures (pA)", "compared as", "bench",
+                  "Liberty", "ratio", "status"], rows))
+    failures += len(failed(rows))
+
+    print(f"\nModel files of the {MODEL_BENCH} run deck against the tumo char decks, signoff / char "
+          f"(runs in {OUT / 'models'})")
+    rows, notes = check_models(cells)
+    print(render(["corner", "cell", ".param lines", "model files", "temperature", "netlist beside the deck",
+                  "status"], rows))
+    for note in notes:
+        print(f"  {note}")
+    failures += len(failed(rows))
+
+    print(f"\n{'all checks pass' if not failures else f'{failures} rows fail'}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -11,7 +11,7 @@ The first release has four cells.
 | tu_iso1_1 | X = A \| ISO, clamped to 1 | VPWR, VGND |
 | tu_lsiso0_1 | X = A & !ISO, with A on VDDL, shifted and clamped | VDDL, VPWR, VGND |
 
-tu_iso0_1 and tu_lsup_1 are built so far. The VDDL cells are two rows high on the site unithddbl, as the kit's own shifters are.
+All four are built and characterised. The VDDL cells are two rows high on the site unithddbl, as the kit's own shifters are.
 
 ## Setting up a fresh machine
 
@@ -20,7 +20,7 @@ Two commands build and check everything from the project's root.
     make
     make test
 
-`make` installs what the machine lacks, builds the tool, draws every cell's views under build/ and extracts their netlists with `signoff extract`. `make test` builds the tool, runs the unit tests, the command-line tests and the tests of the benches' worst-case picks for each built cell, draws and extracts the cells, runs the geometry tests and ends with `signoff run signoff/tumo.toml`. It prints the time of each stage and a table of all stage times at the end, also when a stage fails.
+`make` installs what the machine lacks, builds the tool, draws every cell's views under build/, extracts their netlists with `signoff extract` and characterises them with `tumo char`. `make test` builds the tool, runs the unit tests, the command-line tests and the tests of the benches' worst-case picks for each built cell, draws, extracts and characterises the cells, checks the characterised figures, runs the geometry tests and ends with `signoff run signoff/tumo.toml`. It prints the time of each stage and a table of all stage times at the end, also when a stage fails.
 
 `signoff` is the project's sign-off tool. It is installed on the machine and is not part of this repository. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
 
@@ -28,16 +28,17 @@ Two commands build and check everything from the project's root.
 
 | target | action |
 |---|---|
-| all | deps, tool, cells and extract, in that order (the default) |
+| all | deps, tool, cells, extract and char, in that order (the default) |
 | deps | runs .ci/install, which installs the missing Debian packages and the klayout module for $PYTHON_EXE |
 | tool | configures and builds build/tool/tumo with CMake, Release |
 | cells | runs `tumo draw` on every cells/*.cell, writing build/gds, build/mag and build/lef |
 | extract | `signoff extract signoff/tumo.toml`, writing build/extracted |
+| char | `tumo char` on every cell at tt_27, ss_100 and ff_100, writing build/lib and build/verilog; CHAR_CELLS and CHAR_CORNERS narrow it |
 | unit | the unit tests through ctest in build/tool, then tests/cli/bad_input.sh |
 | geometry | tests/geometry/run.sh |
 | signoff | `signoff run signoff/tumo.toml`, failing when signoff exits non-zero |
-| test | the stages tool, unit, cli, iso_picks, lsup_picks, cells, extract, geometry and signoff, each timed into build/stages.txt |
-| views | copies the drawn LEF views into lef/, after a layout change |
+| test | the stages tool, unit, cli, the four pick tests, cells, extract, char_cli, char, char_check, pin_caps, geometry and signoff, each timed into build/stages.txt |
+| views | copies the rebuilt LEF views, libraries and Verilog models into lef/, lib/ and cells/, after a change |
 | bench | times the drawing of every cell and the transistor generator, and writes reports/bench.md |
 | clean | removes build/ |
 
@@ -48,18 +49,19 @@ CI runs .ci/run, which calls .ci/install and then `make test` under a 55 minute 
 | path | contents |
 |---|---|
 | cells/ | each cell's schematic (NAME.spice, drawn up apart from the layout), layout source (NAME.cell) and Verilog model (NAME.v) |
-| src/ | the tool: geom (layers, shapes and the GDS and Magic writers), pcell, cell (the .cell reader, row template, drawer and LEF writer) and spice |
+| src/ | the tool: geom (layers, shapes and the GDS and Magic writers), pcell, cell (the .cell reader, row template, drawer and LEF writer), spice (netlists, model files, the ngspice runner and the measure reader) and char (the characteriser and the Liberty and specify writers) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | benches/ | the ngspice decks behind the specification rows |
 | tests/unit | the GoogleTest unit tests of the tool |
-| tests/cli | the command-line tests of bad input |
+| tests/cli | the command-line tests of bad input, for `tumo char` with a stand-in ngspice |
 | tests/geometry | the geometry tests, which read every drawn view back |
 | tests/bench | the benchmark behind `make bench` |
-| tests/cases | the project's own test inputs, such as the sizing sweeps |
+| tests/cases | the project's own test inputs, such as the sizing sweeps, and the checks of the characterised figures |
 | tests/fixtures | inputs taken from elsewhere, with the locked copies of the reference documents in tests/fixtures/references |
 | tests/faults | the deliberate-bug patches that signoff plants |
-| doc/ | the reference manual: tool.rst (commands, row template and the .cell format), one page per cell, and design_review.rst |
+| doc/ | the reference manual: tool.rst (commands, row template and the .cell format), characterisation.rst, one page per cell, and design_review.rst |
 | lef/ | the committed LEF views, equal to the rebuilt ones |
+| lib/ | the committed Liberty libraries at tt_27, ss_100 and ff_100, equal to the rebuilt ones |
 
 Everything that the flow writes goes to build/, which is not committed.
 
