@@ -394,9 +394,10 @@ Outside the specified states
 With VDDL on and A held high, Xin_p is off with VDDL across it and, being
 lvt, leaks 373.6 nA from VDDL at ff_100 and 2.1 nA at tt_27 with ISO at
 either level, as the fresh review of row RV1 measured. With ISO asserted the
-VPWR current stays at the float figure. No row reads this state, and
-Liberty's leakage by state will carry it once ``tumo char`` writes it.
-Parking A low while the VDDL domain idles avoids it.
+VPWR current stays at the float figure. No row reads this state, but
+Liberty's leakage by state carries it. At ff_100 the state A & !ISO reads
+544.4 nW and A & ISO 493.5 nW over all supplies, against 4.56 nW for
+!A & !ISO. Parking A low while the VDDL domain idles avoids it.
 
 While VDDL ramps with ISO asserted and A floating near mid-rail, the VDDL
 inverter conducts and draws up to 7.69 uA from VDDL at ff_100, as the fresh

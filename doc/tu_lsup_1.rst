@@ -307,7 +307,9 @@ With VDDL on and A held high, Xin_p is off with VDDL across it and, being
 lvt, leaks 373.6 nA from VDDL at ff_100, a state that no row reads (review
 row RV1). The figure comes from the lsup_1_sleep deck that
 ``signoff sim signoff/tumo.toml lsup_1_sleep --corner ff_100`` writes, run
-again with A at VDDL. Parking A low while the VDDL domain idles avoids it.
+again with A at VDDL. Liberty's leakage state A carries it as 528.7 nW at
+ff_100 over all supplies, against 0.97 nW for !A. Parking A low while the
+VDDL domain idles avoids it.
 The delay row is read at 100 °C, and at ss and −40 °C the A-fall edge takes
 681.6 ps, over the row's 600 ps, from
 ``signoff sim signoff/tumo.toml lsup_1_delay --corner ss_100 --at temp=-40,100``

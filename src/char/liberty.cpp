@@ -2,6 +2,7 @@
 
 #include <cstdio>
 #include <sstream>
+#include <tuple>
 
 namespace tumo {
 
@@ -105,18 +106,16 @@ std::string liberty_text(const std::string& library, const Corner& corner, const
     w.close();
     w.quoted("default_operating_conditions", corner.name);
 
-    w.open("lu_table_template (\"" + std::string(delay_template) + "\")");
-    w.attribute("variable_1", "input_net_transition");
-    w.attribute("variable_2", "total_output_net_capacitance");
-    w.line("index_1 (" + index(grid.slews) + ");");
-    w.line("index_2 (" + index(grid.loads) + ");");
-    w.close();
-    w.open("power_lut_template (\"" + std::string(energy_template) + "\")");
-    w.attribute("variable_1", "input_transition_time");
-    w.attribute("variable_2", "total_output_net_capacitance");
-    w.line("index_1 (" + index(grid.slews) + ");");
-    w.line("index_2 (" + index(grid.loads) + ");");
-    w.close();
+    for (const auto& [kind, name, slew] :
+         {std::tuple{"lu_table_template", delay_template, "input_net_transition"},
+          std::tuple{"power_lut_template", energy_template, "input_transition_time"}}) {
+        w.open(std::string(kind) + " (\"" + name + "\")");
+        w.attribute("variable_1", slew);
+        w.attribute("variable_2", "total_output_net_capacitance");
+        w.line("index_1 (" + index(grid.slews) + ");");
+        w.line("index_2 (" + index(grid.loads) + ");");
+        w.close();
+    }
 
     for (const auto& cell : cells) {
         const auto& plan = cell.plan;

@@ -5,6 +5,10 @@ import subprocess
 import sys
 from collections import namedtuple
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from liberty_reader import LibertyError, parse_liberty  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parents[3]
 CONFIG = "signoff/tumo.toml"
 OUT = pathlib.Path("build/char_checks")
@@ -25,6 +29,10 @@ NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 class CheckError(Exception):
     pass
+
+
+# a check's own failures and the Liberty reader's
+FAILURES = (CheckError, LibertyError)
 
 
 def number(text, where):
@@ -51,101 +59,11 @@ def render(headers, rows):
 
 # liberty
 
-TOKEN = re.compile(r'(?P<space>\s+|/\*.*?\*/|\\\r?\n)|"(?P<string>(?:[^"\\]|\\.)*)"|(?P<mark>[{}();:,])'
-                   r'|(?P<word>[^\s{}();:,"\\]+)', re.S)
-Token = namedtuple("Token", "kind text line")
-
-
-class Group:
-    def __init__(self, kind, args, line):
-        self.kind, self.args, self.line = kind, args, line
-        self.simple, self.complex, self.groups = [], [], []
-
-    def attribute(self, name, where):
-        found = [value for key, value in self.simple if key == name]
-        if len(found) != 1:
-            raise CheckError(f"{where}: {name} {'is missing' if not found else f'appears {len(found)} times'}")
-        return found[0]
-
-    def arguments(self, name, where):
-        found = [values for key, values in self.complex if key == name]
-        if len(found) != 1:
-            raise CheckError(f"{where}: {name} {'is missing' if not found else f'appears {len(found)} times'}")
-        return found[0]
-
-    def children(self, kind, name=None):
-        return [g for g in self.groups if g.kind == kind and (name is None or g.args[:1] == [name])]
-
-
-def tokens(text):
-    found, position = [], 0
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        line = text.count("\n", 0, position) + 1
-        if not match:
-            raise CheckError(f"line {line}: cannot read {text[position:position + 20]!r}")
-        if not match.group("space"):
-            found.append(Token(match.lastgroup, match.group(match.lastgroup), line))
-        position = match.end()
-    return found + [Token("end", "", text.count("\n") + 1)]
-
-
-def parse_liberty(text):
-    stream = tokens(text)
-    position = 0
-
-    def peek(mark):
-        return stream[position].kind == "mark" and stream[position].text == mark
-
-    def take(*kinds, mark=None):
-        nonlocal position
-        token = stream[position]
-        if token.kind not in kinds or (mark is not None and token.text != mark):
-            wanted = repr(mark) if mark else " or ".join(kinds)
-            raise CheckError(f"line {token.line}: expected {wanted}, found {token.text or 'the end'!r}")
-        position += 1
-        return token
-
-    def body(group):
-        while not peek("}") and stream[position].kind != "end":
-            key = take("word")
-            if peek(":"):
-                take("mark", mark=":")
-                value = take("word", "string").text
-                take("mark", mark=";")
-                group.simple.append((key.text, value))
-                continue
-            take("mark", mark="(")
-            values = []
-            while not peek(")"):
-                values.append(take("word", "string").text)
-                if not peek(")"):
-                    take("mark", mark=",")
-            take("mark", mark=")")
-            if peek("{"):
-                take("mark", mark="{")
-                group.groups.append(body(Group(key.text, values, key.line)))
-                if stream[position].kind == "end":
-                    raise CheckError(f"line {key.line}: group {key.text} is not closed")
-                take("mark", mark="}")
-            else:
-                take("mark", mark=";")
-                group.complex.append((key.text, values))
-        return group
-
-    top = body(Group("", [], 1))
-    if stream[position].kind != "end":
-        raise CheckError(f"line {stream[position].line}: unexpected {stream[position].text!r}")
-    if len(top.groups) != 1 or top.groups[0].kind != "library" or top.simple or top.complex:
-        raise CheckError("the file must hold one library group and nothing else")
-    return top.groups[0]
-
-
 def load_liberty(path):
     text = read_text(path, "Liberty file")
     try:
         return parse_liberty(text)
-    except CheckError as error:
+    except LibertyError as error:
         raise CheckError(f"{path}: {error}")
 
 
@@ -260,10 +178,10 @@ def timing_group(cell, path, where):
     if len(pins) != 1:
         raise CheckError(f"{where}: the Liberty cell has {'no' if not pins else len(pins)} pin {path.output}")
     related = [g for g in pins[0].children("timing")
-               if [v for k, v in g.simple if k == "related_pin"] == [path.input]]
+               if [v.text for k, v in g.simple if k == "related_pin"] == [path.input]]
     found = []
     for group in related:
-        whens = [v for k, v in group.simple if k == "when"]
+        whens = [v.text for k, v in group.simple if k == "when"]
         if len(whens) > 1:
             raise CheckError(f"{where}: a timing group of {path.input} has {len(whens)} when attributes")
         if condition(whens[0] if whens else "", where) == path.condition:
@@ -333,7 +251,7 @@ def check_specify(liberty_path, models):
     try:
         library = load_liberty(liberty_path)
         templates = templates_of(library)
-    except CheckError as error:
+    except FAILURES as error:
         return [["-", "-", "-", "", "", "", "", "", "", f"fails: {error}"]]
     if not models:
         return [["-", "-", "-", "", "", "", "", "", "", "fails: no cell models found"]]
@@ -342,13 +260,13 @@ def check_specify(liberty_path, models):
         try:
             paths = specify_paths(read_text(model, "Verilog model"), model)
             cell = liberty_cell(library, name)
-        except CheckError as error:
+        except FAILURES as error:
             rows.append([name, "-", "-", "", "", "", "", "", "", f"fails: {error}"])
             continue
         for path in paths:
             try:
                 found = compare_path(cell, templates, path, f"{name} {path.input} to {path.output}")
-            except CheckError as error:
+            except FAILURES as error:
                 rows.append([name, path_name(path), "-", "", "", "", "", "", "", f"fails: {error}"])
                 continue
             rows += [[name, path_name(path), *row] for row in found]
@@ -472,7 +390,7 @@ def check_sleep():
     try:
         library = load_liberty(ROOT / LEAKAGE_LIBERTY)
         runs = simulate([s.bench for s in SLEEPS], [LEAKAGE_CORNER], OUT / "sim")
-    except CheckError as error:
+    except FAILURES as error:
         return [["-", "-", "", "", "", "", "", "", f"fails: {error}"]]
     rows = []
     for sleep in SLEEPS:
@@ -480,7 +398,7 @@ def check_sleep():
         try:
             figures = read_figures(read_text(folder / "run.log", "run log"), FIGURES[sleep.kind], folder / "run.log")
             rows.append(sleep_row(sleep, library, figures, read_text(folder / "run.sp", "run deck")))
-        except CheckError as error:
+        except FAILURES as error:
             rows.append([sleep.bench, sleep.cell, "", "", "", "", "", "", f"fails: {error}"])
     return rows
 
@@ -547,21 +465,21 @@ def check_models(cells):
         return [["-", "-", "", "", "", "", "fails: no cells to compare"]], []
     try:
         runs = simulate([MODEL_BENCH], MODEL_CORNERS, OUT / "models")
-    except CheckError as error:
+    except FAILURES as error:
         return [["-", "-", "", "", "", "", f"fails: {error}"]], []
     rows, notes = [], []
     for corner in MODEL_CORNERS:
         deck = runs / MODEL_BENCH / corner / "run.sp"
         try:
             signoff = model_lines(read_text(deck, "signoff run deck"), deck.parent)
-        except CheckError as error:
+        except FAILURES as error:
             rows.append([corner, "-", "", "", "", "", f"fails: {deck}: {error}"])
             continue
         for cell in cells:
             path = ROOT / "build/char" / cell / corner / "deck.sp"
             try:
                 char = model_lines(read_text(path, "tumo char deck"), path.parent)
-            except CheckError as error:
+            except FAILURES as error:
                 rows.append([corner, cell, "", "", "", "", f"fails: {path}: {error}"])
                 continue
             found = differences(signoff, char)

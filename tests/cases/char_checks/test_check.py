@@ -72,32 +72,32 @@ class TableReader(unittest.TestCase):
     def test_refuses_an_index_without_the_value(self):
         group, templates = self.group(table("cell_rise", slews="0.01, 0.05, 0.1"))
         found = check.read_table(group, templates, "test")
-        with self.assertRaisesRegex(check.CheckError, "lacks 0.03"):
+        with self.assertRaisesRegex(check.FAILURES, "lacks 0.03"):
             check.position(found.slews, 0.03, "slew")
 
     def test_refuses_a_garbled_number(self):
         rows = [RISE[0], '"0.110, 0.15x, 0.190"', RISE[2]]
         group, templates = self.group(table("cell_rise", rows=rows))
-        with self.assertRaisesRegex(check.CheckError, "0.15x"):
+        with self.assertRaisesRegex(check.FAILURES, "0.15x"):
             check.read_table(group, templates, "test")
 
     def test_refuses_a_garbled_index(self):
         group, templates = self.group(table("cell_rise", slews="0.01, 0.03, O.1"))
-        with self.assertRaisesRegex(check.CheckError, "O.1"):
+        with self.assertRaisesRegex(check.FAILURES, "O.1"):
             check.read_table(group, templates, "test")
 
     def test_refuses_a_row_count_that_disagrees(self):
         group, templates = self.group(table("cell_rise", rows=RISE[:2]))
-        with self.assertRaisesRegex(check.CheckError, "2 rows of values for 3 entries"):
+        with self.assertRaisesRegex(check.FAILURES, "2 rows of values for 3 entries"):
             check.read_table(group, templates, "test")
 
     def test_refuses_a_short_row(self):
         group, templates = self.group(table("cell_rise", rows=[RISE[0], '"0.110, 0.1539"', RISE[2]]))
-        with self.assertRaisesRegex(check.CheckError, "row 2 has 2 values"):
+        with self.assertRaisesRegex(check.FAILURES, "row 2 has 2 values"):
             check.read_table(group, templates, "test")
 
     def test_refuses_an_unclosed_group(self):
-        with self.assertRaises(check.CheckError):
+        with self.assertRaises(check.FAILURES):
             check.parse_liberty(liberty()[:-3])
 
 
@@ -185,7 +185,7 @@ class Gate(unittest.TestCase):
         self.assertTrue(check.within_tolerance(95.01, 100.0))
 
     def test_zero_bench_cannot_be_compared(self):
-        with self.assertRaises(check.CheckError):
+        with self.assertRaises(check.FAILURES):
             check.within_tolerance(1.0, 0.0)
 
 
@@ -239,15 +239,15 @@ class SleepRow(unittest.TestCase):
         self.assertEqual(row[-1], "differs")
 
     def test_missing_state_fails(self):
-        with self.assertRaisesRegex(check.CheckError, "no leakage_power groups for A & ISO"):
+        with self.assertRaisesRegex(check.FAILURES, "no leakage_power groups for A & ISO"):
             self.row({"!A & ISO": 0.39}, {"i_a0_pa": 1.0, "i_a1_pa": 1.0, "i_max_pa": 1.0})
 
     def test_missing_cell_fails(self):
-        with self.assertRaisesRegex(check.CheckError, "no cell tu_iso0_1"):
+        with self.assertRaisesRegex(check.FAILURES, "no cell tu_iso0_1"):
             self.row(None, {"i_a0_pa": 1.0, "i_a1_pa": 1.0, "i_max_pa": 1.0}, cell="tu_lsup_1")
 
     def test_other_supply_fails(self):
-        with self.assertRaisesRegex(check.CheckError, "ran at vdd = 1.8 V"):
+        with self.assertRaisesRegex(check.FAILURES, "ran at vdd = 1.8 V"):
             self.row(None, {"i_a0_pa": 1.0, "i_a1_pa": 1.0, "i_max_pa": 1.0}, deck=DECK.replace("1.95", "1.8"))
 
     def test_unlike_state_is_not_comparable_and_not_a_failure(self):
@@ -256,7 +256,7 @@ class SleepRow(unittest.TestCase):
         self.assertFalse(check.failed([row]))
 
     def test_missing_figure_fails(self):
-        with self.assertRaisesRegex(check.CheckError, "i_a1_pa is missing"):
+        with self.assertRaisesRegex(check.FAILURES, "i_a1_pa is missing"):
             check.read_figures("i_a0_pa = 1.0\ni_max_pa = 1.0\n", check.FIGURES["larger"], "run.log")
 
     def test_missing_liberty_file_fails_before_simulating(self):
@@ -320,11 +320,11 @@ class Includes(unittest.TestCase):
         self.assertIn("temperature: signoff 100, char 27", self.compare(HEADER, "27"))
 
     def test_missing_temperature_fails(self):
-        with self.assertRaisesRegex(check.CheckError, "no .temp"):
+        with self.assertRaisesRegex(check.FAILURES, "no .temp"):
             self.compare(HEADER, None)
 
     def test_no_model_files_fails(self):
-        with self.assertRaisesRegex(check.CheckError, "no model files"):
+        with self.assertRaisesRegex(check.FAILURES, "no model files"):
             check.model_lines(deck(HEADER[:2]), "/run/ff_100")
 
 

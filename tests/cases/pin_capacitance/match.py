@@ -6,6 +6,10 @@ import subprocess
 import sys
 from collections import namedtuple
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from liberty_reader import LibertyError, parse_liberty  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parents[3]
 DECKS = pathlib.Path(__file__).resolve().parent.relative_to(ROOT)
 CORNER = "tt_27"
@@ -29,10 +33,6 @@ Row = namedtuple("Row", "cell pin supply matched_ff liberty_ff ratio", defaults=
 
 
 class MatchError(Exception):
-    pass
-
-
-class LibertyError(Exception):
     pass
 
 
@@ -100,77 +100,6 @@ def match_bench(cell, pins, figures):
     return rows
 
 
-TOKEN = re.compile(r'(?P<space>\s+|/\*.*?\*/|//[^\n]*|\\\n)|"(?P<string>(?:[^"\\\n]|\\.)*)"|(?P<mark>[{}();:,])'
-                   r'|(?P<word>(?:[^\s{}();:,"/\\]|/(?![*/]))+)', re.S)
-Token = namedtuple("Token", "kind text line")
-Group = namedtuple("Group", "kind args attributes groups line")
-
-
-def tokens(text):
-    found = []
-    position = 0
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        line = text.count("\n", 0, position) + 1
-        if not match:
-            raise LibertyError(f"line {line}: cannot read {text[position:position + 20]!r}")
-        if not match.group("space"):
-            found.append(Token(match.lastgroup, match.group(match.lastgroup), line))
-        position = match.end()
-    return found + [Token("end", "", text.count("\n") + 1)]
-
-
-def parse_liberty(text):
-    stream = tokens(text)
-    position = 0
-
-    def peek(mark):
-        return stream[position].kind == "mark" and stream[position].text == mark
-
-    def take(*kinds, mark=None):
-        nonlocal position
-        token = stream[position]
-        if token.kind not in kinds or (mark is not None and token.text != mark):
-            wanted = repr(mark) if mark else " or ".join(kinds)
-            raise LibertyError(f"line {token.line}: expected {wanted}, found {token.text or 'the end'!r}")
-        position += 1
-        return token
-
-    def body(group):
-        while not peek("}") and stream[position].kind != "end":
-            key = take("word")
-            if peek(":"):
-                take("mark", mark=":")
-                value = take("word", "string")
-                take("mark", mark=";")
-                group.attributes.append((key.text, value, key.line))
-                continue
-            take("mark", mark="(")
-            values = []
-            while not peek(")"):
-                values.append(take("word", "string").text)
-                if not peek(")"):
-                    take("mark", mark=",")
-            take("mark", mark=")")
-            if peek("{"):
-                take("mark", mark="{")
-                group.groups.append(body(Group(key.text, values, [], [], key.line)))
-                if stream[position].kind == "end":
-                    raise LibertyError(f"line {key.line}: group {key.text} is not closed")
-                take("mark", mark="}")
-            else:
-                take("mark", mark=";")
-                group.attributes.append((key.text, values, key.line))
-        return group
-
-    top = body(Group("", [], [], [], 1))
-    if stream[position].kind != "end":
-        raise LibertyError(f"line {stream[position].line}: unexpected {stream[position].text!r}")
-    if len(top.groups) != 1 or top.groups[0].kind != "library" or top.attributes:
-        raise LibertyError("the file must hold one library group and nothing else")
-    return top.groups[0]
-
-
 def only(items, what):
     if len(items) != 1:
         raise LibertyError(f"{what} {'is missing' if not items else f'appears {len(items)} times'}")
@@ -178,11 +107,10 @@ def only(items, what):
 
 
 def capacitance_unit_ff(library):
-    _, values, line = only([a for a in library.attributes if a[0] == "capacitive_load_unit"], "capacitive_load_unit")
+    values = library.arguments("capacitive_load_unit", "library")
     scale = {"pf": 1000.0, "ff": 1.0}
-    if not isinstance(values, list) or len(values) != 2 or values[1].lower() not in scale \
-            or not NUMBER.fullmatch(values[0]):
-        raise LibertyError(f"line {line}: capacitive_load_unit {values} is not (NUMBER, \"pf\") or (NUMBER, \"ff\")")
+    if len(values) != 2 or values[1].lower() not in scale or not NUMBER.fullmatch(values[0]):
+        raise LibertyError(f"capacitive_load_unit {values} is not (NUMBER, \"pf\") or (NUMBER, \"ff\")")
     return float(values[0]) * scale[values[1].lower()]
 
 
@@ -197,14 +125,13 @@ def pin_capacitances(path, wanted):
         unit = capacitance_unit_ff(library)
         found = {}
         for cell, pin in wanted:
-            group = only([g for g in library.groups if g.kind == "cell" and g.args == [cell]], f"cell {cell}")
-            pin_group = only([g for g in group.groups if g.kind == "pin" and g.args == [pin]], f"{cell} pin {pin}")
-            _, value, line = only([a for a in pin_group.attributes if a[0] == "capacitance"],
-                                  f"capacitance of {cell} pin {pin}")
-            bare = isinstance(value, Token) and value.kind == "word" and NUMBER.fullmatch(value.text)
+            group = only(library.children("cell", cell), f"cell {cell}")
+            pin_group = only(group.children("pin", pin), f"{cell} pin {pin}")
+            value = only([token for key, token in pin_group.simple if key == "capacitance"],
+                         f"capacitance of {cell} pin {pin}")
+            bare = value.kind == "word" and NUMBER.fullmatch(value.text)
             if not bare or not 0 < float(value.text) < math.inf:
-                shown = value.text if isinstance(value, Token) else value
-                raise LibertyError(f"line {line}: capacitance of {cell} pin {pin} is {shown!r}, "
+                raise LibertyError(f"line {value.line}: capacitance of {cell} pin {pin} is {value.text!r}, "
                                    f"not a positive bare number")
             found[cell, pin] = float(value.text) * unit
         return found
