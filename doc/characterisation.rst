@@ -177,8 +177,8 @@ value.
 Time
 ----
 
-For four cells at three corners, ``tumo char -j 2`` took 172.6 s on this
-machine's two cores (309.4 s of processor time). The run holds 175 points a
-corner. The whole library of nine cells holds 350, because five of its cells
+For four cells at three corners, ``tumo char -j 2``, which runs two ngspice
+processes at a time as two cores would, took 172.6 s on this machine and
+309.4 s of processor time. The run holds 175 points a corner. The whole library of nine cells holds 350, because five of its cells
 have two inputs, so it is expected to take about 345 s on two cores, against
 the budget of 12 minutes.

@@ -73,11 +73,12 @@ std::string supplies(const CellPlan& cell, const Corner& corner, const std::stri
     return text;
 }
 
-std::string arc_copy(size_t arc, size_t slew, size_t load) {
-    return "a" + std::to_string(arc) + "s" + std::to_string(slew) + "c" + std::to_string(load);
+std::string arc_copy(size_t arc) { return "a" + std::to_string(arc); }
+
+std::string point_name(size_t arc, size_t slew, size_t load) {
+    return arc_copy(arc) + "s" + std::to_string(slew) + "c" + std::to_string(load);
 }
 
-size_t centre(const std::vector<double>& index) { return index.size() / 2; }
 
 const std::map<std::string, double>::mapped_type& get(const std::map<std::string, double>& m, const std::string& key) {
     auto it = m.find(key);
@@ -85,6 +86,12 @@ const std::map<std::string, double>::mapped_type& get(const std::map<std::string
     return it->second;
 }
 
+}
+
+size_t index_of(const std::vector<double>& index, double value, const std::string& what, const std::string& reader) {
+    for (size_t i = 0; i < index.size(); ++i)
+        if (std::fabs(index[i] - value) <= 1e-9 * value) return i;
+    throw std::runtime_error("the " + what + " index lacks " + number(value) + ", where " + reader);
 }
 
 void check_index(const std::vector<double>& index, const std::string& what) {
@@ -111,6 +118,12 @@ std::vector<double> parse_index(const std::string& text, const std::string& what
     }
     check_index(index, what);
     return index;
+}
+
+double LeakageState::total() const {
+    double sum = 0;
+    for (const auto& [rail, nw] : power) sum += nw;
+    return sum;
 }
 
 const SignalPin& CellPlan::pin(const std::string& pin_name) const {
@@ -220,6 +233,8 @@ std::vector<Arc> plan_arcs(const CellPlan& cell) {
 Deck write_deck(const CellPlan& cell, const Corner& corner, const Grid& grid) {
     check_index(grid.slews, "slew");
     check_index(grid.loads, "load");
+    const size_t capacitance_slew = index_of(grid.slews, pin_capacitance_slew, "slew", "the pin capacitance is read");
+    const size_t capacitance_load = index_of(grid.loads, pin_capacitance_load, "load", "the pin capacitance is read");
     const double window = edge_window;
     const double end = first_edge + 2 * window;
     Deck deck;
@@ -230,81 +245,102 @@ Deck write_deck(const CellPlan& cell, const Corner& corner, const Grid& grid) {
     for (const auto& [k, v] : corner.params) out << " " << k << "=" << number(v);
     out << "\n" << cell.netlist << "\n";
 
-    // leakage states
-    auto inputs = cell.inputs();
-    auto states = vectors(inputs);
-    std::vector<std::string> prints;
-    for (size_t i = 0; i < states.size(); ++i) {
-        std::string copy = "l" + std::to_string(i);
-        out << instance(cell, copy) << supplies(cell, corner, copy);
-        for (const auto& in : inputs)
-            out << "v" << copy << "_" << lower(in) << " " << node(copy, in) << " 0 "
-                << number(states[i].at(in) ? corner.volts(cell.pin(in).supply) : 0) << "\n";
-        for (const auto& r : rails(cell)) prints.push_back("i(v" + copy + "_" + lower(r) + ")");
-    }
-
-    // one copy for each arc and grid point
+    // one copy for each arc, whose input ramps and load change from point to point
     auto arcs = plan_arcs(cell);
+    if (arcs.empty()) throw std::runtime_error(cell.name + " has no arc to characterise");
+    auto ramp_source = [&](size_t a, double ramp) {
+        double volts = corner.volts(cell.pin(arcs[a].input).supply);
+        return "[ 0 0 " + number(first_edge) + "n 0 " + number(first_edge + ramp) + "n " + number(volts) + " " +
+               number(first_edge + window) + "n " + number(volts) + " " + number(first_edge + window + ramp) + "n 0 ]";
+    };
+    auto source = [&](size_t a, const std::string& pin) { return "v" + arc_copy(a) + "_" + lower(pin); };
     for (size_t a = 0; a < arcs.size(); ++a) {
         const auto& arc = arcs[a];
-        const double in_volts = corner.volts(cell.pin(arc.input).supply);
-        const double out_volts = corner.volts(cell.pin(arc.output).supply);
-        for (size_t s = 0; s < grid.slews.size(); ++s)
-            for (size_t c = 0; c < grid.loads.size(); ++c) {
-                std::string copy = arc_copy(a, s, c);
-                std::string in = node(copy, arc.input), o = node(copy, arc.output);
-                double ramp = grid.slews[s] / ramp_share;
-                out << instance(cell, copy) << supplies(cell, corner, copy);
-                out << "v" << copy << "_" << lower(arc.input) << " " << in << " 0 pwl(0 0 " << number(first_edge) << "n 0 "
-                    << number(first_edge + ramp) << "n " << number(in_volts) << " " << number(first_edge + window) << "n "
-                    << number(in_volts) << " " << number(first_edge + window + ramp) << "n 0)\n";
-                for (const auto& [pin, level] : arc.side)
-                    out << "v" << copy << "_" << lower(pin) << " " << node(copy, pin) << " 0 "
-                        << number(level ? corner.volts(cell.pin(pin).supply) : 0) << "\n";
-                out << "c" << copy << " " << o << " 0 " << number(grid.loads[c]) << "p\n";
+        std::string copy = arc_copy(a);
+        out << instance(cell, copy) << supplies(cell, corner, copy);
+        out << source(a, arc.input) << " " << node(copy, arc.input) << " 0 pwl(0 0 1n 0)\n";
+        for (const auto& [pin, level] : arc.side)
+            out << source(a, pin) << " " << node(copy, pin) << " 0 "
+                << number(level ? corner.volts(cell.pin(pin).supply) : 0) << "\n";
+        out << "c" << copy << " " << node(copy, arc.output) << " 0 " << number(grid.loads[0]) << "p\n";
+    }
 
+    // leakage of every input state on the first copy, at gmin 1e-18 as the sleep benches take it
+    out << ".control\noption gmin=1e-18\n";
+    auto inputs = cell.inputs();
+    auto states = vectors(inputs);
+    for (size_t i = 0; i < states.size(); ++i) {
+        for (const auto& in : inputs) {
+            std::string level = number(states[i].at(in) ? corner.volts(cell.pin(in).supply) : 0);
+            if (in == arcs[0].input)
+                out << "alter @" << source(0, in) << "[pwl] = [ 0 " << level << " 1 " << level << " ]\n";
+            else
+                out << "alter " << source(0, in) << " = " << level << "\n";
+        }
+        out << "op\n";
+        for (const auto& r : rails(cell)) {
+            std::string name = "leak" + std::to_string(i) + "_" + lower(r);
+            out << "let " << name << " = i(v" << arc_copy(0) << "_" << lower(r) << ")\nprint " << name << "\n";
+            deck.measures.push_back(name);
+        }
+        out << "destroy all\n";
+    }
+    for (const auto& [pin, level] : arcs[0].side)
+        out << "alter " << source(0, pin) << " = " << number(level ? corner.volts(cell.pin(pin).supply) : 0) << "\n";
+    out << "option gmin=1e-12\n";
+
+    // each grid point, all arcs in one transient
+    for (size_t s = 0; s < grid.slews.size(); ++s) {
+        double ramp = grid.slews[s] / ramp_share;
+        for (size_t a = 0; a < arcs.size(); ++a)
+            out << "alter @" << source(a, arcs[a].input) << "[pwl] = " << ramp_source(a, ramp) << "\n";
+        for (size_t c = 0; c < grid.loads.size(); ++c) {
+            for (size_t a = 0; a < arcs.size(); ++a) out << "alter c" << arc_copy(a) << " = " << number(grid.loads[c]) << "p\n";
+            out << "tran 1p " << number(end) << "n 0 5p\n";
+            for (size_t a = 0; a < arcs.size(); ++a) {
+                const auto& arc = arcs[a];
+                const double in_volts = corner.volts(cell.pin(arc.input).supply);
+                const double out_volts = corner.volts(cell.pin(arc.output).supply);
+                std::string copy = arc_copy(a);
+                std::string in = node(copy, arc.input), o = node(copy, arc.output);
                 const char* first = arc.positive ? "rise" : "fall";
                 const char* second = arc.positive ? "fall" : "rise";
                 std::string half_in = number(in_volts / 2), half_out = number(out_volts / 2);
                 std::string lo = number(0.2 * out_volts), hi = number(0.8 * out_volts);
-                std::string m = "m" + copy;
-                out << ".meas tran " << m << "_d1 trig v(" << in << ") val=" << half_in << " rise=1 targ v(" << o << ") val=" << half_out << " " << first << "=1\n"
-                    << ".meas tran " << m << "_d2 trig v(" << in << ") val=" << half_in << " fall=1 targ v(" << o << ") val=" << half_out << " " << second << "=1\n";
+                std::string m = "m" + point_name(a, s, c);
+                out << "meas tran " << m << "_d1 trig v(" << in << ") val=" << half_in << " rise=1 targ v(" << o << ") val=" << half_out << " " << first << "=1\n"
+                    << "meas tran " << m << "_d2 trig v(" << in << ") val=" << half_in << " fall=1 targ v(" << o << ") val=" << half_out << " " << second << "=1\n";
+                deck.measures.push_back(m + "_d1");
+                deck.measures.push_back(m + "_d2");
                 for (int edge = 1; edge <= 2; ++edge) {
                     bool rising = (edge == 1) == arc.positive;
                     const char* dir = rising ? "rise" : "fall";
-                    out << ".meas tran " << m << "_t" << edge << " trig v(" << o << ") val=" << (rising ? lo : hi) << " " << dir
-                        << "=1 targ v(" << o << ") val=" << (rising ? hi : lo) << " " << dir << "=1\n";
                     double from = first_edge + (edge - 1) * window, to = from + window;
-                    out << ".meas tran " << m << "_v" << edge << " find v(" << o << ") at=" << number(to - 0.05) << "n\n";
-                    deck.measures.push_back(m + "_t" + std::to_string(edge));
-                    deck.measures.push_back(m + "_v" + std::to_string(edge));
+                    std::string e = std::to_string(edge);
+                    out << "meas tran " << m << "_t" << e << " trig v(" << o << ") val=" << (rising ? lo : hi) << " " << dir
+                        << "=1 targ v(" << o << ") val=" << (rising ? hi : lo) << " " << dir << "=1\n"
+                        << "meas tran " << m << "_v" << e << " find v(" << o << ") at=" << number(to - 0.05) << "n\n";
+                    deck.measures.push_back(m + "_t" + e);
+                    deck.measures.push_back(m + "_v" + e);
                     for (const auto& r : rails(cell)) {
-                        std::string name = m + "_q" + std::to_string(edge) + "_" + lower(r);
-                        out << ".meas tran " << name << " integ i(v" << copy << "_" << lower(r) << ") from=" << number(from)
+                        std::string name = m + "_q" + e + "_" + lower(r);
+                        out << "meas tran " << name << " integ i(v" << copy << "_" << lower(r) << ") from=" << number(from)
                             << "n to=" << number(to) << "n\n";
                         deck.measures.push_back(name);
                     }
-                    if (s == centre(grid.slews) && c == centre(grid.loads)) {
-                        std::string name = m + "_c" + std::to_string(edge);
-                        out << ".meas tran " << name << " integ i(v" << copy << "_" << lower(arc.input) << ") from="
-                            << number(from) << "n to=" << number(from + ramp) << "n\n";
+                    if (s == capacitance_slew && c == capacitance_load) {
+                        std::string name = m + "_c" + e;
+                        out << "meas tran " << name << " integ i(" << source(a, arc.input) << ") from=" << number(from)
+                            << "n to=" << number(from + ramp) << "n\n";
                         deck.measures.push_back(name);
                     }
                 }
-                deck.measures.push_back(m + "_d1");
-                deck.measures.push_back(m + "_d2");
                 ++deck.points;
             }
+            out << "destroy all\n";
+        }
     }
-
-    // gmin 1e-18 for the leakage operating point, as the sleep benches take it
-    out << ".control\noption gmin=1e-18\nop\n";
-    for (const auto& p : prints) {
-        out << "print " << p << "\n";
-        deck.measures.push_back(p);
-    }
-    out << "option gmin=1e-12\ntran 1p " << number(end) << "n 0 5p\necho \"" << end_of_run << "\"\nquit\n.endc\n.end\n";
+    out << "echo \"" << end_of_run << "\"\nquit\n.endc\n.end\n";
     deck.text = out.str();
     return deck;
 }
@@ -318,30 +354,37 @@ CellFigures read_figures(const CellPlan& cell, const Corner& corner, const Grid&
     auto cell_rails = rails(cell);
 
     for (size_t i = 0; i < states.size(); ++i) {
-        double watts = 0;
-        for (const auto& r : cell_rails) watts += -get(measures, "i(vl" + std::to_string(i) + "_" + lower(r) + ")") * corner.volts(r);
-        figures.leakage.push_back({states[i], watts * 1e9});
+        LeakageState state;
+        state.inputs = states[i];
+        for (const auto& r : cell_rails)
+            state.power[r] = -get(measures, "leak" + std::to_string(i) + "_" + lower(r)) * corner.volts(r) * 1e9;
+        figures.leakage.push_back(state);
     }
-    auto leakage_of = [&](const std::map<std::string, bool>& levels) {
+    auto leakage_of = [&](const std::map<std::string, bool>& levels, const std::string& rail) {
         for (const auto& s : figures.leakage)
-            if (s.inputs == levels) return s.power;
+            if (s.inputs == levels) return s.power.at(rail);
         throw std::runtime_error("no leakage state for an arc's levels");
     };
 
     auto arcs = plan_arcs(cell);
     const size_t ns = grid.slews.size(), nc = grid.loads.size();
+    const size_t capacitance_slew = index_of(grid.slews, pin_capacitance_slew, "slew", "the pin capacitance is read");
+    const size_t capacitance_load = index_of(grid.loads, pin_capacitance_load, "load", "the pin capacitance is read");
     for (size_t a = 0; a < arcs.size(); ++a) {
         const auto& arc = arcs[a];
         const double in_volts = corner.volts(cell.pin(arc.input).supply);
         const double out_volts = corner.volts(cell.pin(arc.output).supply);
         ArcFigures f;
         f.arc = arc;
-        for (auto* t : {&f.rise_delay, &f.fall_delay, &f.rise_slew, &f.fall_slew, &f.rise_energy, &f.fall_energy})
+        for (auto* t : {&f.rise_delay, &f.fall_delay, &f.rise_slew, &f.fall_slew})
             t->assign(ns, std::vector<double>(nc, 0));
+        for (const auto& r : cell_rails) {
+            f.rise_energy[r].assign(ns, std::vector<double>(nc, 0));
+            f.fall_energy[r].assign(ns, std::vector<double>(nc, 0));
+        }
         for (size_t s = 0; s < ns; ++s)
             for (size_t c = 0; c < nc; ++c) {
-                std::string copy = arc_copy(a, s, c);
-                std::string m = "m" + copy;
+                std::string m = "m" + point_name(a, s, c);
                 std::string where = cell.name + " " + corner.name + " " + arc.input + " to " + arc.output + " at slew " +
                                     number(grid.slews[s]) + " ns, load " + number(grid.loads[c]) + " pF";
                 for (int edge = 1; edge <= 2; ++edge) {
@@ -360,17 +403,18 @@ CellFigures read_figures(const CellPlan& cell, const Corner& corner, const Grid&
 
                     auto after = arc.side;
                     after[arc.input] = input_high;
-                    double joules = 0;
-                    for (const auto& r : cell_rails)
-                        joules += -get(measures, m + "_q" + std::to_string(edge) + "_" + lower(r)) * corner.volts(r);
-                    joules -= leakage_of(after) * 1e-9 * edge_window * 1e-9;
-                    if (rising) joules -= grid.loads[c] * 1e-12 * out_volts * out_volts;
+                    for (const auto& r : cell_rails) {
+                        double joules = -get(measures, m + "_q" + std::to_string(edge) + "_" + lower(r)) * corner.volts(r);
+                        joules -= leakage_of(after, r) * 1e-9 * edge_window * 1e-9;
+                        if (rising && r == cell.pin(arc.output).supply)
+                            joules -= grid.loads[c] * 1e-12 * out_volts * out_volts;
+                        (rising ? f.rise_energy : f.fall_energy)[r][s][c] = joules * 1e12;
+                    }
 
                     (rising ? f.rise_delay : f.fall_delay)[s][c] = delay;
                     (rising ? f.rise_slew : f.fall_slew)[s][c] = slew;
-                    (rising ? f.rise_energy : f.fall_energy)[s][c] = joules * 1e12;
                 }
-                if (s == centre(grid.slews) && c == centre(grid.loads) && !figures.capacitance.count(arc.input)) {
+                if (s == capacitance_slew && c == capacitance_load && !figures.capacitance.count(arc.input)) {
                     PinCapacitance pc;
                     pc.rise = -get(measures, m + "_c1") / in_volts * 1e12;
                     pc.fall = get(measures, m + "_c2") / in_volts * 1e12;

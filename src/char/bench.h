@@ -23,6 +23,11 @@ struct Deck {
 // Time that each input edge is given to settle, ns.
 constexpr double edge_window = 10.0;
 
+// The grid point where the pin capacitance is read. A 0.1 ns slew is a
+// 167 ps ramp from rail to rail.
+constexpr double pin_capacitance_slew = 0.1;
+constexpr double pin_capacitance_load = 0.01;
+
 Deck write_deck(const CellPlan& cell, const Corner& corner, const Grid& grid);
 
 CellFigures read_figures(const CellPlan& cell, const Corner& corner, const Grid& grid,

@@ -1,7 +1,9 @@
 #include "char/liberty.h"
 
 #include <cstdio>
+#include <algorithm>
 #include <sstream>
+#include <stdexcept>
 #include <tuple>
 
 namespace tumo {
@@ -61,6 +63,23 @@ private:
 const char* const delay_template = "delay_template";
 const char* const energy_template = "energy_template";
 
+}
+
+double largest_load(const std::vector<const Table*>& slews, const std::vector<double>& loads, double limit) {
+    if (slews.empty()) throw std::runtime_error("no slew table to bound the load by");
+    std::vector<double> slowest(loads.size(), 0);
+    for (const auto* table : slews)
+        for (const auto& row : *table) {
+            if (row.size() != loads.size()) throw std::runtime_error("a slew table's row does not match the load index");
+            for (size_t c = 0; c < loads.size(); ++c) slowest[c] = std::max(slowest[c], row[c]);
+        }
+    if (slowest[0] > limit)
+        throw std::runtime_error("the output slew is " + number(slowest[0]) + " ns at the smallest load, past the limit of " +
+                                 number(limit) + " ns");
+    for (size_t c = 1; c < loads.size(); ++c)
+        if (slowest[c] > limit)
+            return loads[c - 1] + (limit - slowest[c - 1]) / (slowest[c] - slowest[c - 1]) * (loads[c] - loads[c - 1]);
+    return loads.back();
 }
 
 std::string liberty_text(const std::string& library, const Corner& corner, const Grid& grid,
@@ -139,14 +158,16 @@ std::string liberty_text(const std::string& library, const Corner& corner, const
         if (isolation) w.attribute("is_isolation_cell", "true");
 
         double total = 0;
-        for (const auto& s : cell.leakage) total += s.power;
+        for (const auto& s : cell.leakage) total += s.total();
         w.attribute("cell_leakage_power", number(total / cell.leakage.size()));
-        for (const auto& s : cell.leakage) {
-            w.open("leakage_power ()");
-            w.quoted("when", condition(s.inputs));
-            w.attribute("value", number(s.power));
-            w.close();
-        }
+        for (const auto& s : cell.leakage)
+            for (const auto& [rail, nw] : s.power) {
+                w.open("leakage_power ()");
+                w.quoted("when", condition(s.inputs));
+                w.quoted("related_pg_pin", rail);
+                w.attribute("value", number(nw));
+                w.close();
+            }
 
         std::vector<std::string> rails{"VPWR", "VGND"};
         if (plan.has_vddl()) rails.push_back("VDDL");
@@ -155,6 +176,7 @@ std::string liberty_text(const std::string& library, const Corner& corner, const
             w.quoted("voltage_name", r);
             w.attribute("pg_type", r == "VGND" ? "primary_ground" : "primary_power");
             if (r == "VPWR") w.quoted("related_bias_pin", "VPB");
+            if (r == "VPWR" && plan.has_vddl()) w.attribute("std_cell_main_rail", "true");
             if (r == "VGND") w.quoted("related_bias_pin", "VNB");
             w.close();
         }
@@ -182,14 +204,21 @@ std::string liberty_text(const std::string& library, const Corner& corner, const
                     w.line("input_voltage_range (" + number(vddl_lowest) + ", " + number(vddl_highest) + ");");
                 }
                 if (shifter && p.supply != "VPWR") w.attribute("level_shifter_data_pin", "true");
-                if (p.enable) w.attribute("isolation_cell_enable_pin", "true");
-                else if (isolation) w.attribute("isolation_cell_data_pin", "true");
+                if (p.enable) {
+                    w.attribute("isolation_cell_enable_pin", "true");
+                    if (shifter) w.attribute("level_shifter_enable_pin", "true");
+                } else if (isolation) {
+                    w.attribute("isolation_cell_data_pin", "true");
+                }
                 w.close();
                 continue;
             }
 
             w.quoted("function", p.function.text());
-            w.attribute("max_capacitance", number(grid.loads.back()));
+            std::vector<const Table*> slews;
+            for (const auto& a : cell.arcs)
+                if (a.arc.output == p.name) slews.insert(slews.end(), {&a.rise_slew, &a.fall_slew});
+            w.attribute("max_capacitance", number(largest_load(slews, grid.loads, grid.slews.back())));
             w.attribute("max_transition", number(grid.slews.back()));
             std::string down = "!VPWR | VGND";
             if (plan.has_vddl() && !isolation) down = "!VDDL | " + down;
@@ -212,12 +241,15 @@ std::string liberty_text(const std::string& library, const Corner& corner, const
             }
             for (const auto& a : cell.arcs) {
                 if (a.arc.output != p.name) continue;
-                w.open("internal_power ()");
-                w.quoted("related_pin", a.arc.input);
-                if (a.arc.conditional) w.quoted("when", condition(a.arc.side));
-                w.table("rise_power", energy_template, grid, a.rise_energy);
-                w.table("fall_power", energy_template, grid, a.fall_energy);
-                w.close();
+                for (const auto& [rail, rise] : a.rise_energy) {
+                    w.open("internal_power ()");
+                    w.quoted("related_pin", a.arc.input);
+                    w.quoted("related_pg_pin", rail);
+                    if (a.arc.conditional) w.quoted("when", condition(a.arc.side));
+                    w.table("rise_power", energy_template, grid, rise);
+                    w.table("fall_power", energy_template, grid, a.fall_energy.at(rail));
+                    w.close();
+                }
             }
             w.close();
         }

@@ -20,6 +20,10 @@ void check_index(const std::vector<double>& index, const std::string& what);
 // Reads "0.01,0.03,0.1" into an index and checks it.
 std::vector<double> parse_index(const std::string& text, const std::string& what);
 
+// Where a value that a figure is read at sits in an index; an index without
+// it is an error that names the reader.
+size_t index_of(const std::vector<double>& index, double value, const std::string& what, const std::string& reader);
+
 using Table = std::vector<std::vector<double>>;  // [slew][load]
 
 struct SignalPin {
@@ -60,12 +64,16 @@ struct ArcFigures {
     Arc arc;
     Table rise_delay, fall_delay;   // by the output's edge
     Table rise_slew, fall_slew;
-    Table rise_energy, fall_energy;  // pJ, internal: less leakage and the load's C V^2
+    // pJ drawn from each supply, less its leakage and, on the output's own
+    // supply, the load's C V^2 of a rising edge
+    std::map<std::string, Table> rise_energy, fall_energy;
 };
 
 struct LeakageState {
     std::map<std::string, bool> inputs;
-    double power = 0;  // nW, summed over the supplies
+    std::map<std::string, double> power;  // nW from each supply
+
+    double total() const;
 };
 
 struct PinCapacitance {

@@ -8,14 +8,6 @@ namespace tumo {
 
 namespace {
 
-size_t position(const std::vector<double>& index, double value, const std::string& what) {
-    for (size_t i = 0; i < index.size(); ++i)
-        if (std::fabs(index[i] - value) <= 1e-9 * value) return i;
-    char text[64];
-    std::snprintf(text, sizeof text, "%g", value);
-    throw std::runtime_error(std::string("the ") + what + " index lacks " + text + ", where the Verilog delays are read");
-}
-
 std::string delay(double ns) {
     char text[32];
     std::snprintf(text, sizeof text, "%.3f", ns);
@@ -25,8 +17,8 @@ std::string delay(double ns) {
 }
 
 std::string with_specify(const std::string& model, const CellFigures& cell, const Grid& grid) {
-    size_t s = position(grid.slews, specify_slew, "slew");
-    size_t c = position(grid.loads, specify_load, "load");
+    size_t s = index_of(grid.slews, specify_slew, "slew", "the Verilog delays are read");
+    size_t c = index_of(grid.loads, specify_load, "load", "the Verilog delays are read");
 
     std::string block = "    specify\n        // written by tumo char from the typical library at 30 ps and 10 fF\n";
     for (const auto& a : cell.arcs) {

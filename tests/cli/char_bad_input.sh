@@ -26,7 +26,7 @@ reported=0
 failures=0
 
 # The stand-in for ngspice answers deck.sp in its working folder as a finished run would:
-# every .meas as NAME = 1e-10, every print as EXPR = -1e-12, then whatever the deck echoes.
+# every meas as NAME = 1e-10, every print as EXPR = -1e-12, then whatever the deck echoes.
 # TUMO_FAKE_NGSPICE picks the fault: fails, garbled (the first measure), missing (the
 # first measure), short (no echo) or whole (none).
 mkdir -p "$work/bin"
@@ -39,7 +39,7 @@ if [[ $mode == fails ]]; then
 fi
 [[ -r deck.sp ]] || { echo "stand-in ngspice: no deck.sp in $PWD"; exit 2; }
 awk -v mode="$mode" '
-    $1 == ".meas" && $2 == "tran" { names[++n] = $3; values[n] = "1e-10" }
+    $1 == "meas" && $2 == "tran" { names[++n] = $3; values[n] = "1e-10" }
     $1 == "print" { names[++n] = $2; values[n] = "-1e-12" }
     $1 == "echo" { line = $0; sub(/^echo[ \t]+/, "", line); gsub(/"/, "", line); echoes[++e] = line }
     END {
@@ -72,7 +72,8 @@ report() {
 
 # the first measure of the case's deck, the one the stand-in garbles or leaves out
 first_measure() {
-    awk '$1 == ".meas" && $2 == "tran" { print tolower($3); exit }' "$run/work/$cell/$corner/deck.sp" 2>/dev/null
+    awk '$1 == "meas" && $2 == "tran" { print tolower($3); exit }
+         $1 == "print" { print tolower($2); exit }' "$run/work/$cell/$corner/deck.sp" 2>/dev/null
 }
 
 # expect_refusal NAME CAUSE [VARIABLE=VALUE...] [-- EXTRA ARGUMENTS...]: tumo char must exit

@@ -122,17 +122,26 @@ CellFigures hand_figures(const CellPlan& plan, const Grid& grid) {
         x.arc = arcs[a];
         x.rise_delay = table(ns, nc, 0.1 + a);
         x.fall_delay = table(ns, nc, 0.5 + a);
-        x.rise_slew = table(ns, nc, 0.2 + a);
-        x.fall_slew = table(ns, nc, 0.3 + a);
-        x.rise_energy = table(ns, nc, 0.004 + a);
-        x.fall_energy = table(ns, nc, 0.006 + a);
+        // slews stay under the grid's largest, so no output is refused a load
+        x.rise_slew = table(ns, nc, 0.002 + 0.001 * a);
+        x.fall_slew = table(ns, nc, 0.003 + 0.001 * a);
+        for (auto* t : {&x.rise_slew, &x.fall_slew})
+            for (auto& row : *t)
+                for (auto& v : row) v *= 0.1;
+        x.rise_energy["VPWR"] = table(ns, nc, 0.004 + a);
+        x.fall_energy["VPWR"] = table(ns, nc, 0.006 + a);
+        if (plan.has_vddl()) {
+            x.rise_energy["VDDL"] = table(ns, nc, 0.001 + a);
+            x.fall_energy["VDDL"] = table(ns, nc, 0.002 + a);
+        }
         f.arcs.push_back(x);
     }
     auto inputs = plan.inputs();
     for (unsigned v = 0; v < (1u << inputs.size()); ++v) {
         LeakageState state;
         for (size_t i = 0; i < inputs.size(); ++i) state.inputs[inputs[i]] = (v >> i) & 1u;
-        state.power = 0.01 * (v + 1);
+        state.power["VPWR"] = 0.01 * (v + 1);
+        if (plan.has_vddl()) state.power["VDDL"] = 0.001 * (v + 1);
         f.leakage.push_back(state);
     }
     for (const auto& in : inputs) f.capacitance[in] = {0.0021, 0.0019};
@@ -230,6 +239,16 @@ std::string deck_line(const std::string& deck, const std::string& first_word) {
     throw std::runtime_error("the deck has no line starting " + first_word);
 }
 
+// every line that starts with these words, in order
+std::vector<std::string> deck_lines(const std::string& deck, const std::string& first_words) {
+    std::vector<std::string> found;
+    std::istringstream lines(deck);
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.rfind(first_words + " ", 0) == 0) found.push_back(line);
+    return found;
+}
+
 std::vector<double> values_after(const std::string& line, const std::string& key) {
     std::vector<double> found;
     std::regex value(key + R"(=(\S+))");
@@ -238,11 +257,11 @@ std::vector<double> values_after(const std::string& line, const std::string& key
     return found;
 }
 
-// the levels of a pwl source, every second number inside its parentheses
+// the levels of a pwl that an alter line sets, every second number inside its brackets
 std::vector<double> pwl_levels(const std::string& line) {
-    auto open = line.find("pwl("), close = line.rfind(')');
+    auto open = line.find("= ["), close = line.rfind(']');
     if (open == std::string::npos || close == std::string::npos) throw std::runtime_error("no pwl in " + line);
-    std::istringstream words(line.substr(open + 4, close - open - 4));
+    std::istringstream words(line.substr(open + 3, close - open - 3));
     std::vector<double> levels;
     std::string time, level;
     while (words >> time >> level) levels.push_back(std::stod(level));
@@ -773,36 +792,37 @@ TEST(Deck, EachInputIsDrivenAndMeasuredAtItsSupply) {
     auto plan = shifting_isolation_plan();
     Corner corner = hand_corner();
     const double vdd = 1.6, vddl = 1.08;
-    auto deck = write_deck(plan, corner, {{0.03}, {0.01}});
+    auto deck = write_deck(plan, corner, {{0.1}, {0.01}});
     auto arcs = plan_arcs(plan);
     ASSERT_EQ(arcs.size(), 2u);
     EXPECT_EQ(deck.points, 2);
 
-    // the A arc: A on VDDL, ISO held low
-    std::string a = "a" + std::to_string(arc_index(arcs, "A")) + "s0c0";
-    auto ramp = pwl_levels(deck_line(deck.text, "v" + a + "_a"));
+    // the A arc: A on VDDL, ISO held low; its last pwl is the transient's ramp
+    std::string a = "a" + std::to_string(arc_index(arcs, "A"));
+    std::string m = "meas tran m" + a + "s0c0";
+    auto ramp = pwl_levels(deck_lines(deck.text, "alter @v" + a + "_a[pwl]").back());
     ASSERT_EQ(ramp.size(), 5u);
     EXPECT_DOUBLE_EQ(ramp[2], vddl);
     EXPECT_DOUBLE_EQ(ramp[3], vddl);
-    EXPECT_DOUBLE_EQ(last_number(deck_line(deck.text, "v" + a + "_iso")), 0.0);
+    EXPECT_DOUBLE_EQ(last_number(deck_lines(deck.text, "alter v" + a + "_iso").back()), 0.0);
     for (const char* edge : {"_d1", "_d2"}) {
-        auto levels = values_after(deck_line(deck.text, ".meas tran m" + a + edge), "val");
+        auto levels = values_after(deck_line(deck.text, m + edge), "val");
         ASSERT_EQ(levels.size(), 2u);
         EXPECT_NEAR(levels[0], vddl / 2, 1e-9) << edge << ": the input's threshold";
         EXPECT_NEAR(levels[1], vdd / 2, 1e-9) << edge << ": the output's threshold";
     }
-    auto slew = values_after(deck_line(deck.text, ".meas tran m" + a + "_t1"), "val");
+    auto slew = values_after(deck_line(deck.text, m + "_t1"), "val");
     ASSERT_EQ(slew.size(), 2u);
     EXPECT_NEAR(slew[0], 0.2 * vdd, 1e-9);
     EXPECT_NEAR(slew[1], 0.8 * vdd, 1e-9);
 
     // the ISO arc: ISO on VPWR, A held high at VDDL
-    std::string iso = "a" + std::to_string(arc_index(arcs, "ISO")) + "s0c0";
-    ramp = pwl_levels(deck_line(deck.text, "v" + iso + "_iso"));
+    std::string iso = "a" + std::to_string(arc_index(arcs, "ISO"));
+    ramp = pwl_levels(deck_lines(deck.text, "alter @v" + iso + "_iso[pwl]").back());
     ASSERT_EQ(ramp.size(), 5u);
     EXPECT_DOUBLE_EQ(ramp[2], vdd);
     EXPECT_DOUBLE_EQ(last_number(deck_line(deck.text, "v" + iso + "_a")), vddl);
-    auto levels = values_after(deck_line(deck.text, ".meas tran m" + iso + "_d1"), "val");
+    auto levels = values_after(deck_line(deck.text, "meas tran m" + iso + "s0c0_d1"), "val");
     ASSERT_EQ(levels.size(), 2u);
     EXPECT_NEAR(levels[0], vdd / 2, 1e-9);
     EXPECT_NEAR(levels[1], vdd / 2, 1e-9);
@@ -813,16 +833,21 @@ TEST(Deck, EachInputIsDrivenAndMeasuredAtItsSupply) {
     EXPECT_EQ(deck_line(deck.text, "x" + a),
               "x" + a + " " + a + "_a " + a + "_iso " + a + "_x " + a + "_vpwr 0 " + a + "_vpwr 0 " + a + "_vddl tu_lsiso0_1");
 
-    // leakage states, the first input as the lowest bit
-    EXPECT_DOUBLE_EQ(last_number(deck_line(deck.text, "vl1_a")), vddl);
-    EXPECT_DOUBLE_EQ(last_number(deck_line(deck.text, "vl1_iso")), 0.0);
-    EXPECT_DOUBLE_EQ(last_number(deck_line(deck.text, "vl2_a")), 0.0);
-    EXPECT_DOUBLE_EQ(last_number(deck_line(deck.text, "vl2_iso")), vdd);
-    EXPECT_DOUBLE_EQ(last_number(deck_line(deck.text, "vl3_a")), vddl);
+    // leakage states on the first copy, the first input as the lowest bit
+    ASSERT_EQ(arcs[0].input, "A");
+    auto a_levels = deck_lines(deck.text, "alter @va0_a[pwl]");
+    auto iso_levels = deck_lines(deck.text, "alter va0_iso");
+    ASSERT_GE(a_levels.size(), 4u);
+    ASSERT_GE(iso_levels.size(), 4u);
+    const double a_state[] = {0, vddl, 0, vddl}, iso_state[] = {0, 0, vdd, vdd};
+    for (size_t state = 0; state < 4; ++state) {
+        EXPECT_EQ(pwl_levels(a_levels[state]), (std::vector<double>{a_state[state], a_state[state]})) << state;
+        EXPECT_DOUBLE_EQ(last_number(iso_levels[state]), iso_state[state]) << state;
+    }
 }
 
 TEST(Deck, CornerSetsTheModelsAndParameters) {
-    auto deck = write_deck(shifter_plan(), hand_corner(), {{0.03}, {0.01}});
+    auto deck = write_deck(shifter_plan(), hand_corner(), {{0.1}, {0.01}});
     EXPECT_NE(deck.text.find("/corners/ss.spice\n"), std::string::npos);
     EXPECT_NE(deck.text.find("parameters_fet_ss.spice\n"), std::string::npos);
     EXPECT_NE(deck.text.find(".temp 100\n"), std::string::npos);
@@ -835,7 +860,7 @@ TEST(Deck, EveryMeasureWrittenIsExpectedAndNoOther) {
     std::multiset<std::string> written;
     std::istringstream lines(deck.text);
     std::string line;
-    static const std::regex measure(R"(^\.meas tran (\S+) .*$)");
+    static const std::regex measure(R"(^meas tran (\S+) .*$)");
     static const std::regex print(R"(^print (\S+)$)");
     while (std::getline(lines, line)) {
         std::smatch m;
@@ -845,7 +870,7 @@ TEST(Deck, EveryMeasureWrittenIsExpectedAndNoOther) {
     EXPECT_EQ(written, expected);
     EXPECT_EQ(deck.points, 2 * 9);
     // four leakage states of two rails
-    EXPECT_EQ(written.count("i(vl3_vddl)"), 1u);
+    EXPECT_EQ(written.count("leak3_vddl"), 1u);
 }
 
 TEST(Deck, BadGridIsRefused) {
@@ -998,4 +1023,103 @@ TEST(Plan, OutputWithoutFunctionIsRefused) {
     auto source = shifter_source();
     source.pins[1].function.clear();
     expect_refused([&] { make_plan(source, path); }, {"output X has no function"});
+}
+
+// the load where the output slew reaches the limit
+
+TEST(LargestLoad, InterpolatesBetweenLoads) {
+    Table slews{{0.1, 0.5, 1.5}};
+    EXPECT_NEAR(largest_load({&slews}, {0.001, 0.01, 0.1}, 1.0), 0.055, 1e-12);
+}
+
+TEST(LargestLoad, TakesTheSlowestTableInEitherOrder) {
+    Table fast{{0.1, 0.2, 0.3}};
+    Table slow{{0.2, 0.6, 1.4}};
+    std::vector<double> loads{0.001, 0.01, 0.1};
+    double expected = 0.01 + (1.0 - 0.6) / (1.4 - 0.6) * 0.09;
+    EXPECT_NEAR(largest_load({&fast, &slow}, loads, 1.0), expected, 1e-12);
+    EXPECT_NEAR(largest_load({&slow, &fast}, loads, 1.0), expected, 1e-12);
+}
+
+TEST(LargestLoad, TakesTheSlowestRowInEitherOrder) {
+    std::vector<double> loads{0.001, 0.01, 0.1};
+    Table rows{{0.1, 0.2, 0.3}, {0.2, 0.6, 1.4}};
+    Table reversed{{0.2, 0.6, 1.4}, {0.1, 0.2, 0.3}};
+    EXPECT_NEAR(largest_load({&rows}, loads, 1.0), largest_load({&reversed}, loads, 1.0), 1e-15);
+    EXPECT_LT(largest_load({&rows}, loads, 1.0), 0.1);
+}
+
+TEST(LargestLoad, LimitJustAboveTheSlowestGivesTheLargestLoad) {
+    Table slews{{0.1, 0.5, 1.0}};
+    EXPECT_DOUBLE_EQ(largest_load({&slews}, {0.001, 0.01, 0.1}, 1.0), 0.1);
+    EXPECT_LT(largest_load({&slews}, {0.001, 0.01, 0.1}, 0.999), 0.1);
+}
+
+TEST(LargestLoad, SlewPastTheLimitAtTheSmallestLoadIsRefused) {
+    Table slews{{1.6, 2.0, 3.0}};
+    EXPECT_THROW(largest_load({&slews}, {0.001, 0.01, 0.1}, 1.5), std::runtime_error);
+    Table edge{{1.5, 2.0, 3.0}};
+    EXPECT_DOUBLE_EQ(largest_load({&edge}, {0.001, 0.01, 0.1}, 1.5), 0.001);
+}
+
+TEST(LargestLoad, NoTableOrAShortRowIsRefused) {
+    EXPECT_THROW(largest_load({}, {0.001, 0.01}, 1.5), std::runtime_error);
+    Table short_row{{0.1}};
+    EXPECT_THROW(largest_load({&short_row}, {0.001, 0.01}, 1.5), std::runtime_error);
+}
+
+// power by supply, and the attributes of a cell that both shifts and isolates
+
+TEST(Liberty, PowerIsSplitBySupply) {
+    auto shifter = hand_figures(shifter_plan(), small_grid);
+    auto library = library_of({shifter, hand_figures(isolation_plan(), small_grid)});
+
+    const auto& cell = library.one("cell (\"tu_lsup_1\")");
+    std::map<std::string, int> leakage_rails;
+    for (const auto* g : cell.all("leakage_power")) ++leakage_rails[g->attribute("related_pg_pin").value_or("none")];
+    EXPECT_EQ(leakage_rails, (std::map<std::string, int>{{"\"VDDL\"", 2}, {"\"VPWR\"", 2}}));
+    EXPECT_EQ(cell.attribute("cell_leakage_power"), "0.0165");
+
+    std::map<std::string, int> energy_rails;
+    for (const auto* g : cell.one("pin (\"X\")").all("internal_power"))
+        ++energy_rails[g->attribute("related_pg_pin").value_or("none")];
+    EXPECT_EQ(energy_rails, (std::map<std::string, int>{{"\"VDDL\"", 1}, {"\"VPWR\"", 1}}));
+    EXPECT_EQ(cell.one("pg_pin (\"VPWR\")").attribute("std_cell_main_rail"), "true");
+
+    const auto& isolation = library.one("cell (\"tu_iso0_1\")");
+    for (const auto* g : isolation.all("leakage_power")) EXPECT_EQ(g->attribute("related_pg_pin"), "\"VPWR\"");
+    EXPECT_FALSE(isolation.one("pg_pin (\"VPWR\")").attribute("std_cell_main_rail"));
+}
+
+TEST(Liberty, ShiftingIsolationEnableServesBoth) {
+    auto library = library_of({hand_figures(shifting_isolation_plan(), small_grid)});
+    const auto& cell = library.one("cell (\"tu_lsiso0_1\")");
+    EXPECT_EQ(cell.attribute("is_level_shifter"), "true");
+    EXPECT_EQ(cell.attribute("is_isolation_cell"), "true");
+    const auto& iso = cell.one("pin (\"ISO\")");
+    EXPECT_EQ(iso.attribute("isolation_cell_enable_pin"), "true");
+    EXPECT_EQ(iso.attribute("level_shifter_enable_pin"), "true");
+    EXPECT_FALSE(iso.attribute("isolation_cell_data_pin"));
+    const auto& a = cell.one("pin (\"A\")");
+    EXPECT_EQ(a.attribute("isolation_cell_data_pin"), "true");
+    EXPECT_EQ(a.attribute("level_shifter_data_pin"), "true");
+    EXPECT_FALSE(a.attribute("level_shifter_enable_pin"));
+    EXPECT_EQ(cell.one("pin (\"X\")").attribute("power_down_function"), "\"!VPWR | VGND\"");
+}
+
+// pin capacitance is read at 0.1 ns and 10 fF
+
+TEST(Deck, CapacitanceIsReadAtItsOwnPoint) {
+    auto deck = write_deck(shifting_isolation_plan(), hand_corner(), small_grid);
+    std::set<std::string> points;
+    for (const auto& name : deck.measures)
+        if (name.size() > 3 && name.compare(name.size() - 3, 3, "_c1") == 0) points.insert(name);
+    EXPECT_EQ(points, (std::set<std::string>{"ma0s2c2_c1", "ma1s2c2_c1"}));
+}
+
+TEST(Deck, GridWithoutTheCapacitancePointIsRefused) {
+    expect_refused([] { write_deck(shifter_plan(), hand_corner(), {{0.01, 0.03}, {0.01}}); },
+                   {"slew index lacks 0.1, where the pin capacitance is read"});
+    expect_refused([] { write_deck(shifter_plan(), hand_corner(), {{0.1}, {0.003, 0.03}}); },
+                   {"load index lacks 0.01"});
 }

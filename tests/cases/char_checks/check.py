@@ -314,14 +314,15 @@ def state_name(levels):
     return " & ".join(("" if high else "!") + pin for pin, high in levels.items())
 
 
-def leakage_state(cell, levels, where):
+def leakage_state(cell, levels, rail, where):
     found = []
     for group in cell.children("leakage_power"):
-        if condition(group.attribute("when", where), where) == levels:
+        if condition(group.attribute("when", where), where) == levels \
+                and group.attribute("related_pg_pin", where) == rail:
             found.append(number(group.attribute("value", where), f"{where}: leakage_power value"))
     if len(found) != 1:
         raise CheckError(f"{where}: {'no' if not found else len(found)} leakage_power groups "
-                         f"for {state_name(levels)}")
+                         f"for {state_name(levels)} on {rail}")
     return found[0]
 
 
@@ -352,10 +353,10 @@ def sleep_row(sleep, library, figures, deck_text):
             raise CheckError(f"{where}: the bench ran at {name} = {ran[name]:g} V where Liberty maps {rail} "
                              f"to {volts[rail]:g} V")
     cell = liberty_cell(library, sleep.cell)
-    states = [(state_name(levels), leakage_state(cell, levels, where)) for levels in sleep.states]
-    shown = ", ".join(f"{name} {watts:.6g}" for name, watts in states)
 
     if sleep.kind == "larger":
+        states = [(state_name(levels), leakage_state(cell, levels, "VPWR", where)) for levels in sleep.states]
+        shown = ", ".join(f"{name} {watts:.6g}" for name, watts in states)
         state, watts = larger(*states)
         liberty = watts / volts["VPWR"] * 1e3
         bench = figures["i_max_pa"]
@@ -365,14 +366,17 @@ def sleep_row(sleep, library, figures, deck_text):
                 f"pA, Liberty over VPWR {volts['VPWR']:g} V", f"{bench:.2f} pA", f"{liberty:.2f} pA",
                 f"{liberty / bench:.4f}", "agrees" if within_tolerance(liberty, bench) else "differs"]
 
-    # The bench sums its supply currents, which one Liberty power cannot be
-    # split back into, so both sides are compared as power instead.
-    _, watts = states[0]
-    bench = (figures["i_vpwr_pa"] * volts["VPWR"] + figures["i_vddl_pa"] * volts["VDDL"]) / 1e3
-    return [sleep.bench, sleep.cell, shown,
-            f"VPWR {figures['i_vpwr_pa']:.2f}, VDDL {figures['i_vddl_pa']:.2f}, sum {figures['i_max_pa']:.2f}",
-            "nW, each bench current times its supply", f"{bench:.6g} nW", f"{watts:.6g} nW",
-            f"{watts / bench:.4f}", "agrees" if within_tolerance(watts, bench) else "differs"]
+    # the bench prints each supply's current, and Liberty gives each supply's power
+    (levels,) = sleep.states
+    currents = {rail: leakage_state(cell, levels, rail, where) / volts[rail] * 1e3 for rail in ("VPWR", "VDDL")}
+    bench = {"VPWR": figures["i_vpwr_pa"], "VDDL": figures["i_vddl_pa"]}
+    ratios = {rail: currents[rail] / bench[rail] for rail in currents}
+    agrees = all(within_tolerance(currents[rail], bench[rail]) for rail in currents)
+    return [sleep.bench, sleep.cell, f"{state_name(levels)} on VPWR and on VDDL",
+            f"VPWR {bench['VPWR']:.2f}, VDDL {bench['VDDL']:.2f}, sum {figures['i_max_pa']:.2f}",
+            "pA on each supply, Liberty over its voltage",
+            f"{bench['VPWR']:.2f} / {bench['VDDL']:.2f} pA", f"{currents['VPWR']:.2f} / {currents['VDDL']:.2f} pA",
+            f"{ratios['VPWR']:.4f} / {ratios['VDDL']:.4f}", "agrees" if agrees else "differs"]
 
 
 def simulate(benches, corners, out):

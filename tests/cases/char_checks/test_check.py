@@ -27,8 +27,11 @@ def liberty(cell="tu_iso0_1", timing=None, leakage=None, vpwr=1.95, vddl=1.32):
         '    timing () {\n      related_pin : "A";\n      timing_sense : positive_unate;\n'
         + table("cell_rise") + table("cell_fall") + "    }\n")
     leakage = leakage if leakage is not None else {"!A & ISO": 0.395197, "A & ISO": 0.429084}
-    states = "".join(f'    leakage_power () {{\n      when : "{when}";\n      value : {value};\n    }}\n'
-                     for when, value in leakage.items())
+    # a state's value is its VPWR power, or a power for each supply
+    groups = [(when, rail, power) for when, value in leakage.items()
+              for rail, power in (value.items() if isinstance(value, dict) else [("VPWR", value)])]
+    states = "".join(f'    leakage_power () {{\n      when : "{when}";\n      related_pg_pin : "{rail}";\n'
+                     f'      value : {power};\n    }}\n' for when, rail, power in groups)
     return (f'library ("tumo_test") {{\n  voltage_map ("VPWR", {vpwr});\n  voltage_map ("VDDL", {vddl});\n'
             f'  lu_table_template ("delay_template") {{\n    index_1 ("{SLEWS}");\n    index_2 ("{LOADS}");\n  }}\n'
             f'  cell ("{cell}") {{\n{states}    pin ("X") {{\n      direction : output;\n'
@@ -224,22 +227,27 @@ class SleepRow(unittest.TestCase):
         row = self.row({"!A & ISO": 0.2, "A & ISO": 0.429}, {"i_a0_pa": 100.0, "i_a1_pa": 200.0, "i_max_pa": 200.0})
         self.assertEqual(row[-1], "differs")
 
-    def test_summed_supplies_compared_as_power(self):
+    def test_each_supply_compared_on_its_own(self):
         figures = {"i_vpwr_pa": 485.56, "i_vddl_pa": 15.884, "i_max_pa": 501.444}
-        row = self.row({"!A": 0.967813, "A": 528.7}, figures, sleep=LSUP_SLEEP, cell="tu_lsup_1")
+        rails = {"VPWR": 0.946842, "VDDL": 0.0209669}
+        row = self.row({"!A": rails, "A": 528.7}, figures, sleep=LSUP_SLEEP, cell="tu_lsup_1")
         self.assertEqual(row[-1], "agrees")
-        row = self.row({"!A": 0.90, "A": 528.7}, figures, sleep=LSUP_SLEEP, cell="tu_lsup_1")
+        row = self.row({"!A": {**rails, "VDDL": 0.0209669 * 1.06}, "A": 528.7}, figures, sleep=LSUP_SLEEP,
+                       cell="tu_lsup_1")
+        self.assertEqual(row[-1], "differs")
+        row = self.row({"!A": {"VPWR": rails["VDDL"], "VDDL": rails["VPWR"]}, "A": 528.7}, figures,
+                       sleep=LSUP_SLEEP, cell="tu_lsup_1")
         self.assertEqual(row[-1], "differs")
 
     def test_vddl_current_counts_at_vddl(self):
-        figures = {"i_vpwr_pa": 0.0, "i_vddl_pa": 1000.0, "i_max_pa": 1000.0}
-        row = self.row({"!A": 1.32, "A": 528.7}, figures, sleep=LSUP_SLEEP, cell="tu_lsup_1")
+        figures = {"i_vpwr_pa": 100.0, "i_vddl_pa": 1000.0, "i_max_pa": 1100.0}
+        row = self.row({"!A": {"VPWR": 0.195, "VDDL": 1.32}, "A": 528.7}, figures, sleep=LSUP_SLEEP, cell="tu_lsup_1")
         self.assertEqual(row[-1], "agrees")
-        row = self.row({"!A": 1.95, "A": 528.7}, figures, sleep=LSUP_SLEEP, cell="tu_lsup_1")
+        row = self.row({"!A": {"VPWR": 0.195, "VDDL": 1.95}, "A": 528.7}, figures, sleep=LSUP_SLEEP, cell="tu_lsup_1")
         self.assertEqual(row[-1], "differs")
 
     def test_missing_state_fails(self):
-        with self.assertRaisesRegex(check.FAILURES, "no leakage_power groups for A & ISO"):
+        with self.assertRaisesRegex(check.FAILURES, "no leakage_power groups for A & ISO on VPWR"):
             self.row({"!A & ISO": 0.39}, {"i_a0_pa": 1.0, "i_a1_pa": 1.0, "i_max_pa": 1.0})
 
     def test_missing_cell_fails(self):
