@@ -12,7 +12,10 @@ tu_lsup_1, and rows D9 to D13 from tu_lsiso0_1. Rows RV1 to RV8 come from a
 fresh review of tu_lsiso0_1's departures from the plan, which read the plan,
 the cell and its benches and ran about 60 decks of its own on the extracted
 netlist, without a layout, Magic or OpenROAD run. Rows C1 and C2 come from
-building ``tumo char``. A row stays open until the
+building ``tumo char``. Rows CR1 to CR8 come from one fresh review of its
+libraries, which read the plan, the tool and the libraries, timed small
+netlists in OpenSTA and OpenROAD, tried OpenROAD's UPF insertion and
+simulated off-grid points of its own on the extracted netlists. A row stays open until the
 part it concerns is built and the test it names runs. The status is that of
 the landing that brings ``tumo char`` and the first release's Liberty.
 
@@ -506,12 +509,13 @@ the landing that brings ``tumo char`` and the first release's Liberty.
        34 % on A of tu_lsup_1, so a capacitance read that way overstates
        what a driver sees.
      - low
-     - ``tumo char`` takes the charge over the input's own ramp only.
+     - ``tumo char`` takes the charge over the input's own ramp only, at a
+       0.1 ns slew and 10 fF.
      - The pin_caps stage, which matches each pin of the three cell families
        against a capacitor by the driver's delay and allows 20 %, and
        signoff's arcs check, which allows a factor of 1.35 against its own
        charge over swing.
-     - Fixed. Liberty is 1.08 to 1.16 times the matched value in this
+     - Fixed. Liberty is 1.08 to 1.17 times the matched value in this
        landing.
    * - C2
      - Liberty's leakage states all have VDDL on, since a ``when`` cannot
@@ -524,6 +528,88 @@ the landing that brings ``tumo char`` and the first release's Liberty.
        the characterisation page says which states Liberty describes.
      - The spec rows lsiso0_1_sleep and lsiso0_1_float.
      - Open, on signoff/pending as review:C2.
+   * - CR1
+     - The kit has no sky130_fd_sc_hd library at a VDDL level, so the kit
+       cell that drives A from the VDDL domain is timed from a 1.8 V
+       library. A buf_1 on 1.2 V into tu_lsup_1 at tt_27 times at 126 ps in
+       STA and 298 ps in ngspice, and hands A a 107 ps slew against 445 ps.
+     - high
+     - None in this landing. A library of the kit cells that drive VDDL
+       pins, characterised at each corner's VDDL, would serve. The
+       characterisation page says the VDDL side reads optimistic.
+     - The review's deck build/review/vddl_driver/deck.sp and its STA run.
+     - Open, on signoff/pending as review:CR1.
+   * - CR2
+     - OpenROAD's UPF insertion finds shifters only by the cell that
+       ``set_level_shifter_cell`` names, and with a strategy into the top
+       domain it isolates without shifting. Given tu_iso0_1 it put a
+       VPWR-only isolation cell on a 1.2 V net with no warning.
+     - high
+     - Nothing in the library can change it. The shifters are instantiated
+       in the netlist, as the plan's block does, and the characterisation
+       page says so.
+     - The routed-netlist test of row S4, when the block is built.
+     - Open, on signoff/pending as review:CR2.
+   * - CR3
+     - Bilinear interpolation between the slews 0.1, 0.4 and 1.5 ns read
+       delays up to 13.4 % short (tu_iso1_1, ISO to X rising, ff_100,
+       1.1 ns, 1.5 fF), which is optimistic for setup. Signoff's arcs check
+       of a cell library simulates grid points only.
+     - medium
+     - 0.2 and 0.8 ns are added to the slew index.
+     - The review's off-grid runs, which found the worst at 5.8 % with the
+       added points.
+     - Fixed.
+   * - CR4
+     - ``input_voltage_range (1, 1.95)`` admits VDDL down to 1.00 V, but
+       the slowest library has VDDL at 1.08 V. At ss_100 and 10 fF the
+       A-fall edge of tu_lsup_1 takes 683.8 ps at 1.00 V against 579.9 ps
+       at 1.08 V.
+     - medium
+     - None within the specification, whose corners are locked. An ss
+       corner at VDDL 1.00 V, or a stated floor of 1.08 V for timing, is a
+       decision for the plan. It adds to RV3.
+     - The review's runs at VDDL 1.00 V.
+     - Open, on signoff/pending as review:CR4.
+   * - CR5
+     - The libraries lacked ``std_cell_main_rail`` in the cells with two
+       primary supplies, ``level_shifter_enable_pin`` on ISO of tu_lsiso0_1
+       and ``output_voltage_range`` on the shifters' outputs.
+     - low
+     - The first two are written. The plan gives ``output_voltage_range``
+       to tu_lsdn_1's X only, whose output is on VDDL, and the shifters'
+       outputs are on VPWR.
+     - The unit tests of the Liberty writer.
+     - Fixed for the first two.
+   * - CR6
+     - Leakage and internal power had no ``related_pg_pin``, so a power
+       tool could not report VDDL power apart. At ff_100, 493 nW of
+       tu_lsup_1's 528.7 nW with A high comes from VDDL.
+     - low
+     - Each supply gets its own ``leakage_power`` and ``internal_power``
+       groups.
+     - The unit tests of the Liberty writer, and the sleep check of
+       tests/cases/char_checks, which compares lsup_1_sleep supply by
+       supply.
+     - Fixed.
+   * - CR7
+     - ``max_capacitance`` was the largest load, 0.1 pF, while at ss_100 an
+       output reaches the 1.5 ns slew limit at 74 fF.
+     - low
+     - ``max_capacitance`` is the load where the slowest output slew reaches
+       ``max_transition``.
+     - The unit tests of the load bound. At ss_100 it is 73.9 fF for
+       tu_iso1_1 and 79.5 fF for tu_lsiso0_1.
+     - Fixed.
+   * - CR8
+     - The specify delays are read at a 30 ps slew, but a kit buf_1 on VDDL
+       drives A with a 445 ps rising edge, where the table gives 273 ps
+       against the specify block's 133 ps.
+     - low
+     - None. The specify point is that of the delay benches, and gate-level
+       timing of a VDDL path takes SDF. The characterisation page says so.
+     - None.
+     - Accepted.
 
 Names of the skew corners
 -------------------------
