@@ -173,6 +173,9 @@ way.
    * - the model files are signoff's
      - tests/cases/char_checks/check.py
      - the same 13 files and parameters at each corner
+   * - the internal energy of each supply, which signoff sums, against a bench of tu_lsup_1 at tt_27, 30 ps and 10 fF
+     - tests/cases/char_checks/check.py with tests/cases/char_checks/lsup_1_energy.sp
+     - VPWR 24.15 and 37.06 fJ and VDDL −0.49 and 5.66 fJ for X rising and falling, each within 0.04 fJ of Liberty. VDDL takes back 0.39 fC while A rises
    * - pin capacitance against a delay-matched load, by the method of Lecture 17 of Design and Implementation of VLSI Systems
      - tests/cases/pin_capacitance/match.py
      - Liberty is 1.08 to 1.17 times the matched value, within 20 %

@@ -24,6 +24,19 @@ SPECIFY_LOAD = 0.01
 SPECIFY_TOLERANCE_PS = 0.5
 LEAKAGE_TOLERANCE = 0.05
 
+ENERGY_BENCH = "lsup_1_energy"
+ENERGY_DECK = pathlib.Path(__file__).resolve().parent.relative_to(ROOT) / f"{ENERGY_BENCH}.sp"
+ENERGY_CELL = "tu_lsup_1"
+ENERGY_CORNER = "tt_27"
+ENERGY_CONFIG = OUT / "energy.toml"
+
+# the energy deck's 50 ps ramp from rail to rail, into 10 fF
+ENERGY_SLEW = 0.03
+ENERGY_LOAD = 0.01
+ENERGY_WINDOW_NS = 10
+ENERGY_TOLERANCE = 0.05
+ENERGY_FLOOR_FJ = 0.5
+
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
@@ -337,6 +350,16 @@ def deck_volts(text, where):
     return volts
 
 
+def same_supplies(volts, deck_text, where):
+    ran = deck_volts(deck_text, where)
+    for rail, name in (("VPWR", "vdd"), ("VDDL", "vddl")):
+        if rail not in volts:
+            raise CheckError(f"the Liberty file maps no voltage for {rail}")
+        if abs(volts[rail] - ran[name]) > 1e-6:
+            raise CheckError(f"{where}: the bench ran at {name} = {ran[name]:g} V where Liberty maps {rail} "
+                             f"to {volts[rail]:g} V")
+
+
 def sleep_row(sleep, library, figures, deck_text):
     where = f"{sleep.bench} at {LEAKAGE_CORNER}"
     volts = supply_volts(library)
@@ -345,13 +368,7 @@ def sleep_row(sleep, library, figures, deck_text):
         return [sleep.bench, sleep.cell, "-", f"larger latch state {figures['i_max_pa']:.2f}", "-",
                 f"{figures['i_max_pa']:.2f} pA", "-", "-", f"not comparable: {reason}"]
 
-    ran = deck_volts(deck_text, where)
-    for rail, name in (("VPWR", "vdd"), ("VDDL", "vddl")):
-        if rail not in volts:
-            raise CheckError(f"the Liberty file maps no voltage for {rail}")
-        if abs(volts[rail] - ran[name]) > 1e-6:
-            raise CheckError(f"{where}: the bench ran at {name} = {ran[name]:g} V where Liberty maps {rail} "
-                             f"to {volts[rail]:g} V")
+    same_supplies(volts, deck_text, where)
     cell = liberty_cell(library, sleep.cell)
 
     if sleep.kind == "larger":
@@ -379,8 +396,8 @@ def sleep_row(sleep, library, figures, deck_text):
             f"{ratios['VPWR']:.4f} / {ratios['VDDL']:.4f}", "agrees" if agrees else "differs"]
 
 
-def simulate(benches, corners, out):
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--out", str(out)]
+def simulate(benches, corners, out, config=CONFIG):
+    command = ["signoff", "sim", str(config), *benches, "--corner", ",".join(corners), "--out", str(out)]
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except OSError as error:
@@ -496,6 +513,145 @@ def check_models(cells):
     return rows, notes
 
 
+# energy from each supply against internal_power
+
+RAILS = ("VPWR", "VDDL")
+EDGES = ("rise", "fall")
+# the level A holds after each of its edges
+AFTER = {"rise": "high", "fall": "low"}
+ENERGY_FIGURES = [f"q_{rail.lower()}_a_{edge}_fc" for rail in RAILS for edge in EDGES] \
+    + [f"i_{rail.lower()}_a_{level}_pa" for rail in RAILS for level in AFTER.values()] \
+    + [f"x_a_{edge}_v" for edge in EDGES] + ["load_ff"]
+
+Energy = namedtuple("Energy", "window delivered leakage load net")
+
+
+def energy_configuration():
+    return "\n".join(['include = "signoff/tumo.limits.toml"', 'name = "char_checks"', "", "[library]",
+                      f'cells = ["{ENERGY_CELL}"]', 'layout = "build/gds/{cell}.gds"',
+                      'schematic = "cells/{cell}.spice"', "", "[[bench]]", f'name = "{ENERGY_BENCH}"',
+                      f'deck = "{ENERGY_DECK}"']) + "\n"
+
+
+# With volts as the voltage unit, an energy table counts in the capacitance unit times one volt.
+def capacitance_unit_ff(library):
+    voltage = library.attribute("voltage_unit", "library")
+    if voltage != "1V":
+        raise CheckError(f"voltage_unit is {voltage!r}, and the energy tables are read only with 1V")
+    values = library.arguments("capacitive_load_unit", "library")
+    scale = {"pf": 1e3, "ff": 1.0}
+    if len(values) != 2 or values[1].lower() not in scale:
+        raise CheckError(f"capacitive_load_unit {values} is not (NUMBER, pf) or (NUMBER, ff)")
+    return number(values[0], "capacitive_load_unit") * scale[values[1].lower()]
+
+
+def simple_values(group, name):
+    return [token.text for key, token in group.simple if key == name]
+
+
+def internal_energies(library, where):
+    unit = capacitance_unit_ff(library)
+    templates = templates_of(library)
+    pins = liberty_cell(library, ENERGY_CELL).children("pin", "X")
+    if len(pins) != 1:
+        raise CheckError(f"{where}: {ENERGY_CELL} has {'no' if not pins else len(pins)} pin X")
+    energies = {}
+    for rail in RAILS:
+        found = [group for group in pins[0].children("internal_power")
+                 if simple_values(group, "related_pin") == ["A"] and simple_values(group, "related_pg_pin") == [rail]]
+        if len(found) != 1:
+            raise CheckError(f"{where}: {'no' if not found else len(found)} internal_power groups of "
+                             f"related_pin A on {rail}")
+        for edge in EDGES:
+            name = f"{where} {rail} {edge}_power"
+            tables = found[0].children(f"{edge}_power")
+            if len(tables) != 1:
+                raise CheckError(f"{name}: {'no' if not tables else len(tables)} tables")
+            table = read_table(tables[0], templates, name)
+            row = position(table.slews, ENERGY_SLEW, f"{name} index_1")
+            column = position(table.loads, ENERGY_LOAD, f"{name} index_2")
+            energies[rail, edge] = table.values[row][column] * unit
+    return energies
+
+
+# Each window is named after X's edge in it, found from where X ends the window.
+def bench_energies(figures, volts, unit_ff):
+    high = volts["VPWR"]
+    windows = {}
+    for window in EDGES:
+        level = figures[f"x_a_{window}_v"]
+        if abs(level - high) <= 0.1 * high:
+            edge = "rise"
+        elif abs(level) <= 0.1 * high:
+            edge = "fall"
+        else:
+            raise CheckError(f"X stood at {level:g} V at the end of A's {window} window, near neither 0 nor {high:g} V")
+        if edge in windows:
+            raise CheckError(f"X ended both of A's windows near the same rail, so no window holds its {edge}")
+        windows[edge] = window
+
+    load_ff = figures["load_ff"]
+    if abs(load_ff - ENERGY_LOAD * unit_ff) > 1e-6 * ENERGY_LOAD * unit_ff:
+        raise CheckError(f"the bench loads X with {load_ff:g} fF, not the {ENERGY_LOAD * unit_ff:g} fF "
+                         f"of the table entry")
+
+    energies = {}
+    for edge, window in windows.items():
+        for rail in RAILS:
+            supply = volts[rail]
+            delivered = figures[f"q_{rail.lower()}_a_{window}_fc"] * supply
+            # pA by V by ns is 1e-6 fJ
+            leakage = figures[f"i_{rail.lower()}_a_{AFTER[window]}_pa"] * supply * ENERGY_WINDOW_NS * 1e-6
+            load = load_ff * high * high if rail == "VPWR" and edge == "rise" else 0.0
+            energies[rail, edge] = Energy(window, delivered, leakage, load, delivered - leakage - load)
+    return energies
+
+
+def energy_allowed(bench):
+    return max(ENERGY_TOLERANCE * abs(bench), ENERGY_FLOOR_FJ)
+
+
+def energy_agrees(liberty, bench):
+    if not (math.isfinite(liberty) and math.isfinite(bench)):
+        raise CheckError(f"a bench figure of {bench:g} fJ and a Liberty figure of {liberty:g} fJ cannot be compared")
+    return abs(liberty - bench) <= energy_allowed(bench) + 1e-9
+
+
+def energy_rows(bench, liberty):
+    rows = []
+    for rail in RAILS:
+        for edge in EDGES:
+            figure, entry = bench[rail, edge], liberty[rail, edge]
+            others = [f"{other} {other_edge}" for other, other_edge in liberty
+                      if (other, other_edge) != (rail, edge) and energy_agrees(liberty[other, other_edge], figure.net)]
+            rows.append([rail, edge, f"A {figure.window}", f"{figure.delivered:.3f}", f"{figure.leakage:.4f}",
+                         f"{figure.load:.3f}", f"{figure.net:.3f}", f"{entry:.3f}", f"{entry - figure.net:+.3f}",
+                         f"{energy_allowed(figure.net):.3f}", ", ".join(others) or "none",
+                         "agrees" if energy_agrees(entry, figure.net) else "differs"])
+    return rows
+
+
+def check_energy():
+    where = f"{ENERGY_BENCH} at {ENERGY_CORNER}"
+    try:
+        library = load_liberty(ROOT / TYPICAL_LIBERTY)
+        liberty = internal_energies(library, TYPICAL_LIBERTY)
+        volts = supply_volts(library)
+        config = ROOT / ENERGY_CONFIG
+        try:
+            config.parent.mkdir(parents=True, exist_ok=True)
+            config.write_text(energy_configuration())
+        except OSError as error:
+            raise CheckError(f"cannot write {config} ({error.strerror})")
+        folder = simulate([ENERGY_BENCH], [ENERGY_CORNER], OUT / "energy", config) / ENERGY_BENCH / ENERGY_CORNER
+        figures = read_figures(read_text(folder / "run.log", "run log"), ENERGY_FIGURES, folder / "run.log")
+        same_supplies(volts, read_text(folder / "run.sp", "run deck"), where)
+        bench = bench_energies(figures, volts, capacitance_unit_ff(library))
+        return energy_rows(bench, liberty)
+    except FAILURES as error:
+        return [["-", "-", "", "", "", "", "", "", "", "", "", f"fails: {error}"]]
+
+
 def failed(rows):
     return [row for row in rows if row[-1] not in ("agrees", "same") and not row[-1].startswith("not comparable")]
 
@@ -526,6 +682,14 @@ def main():
                   "status"], rows))
     for note in notes:
         print(f"  {note}")
+    failures += len(failed(rows))
+
+    print(f"\nEnergy of {ENERGY_CELL} from each supply at {ENERGY_CORNER} against {TYPICAL_LIBERTY} at slew "
+          f"{ENERGY_SLEW:g} ns and load {ENERGY_LOAD:g} pF (within {ENERGY_TOLERANCE:.0%} or {ENERGY_FLOOR_FJ:g} fJ, "
+          f"runs in {OUT / 'energy'})")
+    rows = check_energy()
+    print(render(["supply", "X edge", "window", "delivered (fJ)", "leakage (fJ)", "load C V2 (fJ)", "bench (fJ)",
+                  "Liberty (fJ)", "gap (fJ)", "allowed (fJ)", "other entries within it", "status"], rows))
     failures += len(failed(rows))
 
     print(f"\n{'all checks pass' if not failures else f'{failures} rows fail'}")

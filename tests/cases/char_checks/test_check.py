@@ -22,7 +22,10 @@ def table(kind, slews=SLEWS, loads=LOADS, rows=None):
             f'        values ( {", ".join(rows)} );\n      }}\n')
 
 
-def liberty(cell="tu_iso0_1", timing=None, leakage=None, vpwr=1.95, vddl=1.32):
+UNITS = '  voltage_unit : "1V";\n  capacitive_load_unit (1, "pf");\n'
+
+
+def liberty(cell="tu_iso0_1", timing=None, leakage=None, vpwr=1.95, vddl=1.32, units=UNITS):
     timing = timing if timing is not None else (
         '    timing () {\n      related_pin : "A";\n      timing_sense : positive_unate;\n'
         + table("cell_rise") + table("cell_fall") + "    }\n")
@@ -32,7 +35,7 @@ def liberty(cell="tu_iso0_1", timing=None, leakage=None, vpwr=1.95, vddl=1.32):
               for rail, power in (value.items() if isinstance(value, dict) else [("VPWR", value)])]
     states = "".join(f'    leakage_power () {{\n      when : "{when}";\n      related_pg_pin : "{rail}";\n'
                      f'      value : {power};\n    }}\n' for when, rail, power in groups)
-    return (f'library ("tumo_test") {{\n  voltage_map ("VPWR", {vpwr});\n  voltage_map ("VDDL", {vddl});\n'
+    return (f'library ("tumo_test") {{\n{units}  voltage_map ("VPWR", {vpwr});\n  voltage_map ("VDDL", {vddl});\n'
             f'  lu_table_template ("delay_template") {{\n    index_1 ("{SLEWS}");\n    index_2 ("{LOADS}");\n  }}\n'
             f'  cell ("{cell}") {{\n{states}    pin ("X") {{\n      direction : output;\n'
             f'{timing}    }}\n  }}\n}}\n')
@@ -334,6 +337,260 @@ class Includes(unittest.TestCase):
     def test_no_model_files_fails(self):
         with self.assertRaisesRegex(check.FAILURES, "no model files"):
             check.model_lines(deck(HEADER[:2]), "/run/ff_100")
+
+
+# bench figures and the per-supply energies (fJ) that they give at 1.8 V and 1.2 V
+FIGURES = {"q_vpwr_a_rise_fc": 31.4, "q_vpwr_a_fall_fc": 20.6, "q_vddl_a_rise_fc": -0.4, "q_vddl_a_fall_fc": 4.75,
+           "i_vpwr_a_high_pa": 100.0, "i_vpwr_a_low_pa": 10.0, "i_vddl_a_high_pa": 2000.0, "i_vddl_a_low_pa": 1.0,
+           "x_a_rise_v": 1.8, "x_a_fall_v": 0.0, "load_ff": 10.0}
+ENERGIES = {("VPWR", "rise"): 24.1182, ("VPWR", "fall"): 37.07982, ("VDDL", "rise"): -0.504,
+            ("VDDL", "fall"): 5.699988}
+VOLTS = {"VPWR": 1.8, "VDDL": 1.2}
+
+
+def power_table(kind, entry_fj, slews=SLEWS):
+    pj = entry_fj / 1e3
+    rows = [", ".join(f"{value:.9g}" for value in row) for row in
+            ((pj + 0.002, pj + 0.001, pj + 0.003), (pj - 0.001, pj, pj + 0.001), (pj + 0.004, pj + 0.005, pj + 0.006))]
+    rows = [f'"{row}"' for row in rows]
+    return (f'        {kind} ("energy_template") {{\n          index_1 ("{slews}");\n'
+            f'          index_2 ("{LOADS}");\n          values ( {", ".join(rows)} );\n        }}\n')
+
+
+def power_group(rail, rise_fj, fall_fj, kinds=("rise_power", "fall_power"), slews=SLEWS):
+    return (f'      internal_power () {{\n        related_pin : "A";\n        related_pg_pin : "{rail}";\n'
+            + power_table(kinds[0], rise_fj, slews) + power_table(kinds[1], fall_fj, slews) + "      }\n")
+
+
+def energy_liberty(energies=ENERGIES, groups=None, units=UNITS):
+    groups = groups if groups is not None else "".join(
+        power_group(rail, energies[rail, "rise"], energies[rail, "fall"]) for rail in ("VPWR", "VDDL"))
+    return liberty(cell="tu_lsup_1", timing=groups, leakage={}, vpwr=1.8, vddl=1.2, units=units)
+
+
+def swapped_supplies(table):
+    return {(("VDDL" if rail == "VPWR" else "VPWR"), edge): value for (rail, edge), value in table.items()}
+
+
+def swapped_edges(table):
+    return {(rail, ("fall" if edge == "rise" else "rise")): value for (rail, edge), value in table.items()}
+
+
+# the charges of the two names exchanged, every other figure kept
+def exchanged(figures, first, second):
+    return {**figures, first: figures[second], second: figures[first]}
+
+
+class EnergyGate(unittest.TestCase):
+    def test_just_past_five_percent_fails(self):
+        self.assertFalse(check.energy_agrees(105.01, 100.0))
+        self.assertFalse(check.energy_agrees(94.99, 100.0))
+
+    def test_just_inside_five_percent_passes(self):
+        self.assertTrue(check.energy_agrees(104.99, 100.0))
+        self.assertTrue(check.energy_agrees(95.01, 100.0))
+
+    def test_just_past_half_a_femtojoule_fails(self):
+        self.assertFalse(check.energy_agrees(2.51, 2.0))
+        self.assertFalse(check.energy_agrees(1.49, 2.0))
+        self.assertFalse(check.energy_agrees(0.02, -0.49))
+
+    def test_just_inside_half_a_femtojoule_passes(self):
+        self.assertTrue(check.energy_agrees(2.49, 2.0))
+        self.assertTrue(check.energy_agrees(-0.98, -0.49))
+
+    def test_larger_allowance_applies(self):
+        self.assertEqual(check.energy_allowed(20.0), 1.0)
+        self.assertEqual(check.energy_allowed(-4.0), 0.5)
+
+    def test_figure_that_is_not_finite_cannot_be_compared(self):
+        with self.assertRaises(check.FAILURES):
+            check.energy_agrees(1.0, float("nan"))
+
+
+class BenchEnergies(unittest.TestCase):
+    def test_subtracts_leakage_and_the_load(self):
+        found = check.bench_energies(FIGURES, VOLTS, 1000.0)
+        for key, value in ENERGIES.items():
+            self.assertAlmostEqual(found[key].net, value, places=9)
+        self.assertAlmostEqual(found["VPWR", "rise"].load, 32.4)
+        self.assertEqual(found["VDDL", "rise"].load, 0.0)
+        self.assertAlmostEqual(found["VDDL", "rise"].leakage, 0.024)
+
+    def test_windows_are_named_by_the_output_edge(self):
+        found = check.bench_energies({**FIGURES, "x_a_rise_v": 0.0, "x_a_fall_v": 1.8}, VOLTS, 1000.0)
+        self.assertEqual(found["VPWR", "rise"].window, "fall")
+        self.assertAlmostEqual(found["VPWR", "rise"].net, 20.6 * 1.8 - 10.0 * 1.8e-5 - 32.4)
+        self.assertAlmostEqual(found["VPWR", "fall"].net, 31.4 * 1.8 - 100.0 * 1.8e-5)
+
+    def test_output_just_past_a_tenth_of_the_rail_fails(self):
+        with self.assertRaisesRegex(check.FAILURES, "X stood at 0.181 V"):
+            check.bench_energies({**FIGURES, "x_a_fall_v": 0.181}, VOLTS, 1000.0)
+        with self.assertRaisesRegex(check.FAILURES, "X stood at 1.619 V"):
+            check.bench_energies({**FIGURES, "x_a_rise_v": 1.619}, VOLTS, 1000.0)
+        check.bench_energies({**FIGURES, "x_a_rise_v": 1.621, "x_a_fall_v": 0.179}, VOLTS, 1000.0)
+
+    def test_output_between_the_rails_fails(self):
+        with self.assertRaisesRegex(check.FAILURES, "X stood at 0.9 V"):
+            check.bench_energies({**FIGURES, "x_a_fall_v": 0.9}, VOLTS, 1000.0)
+
+    def test_output_ending_both_windows_high_fails(self):
+        with self.assertRaisesRegex(check.FAILURES, "same rail"):
+            check.bench_energies({**FIGURES, "x_a_fall_v": 1.8}, VOLTS, 1000.0)
+
+    def test_other_load_fails(self):
+        with self.assertRaisesRegex(check.FAILURES, "loads X with 20 fF"):
+            check.bench_energies({**FIGURES, "load_ff": 20.0}, VOLTS, 1000.0)
+
+
+class InternalEnergies(unittest.TestCase):
+    def read(self, text):
+        return check.internal_energies(check.parse_liberty(text), "test.lib")
+
+    def test_reads_the_entries_in_femtojoules(self):
+        found = self.read(energy_liberty())
+        for key, value in ENERGIES.items():
+            self.assertAlmostEqual(found[key], value, places=6)
+
+    def test_femtofarad_unit_reads_femtojoules(self):
+        found = self.read(energy_liberty(units='  voltage_unit : "1V";\n  capacitive_load_unit (1, "ff");\n'))
+        self.assertAlmostEqual(found["VPWR", "rise"], ENERGIES["VPWR", "rise"] / 1e3)
+
+    def test_other_voltage_unit_fails(self):
+        with self.assertRaisesRegex(check.FAILURES, "voltage_unit is '1mV'"):
+            self.read(energy_liberty(units='  voltage_unit : "1mV";\n  capacitive_load_unit (1, "pf");\n'))
+
+    def test_garbled_capacitance_unit_fails(self):
+        with self.assertRaisesRegex(check.FAILURES, "capacitive_load_unit"):
+            self.read(energy_liberty(units='  voltage_unit : "1V";\n  capacitive_load_unit (1, "nokit");\n'))
+
+    def test_missing_supply_fails(self):
+        groups = power_group("VPWR", 24.0, 37.0)
+        with self.assertRaisesRegex(check.FAILURES, "no internal_power groups of related_pin A on VDDL"):
+            self.read(energy_liberty(groups=groups))
+
+    def test_repeated_supply_fails(self):
+        groups = power_group("VPWR", 24.0, 37.0) * 2 + power_group("VDDL", -0.5, 5.7)
+        with self.assertRaisesRegex(check.FAILURES, "2 internal_power groups of related_pin A on VPWR"):
+            self.read(energy_liberty(groups=groups))
+
+    def test_missing_fall_table_fails(self):
+        groups = power_group("VPWR", 24.0, 37.0, kinds=("rise_power", "rise_transition")) \
+            + power_group("VDDL", -0.5, 5.7)
+        with self.assertRaisesRegex(check.FAILURES, "VPWR fall_power: no tables"):
+            self.read(energy_liberty(groups=groups))
+
+    def test_table_lacking_the_slew_fails(self):
+        groups = power_group("VPWR", 24.0, 37.0, slews="0.01, 0.05, 0.1") + power_group("VDDL", -0.5, 5.7)
+        with self.assertRaisesRegex(check.FAILURES, "lacks 0.03"):
+            self.read(energy_liberty(groups=groups))
+
+    def test_missing_cell_fails(self):
+        with self.assertRaisesRegex(check.FAILURES, "no cell tu_lsup_1"):
+            self.read(liberty())
+
+
+class EnergyRows(unittest.TestCase):
+    def statuses(self, figures=FIGURES, liberty_energies=ENERGIES):
+        rows = check.energy_rows(check.bench_energies(figures, VOLTS, 1000.0), liberty_energies)
+        return [row[-1] for row in rows]
+
+    def test_agrees(self):
+        self.assertEqual(self.statuses(), ["agrees"] * 4)
+
+    def test_swapped_supplies_in_the_liberty_fail(self):
+        self.assertEqual(self.statuses(liberty_energies=swapped_supplies(ENERGIES)), ["differs"] * 4)
+
+    def test_swapped_supplies_in_the_bench_fail(self):
+        figures = exchanged(exchanged(FIGURES, "q_vpwr_a_rise_fc", "q_vddl_a_rise_fc"),
+                            "q_vpwr_a_fall_fc", "q_vddl_a_fall_fc")
+        self.assertEqual(self.statuses(figures=figures), ["differs"] * 4)
+
+    def test_swapped_edges_in_the_liberty_fail(self):
+        self.assertEqual(self.statuses(liberty_energies=swapped_edges(ENERGIES)), ["differs"] * 4)
+
+    def test_swapped_edges_in_the_bench_fail(self):
+        figures = exchanged(exchanged(FIGURES, "q_vpwr_a_rise_fc", "q_vpwr_a_fall_fc"),
+                            "q_vddl_a_rise_fc", "q_vddl_a_fall_fc")
+        self.assertEqual(self.statuses(figures=figures), ["differs"] * 4)
+
+    def test_output_that_falls_first_takes_the_other_window(self):
+        self.assertEqual(self.statuses(figures={**FIGURES, "x_a_rise_v": 0.0, "x_a_fall_v": 1.8}), ["differs"] * 4)
+
+    def test_swapped_supply_labels_in_the_file_fail(self):
+        groups = "".join(power_group(rail, ENERGIES[other, "rise"], ENERGIES[other, "fall"])
+                         for rail, other in (("VPWR", "VDDL"), ("VDDL", "VPWR")))
+        found = check.internal_energies(check.parse_liberty(energy_liberty(groups=groups)), "test.lib")
+        self.assertEqual(self.statuses(liberty_energies=found), ["differs"] * 4)
+
+    def test_swapped_edge_tables_in_the_file_fail(self):
+        groups = "".join(power_group(rail, ENERGIES[rail, "rise"], ENERGIES[rail, "fall"],
+                                     kinds=("fall_power", "rise_power")) for rail in ("VPWR", "VDDL"))
+        found = check.internal_energies(check.parse_liberty(energy_liberty(groups=groups)), "test.lib")
+        self.assertEqual(self.statuses(liberty_energies=found), ["differs"] * 4)
+
+    def test_one_entry_past_its_allowance_fails_alone(self):
+        entries = {**ENERGIES, ("VDDL", "fall"): ENERGIES["VDDL", "fall"] + 0.51}
+        self.assertEqual(self.statuses(liberty_energies=entries), ["agrees"] * 3 + ["differs"])
+
+    def test_names_other_entries_that_would_pass(self):
+        entries = {**ENERGIES, ("VDDL", "rise"): 5.5}
+        rows = check.energy_rows(check.bench_energies(FIGURES, VOLTS, 1000.0), entries)
+        self.assertEqual(rows[3][-2], "VDDL rise")
+        self.assertEqual(rows[0][-2], "none")
+
+
+class CheckEnergy(unittest.TestCase):
+    def run_check(self, figures=FIGURES, deck=".param vdd=1.8\n.param vddl=1.2\n", lib_text=None):
+        with tempfile.TemporaryDirectory() as folder:
+            root = pathlib.Path(folder)
+            runs = root / "runs"
+            run = runs / check.ENERGY_BENCH / check.ENERGY_CORNER
+            run.mkdir(parents=True)
+            (run / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+            (run / "run.sp").write_text(deck)
+            if lib_text is not None:
+                (root / "lib").mkdir()
+                (root / check.TYPICAL_LIBERTY).write_text(lib_text)
+            with mock.patch.object(check, "ROOT", root), mock.patch.object(check, "simulate", return_value=runs):
+                return check.check_energy()
+
+    def test_agrees(self):
+        self.assertEqual([row[-1] for row in self.run_check(lib_text=energy_liberty())], ["agrees"] * 4)
+
+    def test_missing_figure_fails(self):
+        figures = {name: value for name, value in FIGURES.items() if name != "i_vddl_a_low_pa"}
+        rows = self.run_check(figures=figures, lib_text=energy_liberty())
+        self.assertRegex(rows[0][-1], "fails: .*i_vddl_a_low_pa is missing")
+
+    def test_garbled_figure_fails(self):
+        rows = self.run_check(figures={**FIGURES, "q_vpwr_a_rise_fc": "3l.4"}, lib_text=energy_liberty())
+        self.assertRegex(rows[0][-1], "fails: .*cannot read '3l.4'")
+
+    def test_other_supply_fails(self):
+        rows = self.run_check(deck=".param vdd=1.8\n.param vddl=1.32\n", lib_text=energy_liberty())
+        self.assertRegex(rows[0][-1], "fails: .*ran at vddl = 1.32 V")
+
+    def test_missing_liberty_file_fails_before_simulating(self):
+        with tempfile.TemporaryDirectory() as folder, \
+                mock.patch.object(check, "ROOT", pathlib.Path(folder)), \
+                mock.patch.object(check, "simulate", side_effect=AssertionError("simulated")):
+            rows = check.check_energy()
+        self.assertRegex(rows[0][-1], "fails: no Liberty file")
+
+    def test_failed_simulation_fails(self):
+        with tempfile.TemporaryDirectory() as folder, \
+                mock.patch.object(check, "ROOT", pathlib.Path(folder)), \
+                mock.patch.object(check, "simulate", side_effect=check.CheckError("signoff sim exited with 1")):
+            (pathlib.Path(folder) / "lib").mkdir()
+            (pathlib.Path(folder) / check.TYPICAL_LIBERTY).write_text(energy_liberty())
+            rows = check.check_energy()
+        self.assertRegex(rows[0][-1], "fails: signoff sim exited")
+
+    def test_private_configuration_names_the_deck(self):
+        text = check.energy_configuration()
+        self.assertIn('deck = "tests/cases/char_checks/lsup_1_energy.sp"', text)
+        self.assertIn('cells = ["tu_lsup_1"]', text)
 
 
 class Status(unittest.TestCase):
