@@ -270,22 +270,6 @@ class SleepRow(unittest.TestCase):
         with self.assertRaisesRegex(check.FAILURES, "i_a1_pa is missing"):
             check.read_figures("i_a0_pa = 1.0\ni_max_pa = 1.0\n", check.FIGURES["larger"], "run.log")
 
-    def test_missing_liberty_file_fails_before_simulating(self):
-        with tempfile.TemporaryDirectory() as folder, \
-                mock.patch.object(check, "ROOT", pathlib.Path(folder)), \
-                mock.patch.object(check, "simulate", side_effect=AssertionError("simulated")):
-            rows = check.check_sleep()
-        self.assertRegex(rows[0][-1], "fails: no Liberty file")
-
-    def test_failed_simulation_fails(self):
-        with tempfile.TemporaryDirectory() as folder, \
-                mock.patch.object(check, "ROOT", pathlib.Path(folder)), \
-                mock.patch.object(check, "simulate", side_effect=check.CheckError("signoff sim exited with 1")):
-            (pathlib.Path(folder) / "lib").mkdir()
-            (pathlib.Path(folder) / check.LEAKAGE_LIBERTY).write_text(liberty())
-            rows = check.check_sleep()
-        self.assertRegex(rows[0][-1], "fails: signoff sim exited")
-
 
 HEADER = [".param MC_MM_SWITCH=0", ".param corner_factor=1", ".include /pdk/nokit/parameters_fet_ff.spice",
           ".include /pdk/nokit/models_fet.spice", ".include /pdk/nokit/corners/ff.spice"]
@@ -571,26 +555,32 @@ class CheckEnergy(unittest.TestCase):
         rows = self.run_check(deck=".param vdd=1.8\n.param vddl=1.32\n", lib_text=energy_liberty())
         self.assertRegex(rows[0][-1], "fails: .*ran at vddl = 1.32 V")
 
-    def test_missing_liberty_file_fails_before_simulating(self):
-        with tempfile.TemporaryDirectory() as folder, \
-                mock.patch.object(check, "ROOT", pathlib.Path(folder)), \
-                mock.patch.object(check, "simulate", side_effect=AssertionError("simulated")):
-            rows = check.check_energy()
-        self.assertRegex(rows[0][-1], "fails: no Liberty file")
-
-    def test_failed_simulation_fails(self):
-        with tempfile.TemporaryDirectory() as folder, \
-                mock.patch.object(check, "ROOT", pathlib.Path(folder)), \
-                mock.patch.object(check, "simulate", side_effect=check.CheckError("signoff sim exited with 1")):
-            (pathlib.Path(folder) / "lib").mkdir()
-            (pathlib.Path(folder) / check.TYPICAL_LIBERTY).write_text(energy_liberty())
-            rows = check.check_energy()
-        self.assertRegex(rows[0][-1], "fails: signoff sim exited")
-
     def test_private_configuration_names_the_deck(self):
         text = check.energy_configuration()
         self.assertIn('deck = "tests/cases/char_checks/lsup_1_energy.sp"', text)
         self.assertIn('cells = ["tu_lsup_1"]', text)
+
+
+class SimulatingChecks(unittest.TestCase):
+    def cases(self):
+        return [(check.check_sleep, check.LEAKAGE_LIBERTY, liberty()),
+                (check.check_energy, check.TYPICAL_LIBERTY, energy_liberty())]
+
+    def test_missing_liberty_file_fails_before_simulating(self):
+        for run, _, _ in self.cases():
+            with self.subTest(check=run.__name__), tempfile.TemporaryDirectory() as folder, \
+                    mock.patch.object(check, "ROOT", pathlib.Path(folder)), \
+                    mock.patch.object(check, "simulate", side_effect=AssertionError("simulated")):
+                self.assertRegex(run()[0][-1], "fails: no Liberty file")
+
+    def test_failed_simulation_fails(self):
+        for run, path, text in self.cases():
+            with self.subTest(check=run.__name__), tempfile.TemporaryDirectory() as folder, \
+                    mock.patch.object(check, "ROOT", pathlib.Path(folder)), \
+                    mock.patch.object(check, "simulate", side_effect=check.CheckError("signoff sim exited with 1")):
+                (pathlib.Path(folder) / "lib").mkdir()
+                (pathlib.Path(folder) / path).write_text(text)
+                self.assertRegex(run()[0][-1], "fails: signoff sim exited")
 
 
 class Status(unittest.TestCase):
