@@ -9,13 +9,19 @@ EXTRACT := signoff extract $(CONFIG)
 GEOMETRY := tests/geometry/run.sh
 SIGNOFF := signoff run $(CONFIG)
 CHAR_CELLS := $(CELLS)
-CHAR_CORNERS := tt_27,ss_100,ff_100
+CHAR_CORNERS := tt_27,ss_100,ss_n40,ff_100
 CHAR := $(TUMO) char $(CHAR_CELLS) --corners $(CHAR_CORNERS) --lib build/lib/tumo_{corner}.lib --verilog build/verilog -j $(JOBS)
 
 # the build and the checks run one after another; cmake and signoff use the cores themselves
 .NOTPARALLEL:
 
-.PHONY: all deps tool cells extract char unit geometry signoff test bench views clean $(DRAWINGS)
+# The compiler cache sits in build/, which signoff copies with each fault's copy
+# of the project, and paths under the root are hashed as relative ones, so a
+# copy recompiles only the sources that its patch changes.
+export CCACHE_DIR := $(CURDIR)/build/ccache
+export CCACHE_BASEDIR := $(CURDIR)
+
+.PHONY: all deps tool programs cells extract char unit geometry signoff test bench views clean $(DRAWINGS)
 
 all: deps tool cells extract char
 
@@ -26,8 +32,12 @@ deps:
 # sources of the tree it was copied from, so a cache made elsewhere is dropped.
 tool:
 	@if [ -f build/tool/CMakeCache.txt ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' build/tool/CMakeCache.txt; then rm -rf build/tool; fi
-	cmake -S . -B build/tool -DCMAKE_BUILD_TYPE=Release > /dev/null
-	cmake --build build/tool -j $(JOBS)
+	cmake -S . -B build/tool -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > /dev/null
+	cmake --build build/tool -j $(JOBS) --target tumo
+
+# the unit tests and the geometry tests' sample program
+programs: tool
+	cmake --build build/tool -j $(JOBS) --target unit_tests geometry_samples
 
 cells: $(DRAWINGS)
 	$(if $(CELLS),,$(error cells/ holds no .cell source to draw))
@@ -41,11 +51,11 @@ extract: cells
 char: extract
 	$(CHAR)
 
-unit: tool
+unit: programs
 	$(UNIT)
 	tests/cli/bad_input.sh
 
-geometry: cells
+geometry: cells programs
 	$(GEOMETRY)
 
 signoff: char
@@ -54,7 +64,7 @@ signoff: char
 # every stage runs and is timed; one whose prerequisite stage failed is recorded as not run
 test:
 	.ci/stage --reset
-	-.ci/stage tool $(MAKE) --no-print-directory tool
+	-.ci/stage tool $(MAKE) --no-print-directory tool programs
 	-.ci/stage unit --needs tool $(UNIT)
 	-.ci/stage cli --needs tool tests/cli/bad_input.sh
 	-.ci/stage iso_picks python3 tests/cases/iso0_1_sizing/picks.py
