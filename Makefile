@@ -21,7 +21,7 @@ CHAR := $(TUMO) char $(CHAR_CELLS) --corners $(CHAR_CORNERS) --lib build/lib/tum
 export CCACHE_DIR := $(CURDIR)/build/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 
-.PHONY: all deps tool programs cells extract char unit geometry signoff test bench views clean $(DRAWINGS)
+.PHONY: all deps tool programs cells extract char characterise unit geometry signoff test bench views clean $(DRAWINGS)
 
 all: deps tool cells extract char
 
@@ -49,6 +49,11 @@ extract: cells
 	$(EXTRACT)
 
 char: extract
+	$(MAKE) --no-print-directory characterise
+
+# tumo char writes into folders that exist, as every tumo command does
+characterise:
+	mkdir -p build/lib build/verilog
 	$(CHAR)
 
 unit: programs
@@ -74,7 +79,7 @@ test:
 	-.ci/stage cells --needs tool $(MAKE) --no-print-directory cells
 	-.ci/stage extract --needs cells $(EXTRACT)
 	-.ci/stage char_cli --needs extract tests/cli/char_bad_input.sh
-	-.ci/stage char --needs extract $(CHAR)
+	-.ci/stage char --needs extract $(MAKE) --no-print-directory characterise
 	-.ci/stage char_check --needs char sh -c 'python3 tests/cases/char_checks/test_check.py && python3 tests/cases/char_checks/check.py'
 	-.ci/stage pin_caps --needs char sh -c 'python3 tests/cases/pin_capacitance/test_match.py && python3 tests/cases/pin_capacitance/match.py'
 	-.ci/stage geometry --needs cells $(GEOMETRY)
