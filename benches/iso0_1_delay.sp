@@ -1,7 +1,5 @@
 tu_iso0_1 delay from A and from ISO, both X edges
 
-* A switches while ISO is 0, then ISO switches while A is 1. Every input edge
-* is a 50 ps ramp from rail to rail.
 xdut a iso x vpwr 0 vpb 0 tu_iso0_1
 vpwr vpwr 0 {vdd}
 vpb vpb 0 {vdd}

@@ -1,7 +1,5 @@
 tu_iso0_1 supply current with ISO asserted and A swept from 0 to VPWR
 
-* A stands for the output of a switched-off domain, which may rest anywhere
-* between the rails.
 xdut a iso x vpwr 0 vpb 0 tu_iso0_1
 vpwr vpwr 0 {vdd}
 vpb vpb 0 {vdd}

@@ -1,7 +1,5 @@
 tu_iso0_1 sleep current, ISO asserted, A at 0 and at VPWR
 
-* VPB has its own source so that the well current is counted with VPWR, as
-* the row's tap ties the two together.
 xdut a iso x vpwr 0 vpb 0 tu_iso0_1
 vpwr vpwr 0 {vdd}
 vpb vpb 0 {vdd}
@@ -12,6 +10,8 @@ va a 0 0
 
 .control
 op
+
+* VPB counts with VPWR, as the row's tap ties the two.
 let i_low = -i(vpwr) - i(vpb)
 let level = v(vpwr)
 alter va dc = level

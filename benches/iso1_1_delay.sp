@@ -1,11 +1,10 @@
 tu_iso1_1 delay from A and from ISO, both X edges
 
-* A switches while ISO is 0, then ISO switches while A is 0, since ISO = 1
-* holds X at 1 whatever A does. Every input edge is a 50 ps ramp from rail
-* to rail.
 xdut a iso x vpwr 0 vpb 0 tu_iso1_1
 vpwr vpwr 0 {vdd}
 vpb vpb 0 {vdd}
+
+* ISO switches while A is 0, since with A at 1 X stays high.
 va a 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
 viso iso 0 pwl(0 0 5n 0 5.05n {vdd} 7n {vdd} 7.05n 0)
 cload x 0 10f

@@ -1,9 +1,5 @@
 tu_lsiso0_1 delay from A and from ISO, all four X edges
 
-* A rises and falls while ISO is 0, rises again, and then ISO rises and falls.
-* A is timed at half of VDDL, ISO and X at half of VPWR. Edges are 5 ns apart
-* and an X edge counts only within 4 ns of its input edge, so that a missed
-* edge can't be measured to the X edge of the next input.
 xdut a iso x vpwr 0 vpb 0 vddl tu_lsiso0_1
 vpwr vpwr 0 {vdd}
 vpb vpb 0 {vdd}
@@ -18,6 +14,9 @@ cload x 0 10f
 run
 let level_a = v(vddl)[0] / 2
 let level_x = v(vpwr)[0] / 2
+
+* An X edge counts only within 4 ns of its input edge, so that a missed edge
+* can't be timed to the X edge of the next input.
 let window = 4n
 let t_a_rise = -1
 let t_a_fall = -1

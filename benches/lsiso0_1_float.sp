@@ -1,8 +1,5 @@
 tu_lsiso0_1 supply current with ISO asserted, VDDL at 0 V and A swept to 1.32 V
 
-* A stands for a pin of the switched-off VDDL domain, which may rest anywhere
-* up to the highest VDDL. The two copies start the sweep from the two latch
-* states, as in the sleep bench.
 xlow a iso x_low vpwr_low 0 vpb_low 0 vddl_low tu_lsiso0_1
 vpwr_low vpwr_low 0 {vdd}
 vpb_low vpb_low 0 {vdd}
@@ -16,6 +13,7 @@ vddl_high vddl_high 0 0
 viso iso 0 {vdd}
 va a 0 0
 
+* both latch states
 .nodeset v(xlow.q)=0 v(xlow.q_b)={vdd} v(xhigh.q)={vdd} v(xhigh.q_b)=0
 .option gmin=1e-18
 .dc va 0 1.32 0.01

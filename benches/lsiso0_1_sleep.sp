@@ -1,9 +1,5 @@
 tu_lsiso0_1 sleep current, ISO asserted, VDDL at 0 V and A at 0
 
-* Two copies, each with its own supplies, start from the two latch states.
-* The clamp should bring both to q at 0, and the larger current is reported
-* whether or not it does. VPB has its own source so that the well current is
-* counted with VPWR, as the row's tap ties the two together.
 xlow a iso x_low vpwr_low 0 vpb_low 0 vddl_low tu_lsiso0_1
 vpwr_low vpwr_low 0 {vdd}
 vpb_low vpb_low 0 {vdd}
@@ -17,14 +13,17 @@ vddl_high vddl_high 0 0
 viso iso 0 {vdd}
 va a 0 0
 
+* The clamp should bring both copies to q at 0, and the larger current counts
+* whether or not it does.
 .nodeset v(xlow.q)=0 v(xlow.q_b)={vdd} v(xhigh.q)={vdd} v(xhigh.q_b)=0
 .option gmin=1e-18
 
 .control
 op
 
-* Each supply counts only the current it delivers, so that current flowing
-* from VPWR into the grounded VDDL can't cancel out of the sum.
+* Each supply counts only the current it delivers, VPB with VPWR as the row's
+* tap ties the two, so that current flowing from VPWR into the grounded VDDL
+* can't cancel out of the sum.
 let vpwr_low_a = -i(vpwr_low) - i(vpb_low)
 let vddl_low_a = -i(vddl_low)
 let vpwr_high_a = -i(vpwr_high) - i(vpb_high)

@@ -1,7 +1,5 @@
 tu_lsup_1 delay from A at VDDL levels to X at VPWR levels
 
-* The flip bench's stimulus, read in ps. A is timed at half of VDDL and X at
-* half of VPWR.
 xdut a x vpwr 0 vpb 0 vddl tu_lsup_1
 vpwr vpwr 0 {vdd}
 vpb vpb 0 {vdd}

@@ -1,8 +1,5 @@
 tu_lsup_1 flip from A at VDDL levels to X at VPWR levels
 
-* A swings from 0 to VDDL with 50 ps edges and X is timed at half of VPWR.
-* A measure that finds no crossing leaves its vector at -1, and then no time
-* is printed, so the row fails.
 xdut a x vpwr 0 vpb 0 vddl tu_lsup_1
 vpwr vpwr 0 {vdd}
 vpb vpb 0 {vdd}
@@ -16,6 +13,9 @@ cload x 0 10f
 run
 let level_a = v(vddl)[0] / 2
 let level_x = v(vpwr)[0] / 2
+
+* A measure that finds no crossing leaves its vector at -1, and then no time
+* is printed, so that the row fails.
 let t_rise = -1
 let t_fall = -1
 meas tran t_rise trig v(a) val=$&level_a td=1n rise=1 targ v(x) val=$&level_x td=1n rise=1

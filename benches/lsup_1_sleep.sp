@@ -1,7 +1,5 @@
 tu_lsup_1 sleep current with A parked at 0 and VDDL on
 
-* VPB has its own source so that the well current is counted with VPWR, as
-* the row's tap ties the two together. The sum is that of VPWR, VPB and VDDL.
 xdut a x vpwr 0 vpb 0 vddl tu_lsup_1
 vpwr vpwr 0 {vdd}
 vpb vpb 0 {vdd}
@@ -12,9 +10,12 @@ va a 0 0
 
 .control
 op
+
+* Each supply counts only the current it delivers, VPB with VPWR as the row's
+* tap ties the two, so that current flowing into a supply can't cancel out.
 let i_vpwr_pa = (-i(vpwr) - i(vpb)) * 1e12
 let i_vddl_pa = -i(vddl) * 1e12
-let i_max_pa = i_vpwr_pa + i_vddl_pa
+let i_max_pa = (i_vpwr_pa + abs(i_vpwr_pa)) / 2 + (i_vddl_pa + abs(i_vddl_pa)) / 2
 let x_v = v(x)
 print x_v i_vpwr_pa i_vddl_pa i_max_pa
 .endc

@@ -1,5 +1,6 @@
 import argparse
 import pathlib
+import re
 
 from bench_output import BenchOutputError, read_figures, run_deck, run_ngspice
 
@@ -185,3 +186,79 @@ aout [x_digital] [X] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 .ends
 """
+
+
+# Each supply pin draws one set of currents with A at 0 and another with A at
+# VDDL, so that a bench holding A at the wrong level reads the other set. The
+# factor lets a stand-in draw nothing in a state that the bench must avoid.
+def supply_stand_in(header, at_low, at_high, factor="1"):
+    def drawn(pin):
+        low, high = at_low[pin], at_high[pin]
+        return f"({low} + ({high} - {low}) * v(A, VGND) / v(VDDL, VGND)) * {factor} * 1e-12"
+
+    return (f"{header}\nbvpwr VPWR VGND i = {drawn('vpwr')}\nbvpb VPB VGND i = {drawn('vpb')}\n"
+            f"bvddl VDDL VGND i = {drawn('vddl')}\nrx X VGND 1meg\n.ends\n")
+
+
+# the set that a case's stand-in draws in the state its bench must not hold
+DECOY = {"vpwr": 11, "vpb": 13, "vddl": 17}
+
+# A negative current flows into its supply.
+SUPPLY_CASES = [
+    ("VPWR larger", {"vpwr": 700, "vpb": 40, "vddl": 160}),
+    ("VDDL larger", {"vpwr": 90, "vpb": 350, "vddl": 2500}),
+    ("VDDL sinking", {"vpwr": 700, "vpb": 40, "vddl": -200}),
+    ("VPWR sinking", {"vpwr": -600, "vpb": 100, "vddl": 800}),
+    ("VPB sinking less than VPWR delivers", {"vpwr": 700, "vpb": -200, "vddl": 300}),
+]
+
+
+# copies of a bench that sums its supplies as supply_figures expects, each of
+# which breaks the sum in one way
+SUM = "let i_max_pa = (i_vpwr_pa + abs(i_vpwr_pa)) / 2 + (i_vddl_pa + abs(i_vddl_pa)) / 2"
+VPWR_PART = "(i_vpwr_pa + abs(i_vpwr_pa)) / 2"
+VDDL_PART = "(i_vddl_pa + abs(i_vddl_pa)) / 2"
+SUM_MUTANTS = [
+    ("larger supply in place of the sum", SUM, "let i_max_pa = max(i_vpwr_pa, i_vddl_pa)"),
+    ("pick reversed", SUM, "let i_max_pa = (i_vpwr_pa - abs(i_vpwr_pa)) / 2 + (i_vddl_pa - abs(i_vddl_pa)) / 2"),
+    ("sum signed", SUM, "let i_max_pa = i_vpwr_pa + i_vddl_pa"),
+    ("VDDL left out", f" + {VDDL_PART}", ""),
+    ("VPWR left out", f"{VPWR_PART} + ", ""),
+    ("VPB left out", "(-i(vpwr) - i(vpb))", "(-i(vpwr))"),
+    ("sinking VDDL subtracted", VDDL_PART, "i_vddl_pa"),
+    ("sinking VPWR subtracted", VPWR_PART, "i_vpwr_pa"),
+]
+
+
+# VPWR and VPB count as one supply, and a supply that takes current in counts as none
+def delivered(currents):
+    return max(currents["vpwr"] + currents["vpb"], 0) + max(currents["vddl"], 0)
+
+
+def supply_figures(figures, currents, bench):
+    need(figures, ["i_vpwr_pa", "i_vddl_pa", "i_max_pa"], bench)
+    expected = {"i_vpwr_pa": currents["vpwr"] + currents["vpb"], "i_vddl_pa": currents["vddl"],
+                "i_max_pa": delivered(currents)}
+    for key, value in expected.items():
+        if not close(figures[key], value, 1e-3 * abs(value)):
+            raise WrongPick(f"{key} is {figures[key]:g} pA where the stand-in gives {value} pA")
+    return f"i_max_pa {figures['i_max_pa']:g} pA"
+
+
+# a cell whose inner node has no solution, so that the operating point fails
+def no_operating_point(header):
+    return (f"{header}\nbstuck VGND stuck i = v(stuck, VGND) * v(stuck, VGND) + 1\nrstuck stuck VGND 1e12\n"
+            f"rx X VGND 1meg\n.ends\n")
+
+
+# ngspice exits with 1 on the failed operating point, which is expected here,
+# so the deck is run without run_deck's exit check
+def unsolved_case(folder, name, bench, stand_in, supplies):
+    result = run_unchecked(folder, name, stand_in_deck(folder, bench, stand_in, supplies))
+    output = result.stdout + result.stderr
+    printed = [line.strip() for line in output.splitlines() if re.match(r"^i_\w+_pa\s*=", line)]
+    if printed:
+        raise WrongPick(f"{printed[0]} printed without an operating point, so the row would be judged on it")
+    if "op simulation(s) aborted" not in output:
+        raise RunFailure(f"{bench.name} did not stop on the failed operating point, see {folder / name}.log")
+    return "no figure, the operating point failed"

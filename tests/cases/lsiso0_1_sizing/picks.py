@@ -5,8 +5,9 @@ from functools import partial
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from picks_support import (RunFailure, WrongPick, close, main, need, never_falls, never_rises, outcomes,  # noqa: E402
-                           run_stand_in, run_unchecked, stand_in_deck)
+from picks_support import (DECOY, SUM_MUTANTS, SUPPLY_CASES, RunFailure, WrongPick, close, main, need,  # noqa: E402
+                           never_falls, never_rises, no_operating_point, outcomes, run_stand_in, run_unchecked,
+                           stand_in_deck, supply_figures, supply_stand_in, unsolved_case)
 
 DELAY_MISSED = "X did not follow A and ISO on every edge"
 FLIP_MISSED = "X did not follow A on both edges"
@@ -92,6 +93,8 @@ LEVELS = {
     "lsiso0_1_delay": {"vdd": 1.60, "vddl": 1.08},
     "lsiso0_1_sleep": {"vdd": 1.95, "vddl": 1.32},
     "lsiso0_1_float": {"vdd": 1.95, "vddl": 1.32},
+    "lsiso0_1_high": {"vdd": 1.95, "vddl": 1.32},
+    "lsiso0_1_low": {"vdd": 1.95, "vddl": 1.32},
 }
 
 QUICK = {"t_iso_rise": 1, "t_iso_fall": 1}
@@ -130,6 +133,11 @@ FLOAT_CASES = [
     ("q high larger, peak at 1.2 V", LOW_STATE, HIGH_STATE, (100, 0.5, 600, 1.2)),
     ("q low larger, VDDL sinking", SINKING_STATE, HIGH_STATE, (100, 0.9, 50, 0.4)),
 ]
+
+
+# the awake benches read the supplies with ISO at 0, where the stand-in draws its currents
+AWAKE = {"lsiso0_1_high": True, "lsiso0_1_low": False}
+ISO_OFF = "(1 - v(ISO, VGND) / v(VPWR, VGND))"
 
 
 def run(folder, name, bench, stand_in):
@@ -229,6 +237,14 @@ def short_case(folder, bench):
     return "no i_max_pa, the sweep ended at 0.8 V"
 
 
+def awake_case(folder, bench, label, currents):
+    at_low, at_high = (DECOY, currents) if AWAKE[bench.stem] else (currents, DECOY)
+    figures, missed, _ = run(folder, tag(bench, label), bench, supply_stand_in(HEADER, at_low, at_high, ISO_OFF))
+    if missed:
+        raise RunFailure(f"{bench.name}: {', '.join(missed)} failed")
+    return supply_figures(figures, currents, bench)
+
+
 def cases(benches):
     for name, edges, stuck in (("lsiso0_1_flip", FLIP_CASES, FLIP_STUCK),
                                ("lsiso0_1_delay", DELAY_CASES, DELAY_STUCK)):
@@ -245,6 +261,13 @@ def cases(benches):
         yield f"lsiso0_1_float, {label}", partial(float_case, bench=benches / "lsiso0_1_float.sp", label=label,
                                                   low=low, high=high, peaks=peaks)
     yield "lsiso0_1_float, sweep stops at 0.8 V", partial(short_case, bench=benches / "lsiso0_1_float.sp")
+    for name in AWAKE:
+        bench = benches / f"{name}.sp"
+        for label, currents in SUPPLY_CASES:
+            yield f"{name}, {label}", partial(awake_case, bench=bench, label=label, currents=currents)
+        yield f"{name}, no operating point", partial(unsolved_case, name=tag(bench, "no operating point"),
+                                                     bench=bench, stand_in=no_operating_point(HEADER),
+                                                     supplies=LEVELS[name])
 
 
 MUTANTS = [
@@ -264,7 +287,12 @@ MUTANTS = [
      "let i_max_pa = min(i_low_pa, i_high_pa)"),
     ("lsiso0_1_float", "peak read as the least", "let i_low_pa = vecmax(low)", "let i_low_pa = vecmin(low)"),
     ("lsiso0_1_float", "guard dropped", "if a_last_v > 1.32 - 1e-6", "if 1"),
+    ("lsiso0_1_high", "A held at 0", "va a 0 {vddl}", "va a 0 0"),
+    ("lsiso0_1_low", "A held at VDDL", "va a 0 0", "va a 0 {vddl}"),
 ]
+
+AWAKE_MUTANTS = [("ISO asserted", "viso iso 0 0", "viso iso 0 {vdd}")] + SUM_MUTANTS
+MUTANTS += [(name, *mutant) for name in AWAKE for mutant in AWAKE_MUTANTS]
 
 if __name__ == "__main__":
     sys.exit(main(partial(outcomes, cases), LEVELS, MUTANTS, "/tmp/tumo_lsiso0_1_picks"))

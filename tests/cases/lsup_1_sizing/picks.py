@@ -4,8 +4,9 @@ from functools import partial
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from picks_support import (RunFailure, WrongPick, close, main, need, never_falls, never_rises, outcomes,  # noqa: E402
-                           run_stand_in)
+from picks_support import (DECOY, SUM_MUTANTS, SUPPLY_CASES, RunFailure, WrongPick, close, main, need,  # noqa: E402
+                           never_falls, never_rises, no_operating_point, outcomes, run_stand_in, supply_figures,
+                           supply_stand_in, unsolved_case)
 
 # X follows A through an XSPICE buffer whose rise and fall delays the case sets
 FOLLOW = """.subckt tu_lsup_1 A X VPWR VGND VPB VNB VDDL
@@ -22,16 +23,6 @@ HEADER = ".subckt tu_lsup_1 A X VPWR VGND VPB VNB VDDL"
 NEVER_RISES = never_rises(HEADER)
 NEVER_FALLS = never_falls(HEADER)
 
-# fixed currents from each supply pin to VGND, with X held at 0
-SUPPLIES = """.subckt tu_lsup_1 A X VPWR VGND VPB VNB VDDL
-ivpwr VPWR VGND dc {vpwr}p
-ivpb VPB VGND dc {vpb}p
-ivddl VDDL VGND dc {vddl}p
-rx X VGND 1meg
-ra A VGND 1meg
-.ends
-"""
-
 # the bridges add 1 ps at A and half of the 10 ps ramp at X to every edge
 OFFSET_PS = 6.0
 TOLERANCE_PS = 3.0
@@ -40,6 +31,7 @@ LEVELS = {
     "lsup_1_flip": {"vdd": 1.95, "vddl": 1.00},
     "lsup_1_delay": {"vdd": 1.60, "vddl": 1.08},
     "lsup_1_sleep": {"vdd": 1.95, "vddl": 1.32},
+    "lsup_1_high": {"vdd": 1.95, "vddl": 1.32},
 }
 
 UNITS = {"lsup_1_flip": ("ns", 1e-3), "lsup_1_delay": ("ps", 1.0)}
@@ -51,10 +43,8 @@ EDGE_CASES = {
 
 STUCK_CASES = [("X never rises", NEVER_RISES, ["t_rise", "t_fall"]), ("X never falls", NEVER_FALLS, ["t_fall"])]
 
-SLEEP_CASES = [
-    ("VPWR largest", {"vpwr": 700, "vpb": 40, "vddl": 160}),
-    ("VDDL largest", {"vpwr": 90, "vpb": 350, "vddl": 2500}),
-]
+# the level of A at which each bench reads the supplies
+A_HIGH = {"lsup_1_sleep": False, "lsup_1_high": True}
 
 
 def run(folder, name, bench, stand_in):
@@ -94,22 +84,16 @@ def stuck_case(folder, bench, label, stand_in, edges):
     return f"no t_max_{unit}, {' and '.join(edges)} missed"
 
 
-def sleep_case(folder, bench, label, currents):
-    figures, missed, _ = run(folder, f"{bench.stem}_{label.replace(' ', '_')}", bench,
-                             SUPPLIES.format(**currents))
+def supply_case(folder, bench, label, currents):
+    stand_in = (supply_stand_in(HEADER, DECOY, currents) if A_HIGH[bench.stem]
+                else supply_stand_in(HEADER, currents, DECOY))
+    figures, missed, _ = run(folder, f"{bench.stem}_{label.replace(' ', '_')}", bench, stand_in)
     if missed:
         raise RunFailure(f"{bench.name}: {', '.join(missed)} failed")
-    need(figures, ["x_v", "i_vpwr_pa", "i_vddl_pa", "i_max_pa"], bench)
+    need(figures, ["x_v"], bench)
     if abs(figures["x_v"]) > 1e-6:
         raise RunFailure(f"X is at {figures['x_v']} V")
-    vpwr = currents["vpwr"] + currents["vpb"]
-    for key, expected in (("i_vpwr_pa", vpwr), ("i_vddl_pa", currents["vddl"])):
-        if not close(figures[key], expected, 1e-3 * expected):
-            raise WrongPick(f"{key} is {figures[key]:g} pA where the stand-in draws {expected} pA")
-    total = vpwr + currents["vddl"]
-    if not close(figures["i_max_pa"], total, 1e-3 * total):
-        raise WrongPick(f"i_max_pa is {figures['i_max_pa']:g} pA, the total {total} pA")
-    return f"i_max_pa {figures['i_max_pa']:g} pA"
+    return supply_figures(figures, currents, bench)
 
 
 def cases(benches):
@@ -120,9 +104,12 @@ def cases(benches):
         for label, stand_in, missed in STUCK_CASES:
             yield f"{name}, {label}", partial(stuck_case, bench=bench, label=label, stand_in=stand_in,
                                               edges=missed)
-    for label, currents in SLEEP_CASES:
-        yield f"lsup_1_sleep, {label}", partial(sleep_case, bench=benches / "lsup_1_sleep.sp", label=label,
-                                                currents=currents)
+    for name in A_HIGH:
+        bench = benches / f"{name}.sp"
+        for label, currents in SUPPLY_CASES:
+            yield f"{name}, {label}", partial(supply_case, bench=bench, label=label, currents=currents)
+        yield f"{name}, no operating point", partial(unsolved_case, name=f"{name}_no_operating_point", bench=bench,
+                                                     stand_in=no_operating_point(HEADER), supplies=LEVELS[name])
 
 
 MUTANTS = [
@@ -132,10 +119,11 @@ MUTANTS = [
     ("lsup_1_delay", "pick reversed", "(t_rise_ps + t_fall_ps + abs(t_rise_ps - t_fall_ps)) / 2",
      "(t_rise_ps + t_fall_ps - abs(t_rise_ps - t_fall_ps)) / 2"),
     ("lsup_1_delay", "guard dropped", "if (t_rise > 0) and (t_fall > 0)", "if 1"),
-    ("lsup_1_sleep", "larger domain in place of the sum", "let i_max_pa = i_vpwr_pa + i_vddl_pa",
-     "let i_max_pa = (i_vpwr_pa + i_vddl_pa + abs(i_vpwr_pa - i_vddl_pa)) / 2"),
-    ("lsup_1_sleep", "VPB left out", "(-i(vpwr) - i(vpb))", "(-i(vpwr))"),
+    ("lsup_1_sleep", "A held at VDDL", "va a 0 0", "va a 0 {vddl}"),
+    ("lsup_1_high", "A held at 0", "va a 0 {vddl}", "va a 0 0"),
 ]
+
+MUTANTS += [(name, *mutant) for name in A_HIGH for mutant in SUM_MUTANTS]
 
 if __name__ == "__main__":
     sys.exit(main(partial(outcomes, cases), LEVELS, MUTANTS, "/tmp/tumo_lsup_1_picks"))

@@ -257,8 +257,11 @@ The first sizing of this cell cut the A branch on the source side. It had two A 
 | lsiso0_1_flip | X tied to VGND, and a flip-flop clocked by A that sets X and never clears it | X never rises, X never falls | no time is printed, the measures of the missing edges fail and the bench says that X did not follow A |
 | lsiso0_1_delay | as for lsiso0_1_flip | each of the four arcs the slowest in turn, and the A-fall arc at 3.9 ns | each arc within 3 ps of the stand-in, and t_max_ps equals the slowest |
 | lsiso0_1_delay | X tied to VGND, the flip-flop, a buffer from A that ignores ISO, and the A-fall arc at 4.1 ns | X never rises, X never falls, X ignores ISO, A fall past the 4 ns window | no time is printed, the measures of the missing edges fail and the bench says that X did not follow |
-| lsiso0_1_sleep | a latch of two steep inverters that keeps the state .nodeset gives it, drawing unequal fixed currents from VPWR, VPB and VDDL in each state | q low larger (365 against 250 pA), then q high larger | each copy's current is the sum of its state's three currents, and i_max_pa is the larger |
-| lsiso0_1_float | the same latch with a current bump in A for each state | larger in the q-low state (peak at 0.9 V), then in the q-high state (peak at 1.2 V) | both maxima and the larger one, over 133 points to 1.32 V |
+| lsiso0_1_sleep | a latch of two steep inverters that keeps the state .nodeset gives it, drawing unequal fixed currents from VPWR, VPB and VDDL in each state | q low larger (365 against 250 pA), then q high larger, then q low larger with VDDL sinking 200 pA | each copy's current adds VPWR with VPB and VDDL, each only where it delivers current, and i_max_pa is the larger |
+| lsiso0_1_float | the same latch with a current bump in A for each state | larger in the q-low state (peak at 0.9 V), then in the q-high state (peak at 1.2 V), then in the q-low state with VDDL sinking 200 pA | both maxima and the larger one, over 133 points to 1.32 V |
 | lsiso0_1_float | the latch with a node that has no operating point once A passes 0.8 V | sweep stops at 0.8 V | no i_max_pa is printed and the bench says that the sweep ended below 1.32 V |
+| lsiso0_1_high | currents from VPWR, VPB and VDDL to VGND, all unequal, set by the case with A at VDDL and a decoy set of 11, 13 and 17 pA with A at 0, and none with ISO at VPWR | VPWR larger (700, 40 and 160 pA), VDDL larger (90, 350 and 2500 pA), VDDL sinking 200 pA, VPWR and VPB sinking 500 pA together, VPB sinking 200 pA while VPWR delivers 700 pA | i_vpwr_pa is VPWR plus VPB and i_vddl_pa is VDDL, both signed, and i_max_pa adds each of the two that delivers current |
+| lsiso0_1_high | a node with no operating point | no operating point | no figure is printed and ngspice reports the failed operating point |
+| lsiso0_1_low | as for lsiso0_1_high, with the case's currents at A = 0 and the decoy at A = VDDL | the same six cases | as for lsiso0_1_high |
 
-After the cases, the script shows that they can fail. Each copy of a bench below must give a wrong answer in at least one case: the flip and delay benches with their pick reversed and with the guard that holds back a time when an edge is missing removed, the delay bench with its 4 ns window removed, the sleep bench with its pick reversed, without its `.nodeset` and with VDDL left out of the sum, and the float bench with its pick reversed, with the least current in place of the largest and without the guard on the end of the sweep. Benches cut off halfway and a bench folder that does not exist must fail every case. A figure that is missing, printed twice or printed as anything other than a number, an error from ngspice other than a failed measure, or a bench that can't be read fails its case. The only exception is the short sweep, where ngspice's error on the lost operating point is expected.
+After the cases, the script shows that they can fail. Each copy of a bench below must give a wrong answer in at least one case: the flip and delay benches with their pick reversed and with the guard that holds back a time when an edge is missing removed, the delay bench with its 4 ns window removed, the sleep bench with its pick reversed, without its `.nodeset`, with VDDL left out of the sum and with a sinking VDDL subtracted, the float bench with its pick reversed, with a sinking VDDL subtracted, with the least current in place of the largest and without the guard on the end of the sweep, and the awake benches with A at the other level, with ISO asserted, with the larger supply in place of the sum, the sum of the supplies' sinking parts, the signed sum, VDDL, VPWR or VPB left out, and a sinking VDDL or VPWR subtracted. Benches cut off halfway and a bench folder that does not exist must fail every case. A figure that is missing, printed twice or printed as anything other than a number, an error from ngspice other than a failed measure, or a bench that can't be read fails its case. The only exceptions are the short sweep and the cases without an operating point, where ngspice's error is expected.

@@ -391,6 +391,8 @@ The flip row runs at every corner at −40 and 100 °C, and the table gives both
 | lsup_1_flip | an XSPICE buffer from A to X with its own rise and fall delay | rise slower (900 against 400 ps), then fall slower | each edge is within 3 ps of the stand-in's delay plus the 6 ps of its bridges, and t_max_ns equals the slower |
 | lsup_1_flip | X tied to VGND, and a flip-flop clocked by A that sets X and never clears it | X never rises, X never falls | no t_rise_ns, t_fall_ns or t_max_ns is printed, the measures of the missing edges fail and the bench says that X did not follow A |
 | lsup_1_delay | as for lsup_1_flip, with 300 against 150 ps | the same four cases | as for lsup_1_flip, in ps |
-| lsup_1_sleep | fixed currents from VPWR, VPB and VDDL to VGND, all unequal | 700, 40 and 160 pA, then 90, 350 and 2500 pA | i_vpwr_pa is VPWR plus VPB, i_vddl_pa is VDDL and i_max_pa is their total |
+| lsup_1_sleep | currents from VPWR, VPB and VDDL to VGND, all unequal, set by the case with A at 0 and a decoy set of 11, 13 and 17 pA with A at VDDL | VPWR larger (700, 40 and 160 pA), VDDL larger (90, 350 and 2500 pA), VDDL sinking 200 pA, VPWR and VPB sinking 500 pA together, VPB sinking 200 pA while VPWR delivers 700 pA | i_vpwr_pa is VPWR plus VPB and i_vddl_pa is VDDL, both signed, and i_max_pa adds each of the two that delivers current |
+| lsup_1_sleep | a node with no operating point | no operating point | no figure is printed and ngspice reports the failed operating point |
+| lsup_1_high | as for lsup_1_sleep, with the case's currents at A = VDDL and the decoy at A = 0 | the same six cases | as for lsup_1_sleep |
 
-After the cases, the script shows that they can fail. Each copy of a bench below must give a wrong answer in at least one case: the flip and delay benches with their pick reversed (the smaller edge for the larger) and with the guard that holds back a time when an edge is missing removed, and the sleep bench with the larger domain in place of the sum and with VPB left out of the VPWR current. Benches cut off halfway and a bench folder that does not exist must fail every case. A figure that is missing, printed twice or printed as anything other than a number, an error from ngspice other than a failed measure, or a bench that can't be read fails its case.
+After the cases, the script shows that they can fail. Each copy of a bench below must give a wrong answer in at least one case: the flip and delay benches with their pick reversed (the smaller edge for the larger) and with the guard that holds back a time when an edge is missing removed, and the sleep and awake benches with A at the other level, the larger supply in place of the sum, the sum of the supplies' sinking parts, the signed sum, VDDL, VPWR or VPB left out, and a sinking VDDL or VPWR subtracted. Benches cut off halfway and a bench folder that does not exist must fail every case. A figure that is missing, printed twice or printed as anything other than a number, an error from ngspice other than a failed measure, or a bench that can't be read fails its case. The only exception is the case without an operating point, where ngspice's error is expected.
