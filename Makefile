@@ -71,7 +71,7 @@ test:
 	.ci/stage --reset
 	-.ci/stage tool $(MAKE) --no-print-directory tool programs
 	-.ci/stage unit --needs tool $(UNIT)
-	-.ci/stage cli --needs tool tests/cli/bad_input.sh
+	-.ci/stage cli --needs tool sh -c 'tests/cli/bad_input.sh && tests/cli/stage_verdict.sh'
 	-.ci/stage iso_picks python3 tests/cases/iso0_1_sizing/picks.py
 	-.ci/stage lsup_picks python3 tests/cases/lsup_1_sizing/picks.py
 	-.ci/stage iso1_picks python3 tests/cases/iso1_1_sizing/picks.py
@@ -83,7 +83,7 @@ test:
 	-.ci/stage char_check --needs char sh -c 'python3 tests/cases/char_checks/test_check.py && python3 tests/cases/char_checks/check.py'
 	-.ci/stage pin_caps --needs char sh -c 'python3 tests/cases/pin_capacitance/test_match.py && python3 tests/cases/pin_capacitance/match.py'
 	-.ci/stage geometry --needs cells $(GEOMETRY)
-	-.ci/stage signoff --needs char $(SIGNOFF)
+	-.ci/stage signoff --needs char --verdict $(SIGNOFF)
 	.ci/stage --summary
 
 bench: tool
