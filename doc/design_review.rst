@@ -1,23 +1,16 @@
 Design review
 =============
 
-This table keeps every failing case that a review of the plan has raised,
-with its severity, the fix that the plan took and the test or run that covers
-it. Rows R1 to R10 come from the design review of the plan. Rows S1 to S4 come
-from a second review of the plan, whose cases were found by reading the plan
-without simulation and carry no grade of their own, so their severities are
-the project's. Rows R11 and T1 to T5 come from the review of the two-row
-plan. Rows D1 to D3 come from laying out tu_iso0_1, rows D4 to D8 from
-tu_lsup_1, and rows D9 to D13 from tu_lsiso0_1. Rows RV1 to RV8 come from a
-fresh review of tu_lsiso0_1's departures from the plan, which read the plan,
-the cell and its benches and ran about 60 decks of its own on the extracted
-netlist, without a layout, Magic or OpenROAD run. Rows C1 and C2 come from
-building ``tumo char``. Rows CR1 to CR8 come from one fresh review of its
-libraries, which read the plan, the tool and the libraries, timed small
-netlists in OpenSTA and OpenROAD, tried OpenROAD's UPF insertion and
-simulated off-grid points of its own on the extracted netlists. A row stays open until the
-part it concerns is built and the test it names runs. The status is that of
-the landing that brings ``tumo char`` and the first release's Liberty.
+This table keeps every failing case raised against the plan and the cells,
+with its severity, the fix or the reason for none, the test or run that
+covers it, and its status. Rows R1 to R11, S1 to S4, T1 to T5, K1 to K5, U1
+to U5 and V1 to V4 come from the three rounds of the plan's review. Rows D1
+to D13 come from laying out the first release's cells, RV1 to RV8 from a
+review of tu_lsiso0_1, C1 and C2 from building ``tumo char``, and CR1 to CR8
+from a review of its libraries. A figure in a failing case is the one that
+the review or layout run found, and the cells' measured figures are on their
+pages. A row stays open until the part it concerns is built and the test it
+names runs.
 
 .. list-table::
    :header-rows: 1
@@ -30,254 +23,190 @@ the landing that brings ``tumo char`` and the first release's Liberty.
      - covered by
      - status
    * - R1
-     - Two VDDL islands that face each other across a shared VGND rail, such
-       as tu_lsup_1 under tu_lsiso0_1, break nwell.2a or nwell.1 at every
-       offset except an exact overlap.
+     - Two VDDL islands facing each other across a shared VGND rail break
+       nwell.2a or nwell.1 at every offset except an exact overlap.
      - high
-     - VDDL cells are placed in unflipped rows only. Their LEF states
-       SYMMETRY Y and the block places them as fixed instances. An abutment
-       failure that comes only from islands facing across VGND in an
-       orientation the LEF forbids is a 'tool:' row with its place and rule.
-     - The routed block with VDDL cells in neighbouring unflipped rows, and
-       the abutment check.
-     - Superseded by the two-row rules of S2. Islands facing across a VGND
-       rail are at least 1.27 um apart in any orientation, and the LEF of
-       tu_lsup_1 states SYMMETRY X Y.
+     - VDDL cells are placed in unflipped rows only, with LEF SYMMETRY Y.
+     - The abutment check, and the routed block.
+     - Superseded by S2.
    * - R2
-     - An island that starts at y = −0.035 um is 0.20 um from the n+
-       diffusion of a flipped kit cell below, inside diff/tap.9. The KLayout
-       deck has no such rule, so only Magic sees it.
+     - An island from y = −0.035 um is 0.20 um from the n+ diffusion of a
+       flipped kit cell below (diff/tap.9), a rule that only Magic's deck
+       holds.
      - high
-     - The island starts at y = 0.105 um or higher, and every tumo cell keeps
-       its n+ diffusion at least 0.235 um from the VGND edge.
-     - Magic's full rules in the drc and abutment checks, and on the routed
+     - The island starts at y = 0.105 um or higher, and n+ diffusion keeps
+       0.235 um from the VGND edge.
+     - Magic's full rules in the drc and abutment checks and on the routed
        block.
-     - Superseded by the two-row rules of S2. The island of tu_lsup_1 starts
-       at 0.635 um, and every n+ diffusion of both cells starts at 0.235 um or
-       higher. The drc and abutment checks pass on both cells.
+     - Superseded by S2, whose island starts at 0.635 um.
    * - R3
      - A VDDL cell cuts the row's VPWR n-well, so the cells between two
-       shifters sit on a well with no tap (nwell.4). A strip of n-well over
-       the island does not fit in the row height.
+       shifters sit on an untapped well (nwell.4).
      - high
-     - Each VPWR n-well piece of a VDDL cell carries its own VPWR n-tap, and
-       the island carries a VDDL n-tap. The taps inside the cells are listed
-       in signoff/pending.
-     - The abutment check, and Magic's nwell.4 on the routed block.
-     - Superseded by the two-row rules of S2. The VPWR band runs across the
-       whole width and meets the neighbours' wells, so tu_lsup_1 has no VPWR
-       tap. The island's VDDL n-tap is the only tap in the cell.
+     - A VPWR n-tap in each VPWR n-well piece of a VDDL cell, and a VDDL
+       n-tap in the island.
+     - The abutment check, and nwell.4 on the routed block.
+     - Superseded by S2. The VPWR band spans the cell, and the island's
+       n-tap is the only tap in a tumo cell.
    * - R4
      - The narrowed pull-down was to fail at sf_lo, but this kit's sf section
-       has the fast NMOS, so the pull-down fails at fs_lo first.
+       has the fast NMOS, so it fails at fs_lo first.
      - high
-     - The fault is planted to fail at fs_lo only, as described under
-       `Names of the skew corners`_.
-     - The ``[[fault]]`` entry on lsup_1_flip, and a pull-down width sweep at
-       sf_lo and fs_lo, at −40 and 100 °C, kept in tests/cases.
-     - Fixed. The fault lsup_1_pulldown_narrow narrows the five fingers of
-       Xdown_q_b to 0.42 um, which does not flip at fs_lo and −40 °C while
-       sf_lo still flips in 0.586 ns. The sweep is in tests/cases/lsup_1_sizing.
+     - The fault is planted to fail at fs_lo only. The requirements' sf,
+       slow NMOS, is this kit's fs (`Names of the skew corners`_).
+     - The fault lsup_1_pulldown_narrow on lsup_1_flip, and the pull-down
+       sweep at both skew corners in the sizing record of tu_lsup_1.
+     - Fixed.
    * - R5
      - A cross-coupled shifter wide enough to flip at sf_lo with VDDL at
-       1.00 V missed the first delay, leakage and area figures together,
-       before any wiring.
+       1.00 V missed its delay, leakage and area figures together, before
+       any wiring.
      - high
-     - The delay rows were raised, and the shifter area rows allow 0.8 of the
-       kit's double-height shifter, with half as the target. Each shifter is
-       sized in schematic at all five corners before layout. The lowest VDDL
-       stays 1.00 V.
-     - The lsup_1 rows on the extracted netlist, and the sizing sweep in
-       tests/cases.
-     - Fixed for tu_lsup_1. Its rows pass on the extracted netlist with lvt
-       on Xin_p and Xdown_q. The delay row reads 580.0 ps against 600 ps,
-       see D7.
+     - Delay rows of 600 and 650 ps, shifter area goals at 0.8 of the kit's
+       shifter, and sizing in schematic at every corner before layout. The
+       lowest VDDL stays 1.00 V.
+     - The rows of tu_lsup_1 and tu_lsiso0_1, and their sizing records.
+     - Open until the redesign. On the RC netlist lsup_1_delay misses (K4),
+       and the lvt Xin_p that the flip rows need leaks while awake (K1).
    * - R6
      - With hvt only on devices that never switch, a shifter keeps svt
-       pull-ups that leak nanoamps at ff_100, and tu_iso0_2 with hvt at
-       L = 0.15 um still drew more than its sleep limit.
+       pull-ups that leak nanoamps at ff_100.
      - medium
-     - Every PMOS that is off in sleep is hvt, even on a timed edge, and lvt
-       never goes on a device that is off in sleep. Channel length may grow.
-       Shifter sleep rows are read with A parked at 0, and the isolation sleep
+     - Every PMOS that is off in sleep is hvt, even on a timed edge. Channel
+       length is a lever. Shifter sleep rows park A at 0, and isolation
        limits scale with drive.
-     - Every sleep row, and a flavour test that refuses lvt on a device that
-       is off in sleep.
-     - Partly covered. tu_iso0_1 has pfet_01v8_hvt on every PMOS that is off
-       with ISO = 1, and iso0_1_sleep runs in the spec check. The flavour test
-       comes with ``tumo flavour`` and is open.
+     - Every sleep row, and the tests of ``tumo flavour``.
+     - Partly covered. Every VPWR PMOS that is off in sleep is hvt in the
+       built cells. ``tumo flavour`` is not built (V2).
    * - R7
      - With mismatch read at tt, a shifter that fails fs_lo nominally flipped
        in every sample, so the mismatch row could not fail.
      - medium
-     - The mismatch rows run at sf_lo and fs_lo. CI runs few samples, and
-       ``make mc`` runs 300.
-     - The mismatch row fails on the planted copy with the narrowed
-       pull-down.
-     - Fixed. lsup_1_flip_mc runs 10 samples at sf_lo and fs_lo, and the
-       fault entry lsup_1_pulldown_narrow_mc expects it to fail on the
-       narrowed copy.
+     - The mismatch rows run at sf_lo and fs_lo, with 10 samples in CI and
+       300 in ``make mc``.
+     - The fault lsup_1_pulldown_narrow_mc on lsup_1_flip_mc.
+     - Fixed. ``make mc`` is not built.
    * - R8
      - With VDDL at 0 V and A at 0, a shifter's latch has two operating
-       points. ``.op`` finds the symmetric one, which draws more than the
-       state that a power-down settles in.
+       points, and ``.op`` finds the symmetric one.
      - medium
      - Benches set both latch states with ``.nodeset`` and report the larger
-       current. ``tumo flavour`` treats a node that nothing drives as X. The
+       current. ``tumo flavour`` treats an undriven node as X. The
        shift-plus-clamp cells drive their latch from ISO.
-     - lsiso0_1_sleep in both latch states, and a flavour test on a latch
-       with VDDL at 0 V.
-     - Covered for tu_lsiso0_1, open for ``tumo flavour``, which is not
-       built yet. Xclamp_q, gated by ISO, holds q at 0, and the sleep and
-       float benches print the current of each latch state. Both copies read
-       127.8 pA in lsiso0_1_sleep in the signoff run of this landing, so
-       they settle at one operating point. As planned the test cannot fail
-       on this cell. A shifter bench with VDDL at 0 V, such as the lsup_1
-       sleep bench run in that state, is the case that shows two.
+     - lsiso0_1_sleep and lsiso0_1_float in both latch states, and a flavour
+       test on a latch with VDDL at 0 V.
+     - Covered for tu_lsiso0_1, whose ISO sets the latch, so the test cannot
+       fail there. The power-up rows of tu_lsup_1 (K5) read the case with two
+       points. Open for ``tumo flavour``.
    * - R9
-     - Each ngspice process spends 5 to 7 s loading the models, so one
-       process per point puts the first release's characterisation far over
-       the CI time on two cores.
+     - An ngspice process spends 5 to 7 s loading the models, so one process
+       for each point puts characterisation far over the two-core CI time.
      - medium
-     - One process per cell and corner, a 5 by 5 grid with points added at
-       bends, fewer mismatch samples in CI, stage times printed, and a budget
-       for the whole library.
-     - .ci/run prints each stage's time on every landing.
-     - Fixed. ``tumo char`` runs one ngspice process for each cell and
-       corner with all its points in one deck. Four cells at three corners
-       took 172.6 s on two cores, and the budget for the whole library is
-       written in the characterisation page. Signoff found no bend that
-       needed a point added.
+     - One process for each cell and corner, points added at bends, few
+       mismatch samples in CI, stage times printed, and a budget for the
+       whole library.
+     - The stage times that ``make test`` prints.
+     - Fixed. ``tumo char`` steps through the points of each cell and corner
+       in one process.
    * - R10
      - A device is widened and Liberty rebuilt while cells/C.v keeps its old
        delays, and the liberty check still accepts it.
      - low
      - ``tumo char`` writes build/verilog/C.v, and rebuilt compares it with
        cells/C.v.
-     - A deliberate-bug patch in tests/faults that widens the output device
-       and leaves C.v alone, which must fail rebuilt.
-     - Fixed. ``tumo char`` writes build/verilog/C.v, and [[rebuilt]]
-       compares lib/ and cells/C.v with their rebuilt copies. The fault
-       iso1_1_output_wider widens the output NMOS of tu_iso1_1 from 0.5 to
-       0.65 um, rebuilds its tt_27 characterisation and fails rebuilt on
-       cells/tu_iso1_1.v.
+     - The fault iso1_1_output_wider, which must fail rebuilt.
+     - Fixed.
    * - S1
      - An isolation cell built as NOR2(!A, ISO) conducts through the inverter
-       on A when ISO = 1 and the unpowered A floats near mid-rail. Logic and a
-       sleep row read only at A = 0 and A = VPWR both pass.
+       on A when ISO = 1 and the unpowered A floats near mid-rail, while
+       logic and a sleep row at A = 0 and A = VPWR pass.
      - high
      - In every isolation cell, ISO = 1 cuts every supply path through a
-       device gated by A. tu_iso0_1 is a NAND2 of A and !ISO followed by an
-       inverter. With ISO = 1 its NMOS gated by A is in series with an off
-       NMOS, and its PMOS gated by A has VPWR on both sides.
-     - The spec row iso0_1_float, which sweeps A from 0 to VPWR with ISO = 1
-       at ff_100 and holds the largest VPWR current to the sleep limit of
-       500 pA.
-     - Fixed in the first release's three isolation cells. On the extracted
-       netlists of the signoff run of this landing, iso0_1_float reads
-       220.0 pA, iso1_1_float 28.9 pA and lsiso0_1_float 172.9 pA. The
-       fault lsiso0_1_cut_on_a, which gates the cut device of tu_lsiso0_1
-       by A, passes lsiso0_1_sleep and fails lsiso0_1_float. Open for
-       tu_iso0_2 and tu_lsiso1_1, which are not built yet.
+       device gated by A.
+     - A float row for each isolation cell, and the fault lsiso0_1_cut_on_a
+       on lsiso0_1_float.
+     - Fixed in tu_iso0_1, tu_iso1_1 and tu_lsiso0_1. Open for tu_iso0_2 and
+       tu_lsiso1_1.
    * - S2
-     - The taps inside VDDL cells and the abutment failure of islands facing
-       across VGND in flipped rows are pending rows that no finished
-       single-row cell can clear, so no release could be cut.
+     - Taps inside one-row VDDL cells, and islands facing across VGND in
+       flipped rows, left pending rows that no finished cell could clear.
      - high
-     - Every VDDL cell is two rows high with rails VGND, VPWR and VGND on
-       the site unithddbl. The island lies in the lower row 0.635 um above
-       the VGND edge and 1.46 um from the sides, and the VPWR band starts
-       1.27 um above it across the whole width. The drawer refuses an island
-       or band that breaks these rules.
-     - The abutment check on tu_lsup_1, which lays it beside itself and
-       beside kit cells stacked two high, and the island tests in
+     - Every VDDL cell is two rows high on the site unithddbl. The island is
+       0.635 um above VGND and 1.46 um from the sides, and the VPWR band
+       starts 1.27 um above it across the whole width. The drawer refuses
+       anything else.
+     - The abutment check on the two-row cells, and the island tests in
        tests/unit/double_row_test.cpp.
-     - Fixed. drc and abutment pass on tu_lsup_1. The flipped pair is T3.
+     - Fixed. The flipped pair is T3.
    * - S3
-     - Liberty relates every shifter input to VDDL and logic drives A of
-       every VDDL cell from VDDL, yet A of tu_lsdn_1 and every ISO are on
-       VPWR. tu_lsdn_1 would be characterised with the wrong input swing and
-       threshold.
+     - Liberty related every shifter input to VDDL, yet A of tu_lsdn_1 and
+       every ISO are on VPWR.
      - high
-     - The cell table gives each pin's supply, and related_power_pin,
-       input_voltage_range, bench levels and thresholds follow it. A of
-       tu_lsdn_1 and every ISO are on VPWR, and X of tu_lsdn_1 is on VDDL.
-     - The benches and logic levels of the VDDL cells, the unit tests of
-       ``tumo char`` that read back a shifter's Liberty groups and deck
-       levels, and the liberty and arcs checks.
-     - Fixed for the first release. Each pin of C.cell names its supply.
-       Liberty relates A of tu_lsup_1 and tu_lsiso0_1 to VDDL with
-       ``input_voltage_range (1, 1.95)``, and every ISO and X to VPWR, and
-       ``tumo char`` drives and times each pin at its own supply. tu_lsdn_1's
-       arcs wait for that cell.
+     - The plan's pin table gives each pin's supply, and related_power_pin,
+       voltage ranges, bench levels and thresholds follow it.
+     - The bench and logic levels of the VDDL cells, the Liberty read-back
+       tests of ``tumo char``, and the liberty and arcs checks.
+     - Fixed for the first release. tu_lsdn_1 is not built.
    * - S4
-     - The block flow buffers ports and repairs nets with kit buffers on
-       VPWR, so a VDDL input can reach a shifter at VPWR level, or the output
-       of tu_lsdn_1 can reach a VDDL port through a VPWR buffer. LVS, DRC and
-       logic still pass.
+     - The block flow buffers ports and repairs nets with VPWR kit buffers,
+       so a VDDL input can reach a shifter at VPWR level while LVS, DRC and
+       logic pass.
      - high
      - VDDL ports are not buffered, and every VDDL-level net is dont_touch.
-     - A test, written with the block, that each VDDL-level net in the routed
-       netlist joins only its port and VDDL-side shifter pins.
-     - Open. The block is not built yet.
-
+     - A test on the routed netlist that each VDDL-level net joins only its
+       port and VDDL-side shifter pins.
+     - Open, on signoff/pending. The block is not built.
    * - D1
      - A standard-threshold PMOS at the top of the p row leaves the hvtp
-       marker open at the cell's top edge. The flipped row above then meets
-       it in necks narrower than 0.38 um at some offsets, which the abutment
-       check of tu_iso0_1's first layout reported as hvtp.1.
+       marker open at the top edge, and a flipped row above meets it in
+       necks under 0.38 um (hvtp.1).
      - high
-     - The marker covers the p half of the row and opens only from below
-       around a standard-threshold gate, keeping a 0.38 um bridge at the top
-       edge. The drawer refuses a standard-threshold PMOS whose diffusion
-       ends above 2.16 um, so such devices sit lower in the p row.
+     - The marker opens only from below around a standard-threshold gate,
+       and the drawer refuses such a PMOS whose diffusion ends above
+       2.16 um.
      - The abutment check on tu_iso0_1, and the drawer's refusal, which the
-       planted fault iso0_1_off_pmos_svt has to lift.
+       fault iso0_1_off_pmos_svt lifts.
      - Fixed.
    * - D2
      - An npc opening near a cell side meets the full-width npc band of a
-       kit neighbour in a neck, as with the hvtp marker.
+       kit neighbour in a neck.
      - medium
-     - An opening within 0.27 um of a side runs to it and must span the
-       kit's band from 0.975 to 1.345 um there, which the drawer checks.
+     - An opening within 0.27 um of a side runs to it and spans the kit's
+       band from 0.975 to 1.345 um, which the drawer checks.
      - The abutment check on tu_iso0_1.
      - Fixed.
    * - D3
-     - The spec row iso0_1_area reads 10.048 um² because it measures the GDS
-       bounding box, which includes the n-well and met1 rails past the
-       cell's edges, while lvs reports the boundary area of 7.5072 um².
+     - The spec row iso0_1_area measured the bounding box of every layer,
+       10.048 um², against a boundary of 7.5072 um².
      - low
-     - The specification now holds area as goals on CELL.area_um2, see R11.
+     - Area is held by goals on CELL.area_um2 (R11).
      - The goals check.
      - Fixed.
    * - R11
      - The area spec rows measure the bounding box of every layer, so every
        row cell misses its area row for good.
      - medium
-     - The area limits are goals on CELL.area_um2, the boundary that lvs
-       reports, with the same values.
+     - The area limits are goals on CELL.area_um2, the boundary, with the
+       same values.
      - The goals check on every cell.
-     - Fixed. tu_iso0_1 reads 7.5072 um² against 7.51 and tu_lsup_1
-       27.526 um² against 28.03. The goals of cells not built yet are on
-       signoff/pending.
+     - Fixed. The goals of cells not built are on signoff/pending.
    * - T1
      - A band left at full height beside the island is a strip 0.38 um wide
-       where two VDDL cells meet, under nwell.1.
+       where two VDDL cells meet (nwell.1).
      - high
      - The band starts 1.27 um above the island's top across the whole
-       width. Cells take their pair of rows' orientation.
-     - The abutment arrays, which lay tu_lsup_1 beside itself, and the
-       routed block.
-     - Fixed in the layout. abutment passes on tu_lsup_1. The routed part is
-       T3.
+       width, and cells take their pair of rows' orientation.
+     - The abutment arrays, which lay a cell beside itself, and the routed
+       block.
+     - Fixed in the layout. The routed part is T3.
    * - T2
      - The island can't hold a 5.0 um svt VDDL PMOS within 11 sites.
      - medium
-     - Each VDDL cell is sized within the layout's capacity, with lvt on the
-       VDDL PMOS, which is on in sleep.
-     - The sizing sweep in tests/cases/lsup_1_sizing and the area goal.
-     - Fixed for tu_lsup_1. Xin_p is pfet_01v8_lvt at 0.48/0.35 um in an
-       island 0.84 um tall, and the cell is 11 sites.
+     - Each VDDL cell is sized within the island's capacity, with lvt on the
+       VDDL PMOS as the lever.
+     - The sizing records and the area goals.
+     - Reopened by K1, which leaves lvt no lever on a VDDL PMOS. The
+       redesign is sized within the capacity (U2).
    * - T3
      - No check flips a two-row cell, yet OpenROAD makes pairs of rows
        alternately R0 and MX.
@@ -285,339 +214,382 @@ the landing that brings ``tumo char`` and the first release's Liberty.
      - The block holds a flipped VDDL cell directly under an unflipped one,
        and VDDL cells side by side.
      - The routed check.
-     - Open, on signoff/pending as review:T3, until the block exists, where
-       a flipped tu_lsiso0_1 lies under an unflipped tu_lsup_1. The lvtn
-       markers of both cells keep 0.19 um from the VGND edges so that a
-       flipped copy below keeps lvtn.2.
+     - Open, on signoff/pending. The block is not built.
    * - T4
-     - The combined cells' sleep row parks a floating input at 0.
+     - The shift-plus-clamp cells' sleep row parks a floating input at 0.
      - medium
      - S1's rule holds for every isolation cell, with a float row each.
      - The float rows.
-     - Fixed in tu_lsiso0_1. A gates Xin_n and Xin_p, whose supply VDDL is
-       at 0 V in sleep, and Xdown_q_b, which the cut device Xcut separates
-       from q_b while ISO is asserted. lsiso0_1_float sweeps A from 0 to
-       1.32 V with VDDL at 0 V and reads 172.9 pA in the signoff run of this
-       landing. Open for tu_lsiso1_1.
+     - Fixed in tu_lsiso0_1. Open for tu_lsiso1_1.
    * - T5
      - ``levels`` on every VDDL cell would drive tu_lsdn_1's A from VDDL.
      - low
      - ``levels`` name exactly the pins that belong to VDDL.
      - tu_lsdn_1's logic check.
-     - Partly covered. tu_lsup_1 has levels for A only and passes logic.
-       tu_lsdn_1 is not built yet.
+     - Partly covered. tu_lsdn_1 is not built.
    * - D4
-     - Narrow fingers are weaker than one wide device at a gate drive of
-       1.00 V. Three fingers of 0.655 um for Xdown_q_b did not flip at fs_lo
-       and −40 °C on the extracted netlist, and five gave one mismatch sample
-       of 6.0 ns, where one finger of 2.0 um flipped in 0.21 ns in schematic.
+     - Narrow fingers are weak at a gate drive of 1.00 V. Three fingers of
+       0.655 um for Xdown_q_b of tu_lsup_1 did not flip at fs_lo and −40 °C.
      - high
      - Five fingers of 0.73 um, with the upper row's nsdm reaching down to
        4.35 um under them.
      - lsup_1_flip and lsup_1_flip_mc.
-     - Fixed. The worst sample reads 0.891 ns.
+     - Fixed.
    * - D5
-     - The kit's tap cell has nsdm up to 4.045 um and psdm across the VPWR
-       rail. An nsdm edge of the lower row at 2.72 um, or an upper nsdm
-       reaching 4.35 um at a side, breaks nsdm.1 beside it.
+     - An nsdm edge of the lower row at 2.72 um, or an upper nsdm reaching
+       4.35 um at a side, breaks nsdm.1 beside the kit's tap cell.
      - medium
      - The lower nsdm and the band's psdm meet at 2.53 um, and the upper
-       nsdm stays at 4.425 um within 0.38 um of the sides. The drawer
-       refuses an upper n+ diffusion that would need it lower there.
+       nsdm stays at 4.425 um within 0.38 um of the sides, which the drawer
+       checks.
      - The abutment check on tu_lsup_1.
      - Fixed.
    * - D6
      - An lvtn marker near the VGND edge meets the marker of a flipped copy
        below in less than 0.38 um.
      - medium
-     - Every lvtn marker keeps 0.19 um from each edge of the cell, which the
-       drawer checks.
-     - The drawer's refusal and the routed block, which flips the cell.
-     - Fixed in the drawer. The flipped case is judged with T3.
+     - Every lvtn marker keeps 0.19 um from each edge, which the drawer
+       checks.
+     - The drawer's refusal, and the routed block.
+     - Fixed in the drawer. The flipped case is T3.
    * - D7
-     - The A-fall edge of tu_lsup_1 reads 580.0 ps at ss_100 against
-       600 ps, 3 % to spare. The bare schematic gives 378.8 ps, so extraction
-       added 53 %.
+     - The A-fall edge of tu_lsup_1 had little to spare against
+       lsup_1_delay, and wiring adds more than half to the schematic's
+       delay.
      - low
-     - None in this landing. A wider Xdown_q would speed the edge, but its
-       gate contact then meets the poly contact that brings q across the
-       VPWR rail. A single wide pull-down in the lower row would also free
-       the upper row.
+     - None in the drawn cell. A wider Xdown_q's gate contact meets the poly
+       contact that brings q across the VPWR rail.
      - lsup_1_delay.
-     - Open as a weakness. The row passes.
+     - Open. The row misses on the RC netlist (K4).
    * - D8
-     - The architecture's length check, that the current falls as L grows,
-       fails at the kit's shortest length in six cases of tu_lsup_1. Xout_p
-       and Xup_q (pfet_01v8_hvt) draw slightly more at L = 0.18 um than at
-       0.15 um at ff_100 or the skew corners, and Xin_n draws more at
-       0.18 and 0.25 um than at 0.15 um at fs_lo and −40 °C.
+     - The plan's length check, that current falls as L grows, fails at the
+       kit's shortest lengths in six cases of tu_lsup_1.
      - low
-     - None needed in this cell, which uses no length as a lever. A longer
-       channel on these devices must first be checked at those corners.
-     - The channel-length table of the sizing sweep in
-       tests/cases/lsup_1_sizing.
+     - None needed, since the cell uses no length as a lever. A longer
+       channel on these devices is checked at those corners first.
+     - The channel-length table of the sizing record of tu_lsup_1.
      - Open, a listed miss of the check.
    * - D9
      - The drawer kept an lvtn marker 0.36 um from other gates (lvtn.3a)
-       only. Magic's deck also holds it 0.415 um from a gate beside it in
-       the source-drain direction (lvtn.3b), and a standard-threshold Xcut
-       next to the lvt pull-down of tu_lsiso0_1 failed drc.
+       only, and a standard-threshold Xcut beside an lvt gate failed
+       lvtn.3b in drc.
      - medium
      - The drawer refuses an lvtn marker within 0.415 um of a gate beside it
-       and names lvtn.3b. The three NMOS of tu_lsiso0_1's lower row are all
-       lvt, with Xcut at L = 0.25 um to hold its off current.
-     - The unit test DoubleRowSource.LvtnBesideAStandardGateAtTheLimitPassesAndJustInsideFails,
+       and names lvtn.3b.
+     - The unit test
+       DoubleRowSource.LvtnBesideAStandardGateAtTheLimitPassesAndJustInsideFails,
        and drc.
      - Fixed.
    * - D10
-     - The first sizing of tu_lsiso0_1 cut the A branch on the source side
-       of two fingers, which needs four gates beside the island, where three
-       fit, and would lift the source of each A finger.
+     - Cutting the A branch of tu_lsiso0_1 on the source side of two fingers
+       needs four gates beside the island, where three fit.
      - high
-     - One cut device, Xcut, sits between q_b and the single A pull-down as
-       a cascode with its gate on iso_b.
-     - lsiso0_1_float, the fault lsiso0_1_cut_on_a and the sizing record in
-       tests/cases/lsiso0_1_sizing.
+     - One cut device, Xcut, between q_b and the single A pull-down, gated
+       by iso_b.
+     - lsiso0_1_float, the fault lsiso0_1_cut_on_a and the sizing record of
+       tu_lsiso0_1.
      - Fixed.
    * - D11
-     - The A-fall edge of tu_lsiso0_1 reads 625.2 ps at ss_100 against
-       650 ps, 4 % to spare. The bare schematic gives 411.7 ps for its
-       slowest edge (ISO fall) and 395.7 ps for A fall, so extraction adds
-       58 % to the A-fall edge.
+     - The A-fall edge of tu_lsiso0_1 had little to spare against
+       lsiso0_1_delay.
      - low
-     - None in this landing. Xout_n is held to 0.655 um near the cell side,
-       and a wider Xup_q_b loses the ISO-fall fight at fs_lo.
+     - None in the drawn cell. Xout_n is held to 0.655 um near the cell
+       side, and a wider Xup_q_b loses the ISO-fall fight at fs_lo.
      - lsiso0_1_delay.
-     - Open as a weakness. The row passes.
+     - Open. The row misses on the RC netlist (K4).
    * - D12
-     - q and q_b of tu_lsiso0_1 cross the VPWR rail on met2, beside the
-       VDDL segment, so the LEF obstructs three met2 segments of the cell.
+     - q and q_b of tu_lsiso0_1 cross the VPWR rail on met2, so the LEF
+       obstructs three met2 segments of the cell.
      - low
-     - None in this landing. RV7 gives the case it opens.
+     - None. RV7 gives the case it opens.
      - The routed check.
-     - Open until the block exists.
+     - Open until the block is built.
    * - D13
-     - The threshold-flavour method of the plan never places lvt on a device
-       that is off in sleep. In tu_lsiso0_1, Xdown_q and Xcut are off in
-       sleep and are nfet_01v8_lvt, and Xin_p, whose supply VDDL is at 0 V
-       in sleep, is pfet_01v8_lvt.
+     - Xdown_q and Xcut of tu_lsiso0_1 are off in sleep and lvt, and so is
+       Xin_p, whose VDDL is at 0 V in sleep. The method puts lvt on none of
+       them.
      - medium
-     - None within 13 sites. With a standard-threshold Xdown_q the delay
-       row cannot be met, and Xdown_q carries no voltage in sleep, since q
-       is held at 0 and a_b is at 0. A standard-threshold Xcut needs 0.595 um
-       to the lvt gate beside it (lvtn.3b), which the lower row does not
-       have, so Xcut is lvt with L = 0.25 um. Its off current is part of
-       lsiso0_1_float. Xin_p is lvt, as in tu_lsup_1, because the flip rows
-       at VDDL = 1.00 V need it, and it carries no current in sleep.
-     - lsiso0_1_sleep, lsiso0_1_float, the flavour table of the sizing
-       record in tests/cases/lsiso0_1_sizing, and the fresh review of this
-       departure (rows RV1 onwards).
-     - Open as a departure from the plan. The rows pass.
+     - None within 13 sites. The cell's page gives the reason for each.
+     - lsiso0_1_sleep, lsiso0_1_float, the sizing record of tu_lsiso0_1,
+       and rows RV1 to RV8.
+     - Open as a departure from the method. The sleep and float rows pass.
    * - RV1
-     - With VDDL on and A high, Xin_p (pfet_01v8_lvt, 0.48/0.35 um) leaks
-       373.6 nA from VDDL at ff_100 and 2.10 nA at tt_27, in tu_lsiso0_1
-       with ISO at either level and in tu_lsup_1. No row reads that state,
-       since the sleep rows hold VDDL at 0 V or A at 0.
+     - With VDDL on and A high, the lvt Xin_p of tu_lsup_1 and tu_lsiso0_1
+       leaks 374 nA from VDDL at ff_100, a state that no row read.
      - medium
-     - None within the rows. A standard-threshold Xin_p of 0.48/0.15 um
-       leaks 5.4 nA but flips in 5.99 ns at sf_lo and −40 °C, and an lvt
-       Xin_p at L = 0.4 um leaks 161 nA and puts lsiso0_1_delay at 670.3 ps.
-       Both cells' pages state the figure and advise parking A low before
-       VDDL stays on idle.
-     - Leakage by state in the Liberty that ``tumo char`` writes.
-     - Open, on signoff/pending as review:RV1. Liberty states it. At
-       ff_100 tu_lsup_1 leaks 528.7 nW with A high and 0.97 nW with A low,
-       and tu_lsiso0_1 544.4 nW with A high and ISO low.
+     - K1's awake rows.
+     - lsup_1_high and lsiso0_1_high.
+     - Replaced by K1.
    * - RV2
-     - With ISO = 1, VDDL on and A at mid-rail, as while VDDL ramps with A
-       floating, the VDDL inverter of tu_lsiso0_1 draws up to 7.69 uA from
-       VDDL at ff_100. The VPWR current stays at 172.9 pA or less and X at
-       11 nV or less.
+     - With ISO asserted, VDDL on and A near mid-rail, as while VDDL ramps
+       with A floating, the VDDL inverter of tu_lsiso0_1 draws microamps
+       from VDDL at ff_100.
      - low
      - None needed. The current comes from the collapsing domain's own
-       supply. The cell's page says so.
+       supply, and VPWR and X stay at their sleep levels.
      - The review's ramp decks.
      - Accepted.
    * - RV3
-     - The delay rows are read at ss_100 only, and the cells are slower
-       cold. At ss and −40 °C the A-fall edge of tu_lsiso0_1 takes 742.9 ps
-       against the row's 650 ps, and that of tu_lsup_1 681.6 ps against
-       600 ps.
+     - The delay rows were read at 100 °C only, and the cells are slower at
+       ss and −40 °C.
      - medium
-     - A decision for the plan, whose locked limits read delay at 100 °C:
-       add −40 °C to the delay rows and to the Liberty of the ss corner, or
-       state the gap. Both cells' pages state it.
-     - ``signoff sim signoff/tumo.toml lsiso0_1_delay --corner ss_100 --at temp=-40,100``.
-     - Open, on signoff/pending as review:RV3.
+     - K2.
+     - The cold twins of the delay rows.
+     - Closed by K2.
    * - RV4
-     - Xdown_q of tu_lsiso0_1 is lvt although it is off in sleep (D13).
+     - Xdown_q of tu_lsiso0_1 is lvt although it is off in sleep, with no
+       voltage across it in any sleep case.
      - low
-     - It stands. With a standard-threshold Xdown_q the delay row reads
-       700.4 ps at 1.3 um, 696.1 ps at 1.8 um and 704.1 ps at 2.1 um, and
-       its lvt adds nothing in the four sleep states with ISO = 1. The
-       method should allow lvt on a device that is off in sleep with no
-       voltage across it in every sleep case, and ``tumo flavour`` must
-       follow that, or it will refuse this cell.
-     - The flavour test of ``tumo flavour``, when it is built.
-     - Open with plan:flavour.
+     - It stands, since a standard-threshold Xdown_q misses the delay row.
+     - The flavour report of ``tumo flavour``.
+     - Open with plan:flavour (V2).
    * - RV5
-     - Xcut of tu_lsiso0_1 is lvt for a layout reason only (D13). A
-       standard-threshold Xcut of the same size meets every row (626.6 ps,
-       flips of 0.743 ns or less) and gives 80.8 pA of sleep and 81.9 pA of
-       float current against 127.8 and 172.9 pA.
+     - Xcut of tu_lsiso0_1 is lvt for a layout reason only, and a
+       standard-threshold Xcut of the same size would draw less in sleep.
      - low
-     - None in this landing. Two standard-threshold fingers of Xcut in the
-       free part of the upper row, with mid crossing the rail in place of
-       q_b, would fit in 13 sites, but that layout is neither drawn nor
-       simulated.
+     - None yet. Two standard-threshold fingers in the free part of the
+       upper row would fit in 13 sites, but that layout is not drawn.
      - lsiso0_1_sleep and lsiso0_1_float.
      - Open as a priced departure. The rows pass.
    * - RV6
-     - The sizing record in tests/cases/lsiso0_1_sizing held sizes other
-       than the drawn ones and said that no layout was extracted.
+     - The sizing record of tu_lsiso0_1 held sizes other than the drawn
+       ones.
      - low
      - The sweep was run again with the drawn sizes as its choice.
-     - sweep.py and picks.py of the case folder.
+     - sweep.py and picks.py of the sizing record.
      - Fixed.
    * - RV7
-     - q and q_b of tu_lsiso0_1 cross the VPWR rail on met2. Where a met4
-       strap of the block's power grid crosses the rail over one of them,
-       the via stack from met1 to met4 puts a met2 pad on q or q_b, which
-       is a short or, if the grid generator honours the cell's
-       obstructions, a dropped rail via. Four of the cell's 13 met2 tracks
-       are blocked.
+     - q and q_b of tu_lsiso0_1 cross the VPWR rail on met2, where the via
+       stack of a met4 strap would put a met2 pad on them.
      - medium
-     - Keep met4 straps about 0.5 um clear of x = 3.85 and 5.45 um in the
-       cell, mirrored as placed, when the block is built, or cross the rail
-       on poly as iso_b does.
-     - The routed check with one tu_lsiso0_1 under a met4 strap.
-     - Open, on signoff/pending as review:RV7.
+     - The block keeps met4 straps clear of x = 3.85 and 5.45 um in the
+       cell, mirrored as placed.
+     - The routed check with a tu_lsiso0_1 under a met4 strap.
+     - Open, on signoff/pending. The block is not built.
    * - RV8
-     - The sleep and float benches of tu_lsiso0_1 summed signed supply
-       currents, so current from VPWR into the grounded VDDL would cancel.
+     - The sleep benches summed signed supply currents, so current from one
+       supply into another would cancel.
      - low
-     - Each supply now counts only the current it delivers. The sleep
-       bench of tu_lsup_1, where VDDL is on, still sums signed currents.
-     - The stand-in cases with VDDL sinking 200 pA in
-       tests/cases/lsiso0_1_sizing/picks.py, and their copies of the benches
-       with the sum signed again, which the cases catch.
-     - Fixed for tu_lsiso0_1. Open for tu_lsup_1.
+     - Each supply counts only the current it delivers.
+     - The stand-in cases in the picks of the sizing record of tu_lsiso0_1,
+       which catch a bench with the sum signed again.
+     - Fixed on every shifter bench. lsup_1_sleep counts each supply only
+       where it delivers current.
    * - C1
-     - Charge taken into an input until the output has settled includes the
-       Miller charge of the switching stage. In a trial run it came out
-       21 % to 34 % above the load that gives the same driver delay, and
-       34 % on A of tu_lsup_1, so a capacitance read that way overstates
-       what a driver sees.
+     - Charge taken into an input until the output settles includes the
+       Miller charge, and overstated the load a driver sees by 21 to 34 %.
      - low
      - ``tumo char`` takes the charge over the input's own ramp only, at a
        0.1 ns slew and 10 fF.
-     - The pin_caps stage, which matches each pin of the three cell families
-       against a capacitor by the driver's delay and allows 20 %, and
-       signoff's arcs check, which allows a factor of 1.35 against its own
-       charge over swing.
-     - Fixed. Liberty is 1.08 to 1.17 times the matched value in this
-       landing.
+     - The pin_caps stage, which allows 20 %, and signoff's arcs check.
+     - Fixed.
    * - C2
      - Liberty's leakage states all have VDDL on, since a ``when`` cannot
-       name a supply's level. With VDDL at 0 V and ISO = 1, tu_lsiso0_1
-       draws 127.8 pA from VPWR at ff_100 (lsiso0_1_sleep), or 0.249 nW.
-       A power tool that takes the state !A & ISO reads 0.270 nW, near
-       that, but one that takes A high reads 493.5 nW.
+       name a supply's level, so a VDDL cell with VDDL off is not described.
      - low
-     - None in this landing. The sleep and float rows hold the figure, and
-       the characterisation page says which states Liberty describes.
-     - The spec rows lsiso0_1_sleep and lsiso0_1_float.
-     - Open, on signoff/pending as review:C2.
+     - Each VDDL cell's page states its leakage with VDDL off.
+     - lsiso0_1_sleep, and the power-up rows of tu_lsup_1.
+     - Closed. The pages of tu_lsup_1 and tu_lsiso0_1 state it.
    * - CR1
-     - The kit has no sky130_fd_sc_hd library at a VDDL level, so the kit
-       cell that drives A from the VDDL domain is timed from a 1.8 V
-       library. A buf_1 on 1.2 V into tu_lsup_1 at tt_27 times at 126 ps in
-       STA and 298 ps in ngspice, and hands A a 107 ps slew against 445 ps.
+     - The kit has no sky130_fd_sc_hd library at a VDDL level, so a kit cell
+       driving A from the VDDL domain is timed from a 1.8 V library, and
+       reads fast.
      - high
-     - None in this landing. A library of the kit cells that drive VDDL
-       pins, characterised at each corner's VDDL, would serve. The
-       characterisation page says the VDDL side reads optimistic.
-     - The review's deck build/review/vddl_driver/deck.sp and its STA run.
-     - Open, on signoff/pending as review:CR1.
+     - Libraries of the kit cells that drive a crossing, characterised with
+       VPWR at each corner's VDDL (U4).
+     - ``signoff run signoff/kit_vddl.toml``.
+     - Open, on signoff/pending. The kit cells' libraries are not built.
    * - CR2
-     - OpenROAD's UPF insertion finds shifters only by the cell that
-       ``set_level_shifter_cell`` names, and with a strategy into the top
-       domain it isolates without shifting. Given tu_iso0_1 it put a
-       VPWR-only isolation cell on a 1.2 V net with no warning.
+     - OpenROAD's UPF insertion isolates without shifting on a strategy into
+       the top domain, and put tu_iso0_1 on a 1.2 V net.
      - high
-     - Nothing in the library can change it. The shifters are instantiated
-       in the netlist, as the plan's block does, and the characterisation
-       page says so.
-     - The routed-netlist test of row S4, when the block is built.
-     - Open, on signoff/pending as review:CR2.
+     - None in the library. The block instantiates its crossing cells and
+       uses no UPF insertion.
+     - The routed-netlist test of S4.
+     - Open, on signoff/pending. The block is not built.
    * - CR3
      - Bilinear interpolation between the slews 0.1, 0.4 and 1.5 ns read
-       delays up to 13.4 % short (tu_iso1_1, ISO to X rising, ff_100,
-       1.1 ns, 1.5 fF), which is optimistic for setup. Signoff's arcs check
-       of a cell library simulates grid points only.
+       delays up to 13.4 % short.
      - medium
      - 0.2 and 0.8 ns are added to the slew index.
-     - The review's off-grid runs, which found the worst at 5.8 % with the
-       added points.
+     - The review's off-grid runs.
      - Fixed.
    * - CR4
-     - ``input_voltage_range (1, 1.95)`` admits VDDL down to 1.00 V, but
-       the slowest library has VDDL at 1.08 V. At ss_100 and 10 fF the
-       A-fall edge of tu_lsup_1 takes 683.8 ps at 1.00 V against 579.9 ps
-       at 1.08 V.
+     - ``input_voltage_range (1, 1.95)`` admitted VDDL down to 1.00 V, but
+       the slowest library has VDDL at 1.08 V.
      - medium
-     - None within the specification, whose corners are locked. An ss
-       corner at VDDL 1.00 V, or a stated floor of 1.08 V for timing, is a
-       decision for the plan. It adds to RV3.
-     - The review's runs at VDDL 1.00 V.
-     - Open, on signoff/pending as review:CR4.
+     - K3.
+     - The Liberty read-back tests.
+     - Closed by K3.
    * - CR5
-     - The libraries lacked ``std_cell_main_rail`` in the cells with two
-       primary supplies, ``level_shifter_enable_pin`` on ISO of tu_lsiso0_1
-       and ``output_voltage_range`` on the shifters' outputs.
+     - The libraries lacked ``std_cell_main_rail``,
+       ``level_shifter_enable_pin`` on ISO of tu_lsiso0_1 and
+       ``output_voltage_range`` on the shifters' outputs.
      - low
-     - The first two are written. The plan gives ``output_voltage_range``
-       to tu_lsdn_1's X only, whose output is on VDDL, and the shifters'
-       outputs are on VPWR.
+     - All three are written. ``output_voltage_range`` comes with K3.
      - The unit tests of the Liberty writer.
-     - Fixed for the first two.
+     - Fixed.
    * - CR6
-     - Leakage and internal power had no ``related_pg_pin``, so a power
-       tool could not report VDDL power apart. At ff_100, 493 nW of
-       tu_lsup_1's 528.7 nW with A high comes from VDDL.
+     - Leakage and internal power had no ``related_pg_pin``, so a power tool
+       could not report VDDL power apart.
      - low
-     - Each supply gets its own ``leakage_power`` and ``internal_power``
+     - Each supply has its own ``leakage_power`` and ``internal_power``
        groups.
      - The unit tests of the Liberty writer, and the sleep check of
-       tests/cases/char_checks, which compares lsup_1_sleep supply by
-       supply.
+       tests/cases/char_checks, supply by supply.
      - Fixed.
    * - CR7
-     - ``max_capacitance`` was the largest load, 0.1 pF, while at ss_100 an
-       output reaches the 1.5 ns slew limit at 74 fF.
+     - ``max_capacitance`` was the largest load, 0.1 pF, while an output
+       reaches the 1.5 ns slew limit at about 74 fF at ss_100.
      - low
      - ``max_capacitance`` is the load where the slowest output slew reaches
        ``max_transition``.
-     - The unit tests of the load bound. At ss_100 it is 73.9 fF for
-       tu_iso1_1 and 79.5 fF for tu_lsiso0_1.
+     - The unit tests of the load bound.
      - Fixed.
    * - CR8
      - The specify delays are read at a 30 ps slew, but a kit buf_1 on VDDL
-       drives A with a 445 ps rising edge, where the table gives 273 ps
-       against the specify block's 133 ps.
+       drives A with an edge of about 445 ps.
      - low
      - None. The specify point is that of the delay benches, and gate-level
-       timing of a VDDL path takes SDF. The characterisation page says so.
+       timing of a VDDL path takes SDF.
      - None.
      - Accepted.
+   * - K1
+     - With VDDL on and A held high, the lvt VDDL PMOS of tu_lsup_1 leaks
+       from VDDL, 392 nA in all at ff_100 against the kit shifter's 0.61 nA.
+     - high
+     - Awake rows ``CELL_high``, and ``CELL_low`` for the shift-plus-clamp
+       cells, at the sleep row's limit. lvt is no lever on a VDDL PMOS.
+     - lsup_1_high, lsiso0_1_high and lsiso0_1_low, and the fault of V4.
+     - Pending. The rows are in the flow and reported, and the cells miss
+       them until the redesign.
+   * - K2
+     - The cold slow corner is the slower one. At ss, −40 °C, 1.60 V and
+       VDDL 1.08 V, tu_lsup_1, tu_lsiso0_1 and tu_iso0_1 miss their delay
+       limits.
+     - high
+     - Corner ss_n40, its Liberty, and a stretch twin ``CELL_delay_cold``
+       of every delay row at the same limit.
+     - The cold twins, and the ss_n40 library in the liberty and arcs
+       checks.
+     - Fixed. The twins are printed on every run and gate nothing (U2).
+   * - K3
+     - Liberty claimed a VDDL range down to 1.00 V that no library timed.
+     - medium
+     - ``input_voltage_range (1.08, 1.32)`` on every VDDL input, and
+       ``output_voltage_range (1.60, 1.95)`` on X of the up-shifter and
+       shift-plus-clamp cells. The flip rows still hold 1.00 V.
+     - The Liberty read-back tests.
+     - Fixed.
+   * - K4
+     - signoff extracts capacitance only by default, which reads the cells
+       6 to 10 % fast, and the Liberty was as fast.
+     - high
+     - Every cell is extracted with RC (``parasitics = "rc"``), and its
+       limits, Liberty and specify blocks come from that netlist.
+     - signoff's spec, arcs and rebuilt checks on the RC netlists.
+     - Fixed. lsup_1_delay and lsiso0_1_delay miss on the RC netlist and
+       are pending.
+   * - K5
+     - tu_lsup_1 powers up with VDDL at 0 V and nothing driving its latch,
+       and at ss_n40 X settled near mid-rail with the output inverter half
+       on.
+     - high
+     - ``CELL_powerup`` rows on X's level and the settled current at tt_27,
+       ss_n40 and ff_100, gating on the shift-plus-clamp cells and stretch
+       on the plain up-shifters.
+     - The power-up rows.
+     - Pending. The rows are in the specification, and their bench comes
+       with the redesign. The gating rows of tu_lsiso0_1 are pending.
+   * - U1
+     - The flavour rule let svt sit on a PMOS that is off only with A high,
+       which alone leaks more than lsup_1_high allows.
+     - high
+     - ``tumo flavour`` takes every limited state and reports the devices
+       that each leaves off, with their leakage at ff_100 (V2).
+     - lsup_1_high and lsiso0_1_high.
+     - Open until the redesign.
+   * - U2
+     - Without lvt the VDDL PMOS loses most of its drive at ss_n40, on the
+       edge that already misses, so gating cold rows would block the release
+       before any sweep shows that they can be met.
+     - high
+     - The cold twins are stretch rows until a sweep at all six corners and
+       in every limited state shows the figure. They are then locked at it
+       or tighter.
+     - lsup_1_delay_cold and lsiso0_1_delay_cold, and the sizing sweep of
+       each shifter.
+     - Open until the redesign.
+   * - U3
+     - The plan's two-core budget lines added up past the 60 minutes of CI.
+     - high
+     - The budget holds measured two-core figures, and kit cells are
+       characterised at VDDL-level corners only.
+     - The stage table of a two-core run in each closing note.
+     - Covered by the stage table in each closing note.
+   * - U4
+     - The characteriser held against the kit's own tables at the kit's
+       corners measures the model gap, 15 to 30 %, and not the
+       characteriser.
+     - medium
+     - The kit cells' configuration has VDDL-level corners only, and arcs
+       holds the characteriser to fresh ngspice runs.
+     - ``signoff run signoff/kit_vddl.toml``.
+     - Pending. The kit cells' VDDL-level libraries are not built.
+   * - U5
+     - The shift-plus-clamp cells had no row with A low while awake, where
+       an lvt pull-up leaks with VPWR across it, and two wordings of the
+       lvt rule disagreed.
+     - medium
+     - ``CELL_low`` rows, and one rule, that lvt stays only where its
+       measured leakage fits every limited row (V2).
+     - lsiso0_1_low, and lsiso1_1_low when that cell is built.
+     - Open until the redesign.
+   * - V1
+     - Each fault entry rebuilt tumo from scratch, 89 s of the 95 s it took
+       on two cores, and a block fault that reran the whole flow would push
+       the faults check past its budget.
+     - high
+     - Fault copies reuse compiled objects through a compiler cache in
+       build/, so an entry recompiles only what its patch changes. A block
+       fault reruns only the part of the flow that it changes.
+     - The stage table of a two-core run in each closing note.
+     - Fixed for the cell faults. The block faults come with the block.
+   * - V2
+     - The unified lvt rule forbade the lvt pull-downs that the shifters
+       need to flip at fs_lo, and put hvt on PMOS that are on in sleep.
+     - high
+     - ``tumo flavour`` carries out the method as written and reports the
+       devices that each awake state leaves off. A cell departs from the
+       method only where a row breaks, by the smallest change, and its page
+       says so.
+     - The awake rows, and the tests of the flavour report.
+     - Pending. ``tumo flavour`` is not built.
+   * - V3
+     - Leaving tu_iso0_1's placement to the solver would void the three
+       faults that patch its .cell source and the drawer.
+     - medium
+     - ``tumo place`` re-plants each of them so that it still fails lvs,
+       logic and spec:iso0_1_sleep.
+     - The faults check.
+     - Pending. ``tumo place`` is not built.
+   * - V4
+     - pfet_01v8_lvt has no model below L = 0.35 um, so turning an svt VDDL
+       PMOS of L = 0.18 um lvt voids the run, and the fault needs
+       lsup_1_high to pass on the clean cell.
+     - medium
+     - The patch sets L = 0.35 um with the flavour, and the entry comes once
+       lsup_1_high passes.
+     - The faults check.
+     - Pending until lsup_1_high passes.
 
 Names of the skew corners
 -------------------------
 
-The requirements name the corner of their third fault sf, meaning slow NMOS and fast
-PMOS. This kit calls that section fs, whatever the header comment of
-sky130.lib.spice says. The plan records these saturation currents at 27 °C
-for W/L = 1/0.15 um, from ngspice 45 with the kit's combined models.
+The requirements name the corner of their third fault sf, meaning slow NMOS
+and fast PMOS. This kit calls that section fs, whatever the header comment of
+sky130.lib.spice says. The plan gives these saturation currents at 27 °C for
+W/L = 1/0.15 um, from ngspice 45 with the kit's combined models.
 
 .. list-table::
    :header-rows: 1
@@ -636,5 +608,5 @@ for W/L = 1/0.15 um, from ngspice 45 with the kit's combined models.
      - 207
 
 The narrowed pull-down of tu_lsup_1 is therefore planted to fail at fs_lo,
-while sf_lo still passes. The project uses the kit's section names throughout,
-in the corner table and in ``tumo char --corners``.
+while sf_lo still passes. The project uses the kit's section names
+throughout, in the corner table and in ``tumo char --corners``.

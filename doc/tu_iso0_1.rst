@@ -139,8 +139,8 @@ mid-rail.
 
 Every PMOS that is off in the sleep state is pfet_01v8_hvt, and the two that
 can be on are pfet_01v8. The kit has no 1.8 V high-threshold NMOS. The sizes
-come from the sweep in tests/cases/iso0_1_sizing, bounded by what the
-routing channel of a 6-site cell leaves room for.
+come from the sweep of the sizing record "Sizing of tu_iso0_1", bounded by
+what the routing channel of a 6-site cell leaves room for.
 
 Sleep state
 -----------
@@ -161,12 +161,15 @@ The gates of A and pass step sideways between the rows to leave room for
 the poly contacts of the output inverter and of A. All wiring is li1, and
 the only met1 is the rails.
 
-Measured rows
--------------
+Measured figures
+----------------
 
-From ``signoff run signoff/tumo.toml`` on the layout and schematic of this
-version, run on 2026-12-19 (build/signoff/tumo/report.json), on the netlist
-that ``signoff extract`` writes.
+Each figure below comes from ``signoff sim signoff/tumo.toml BENCH --corner C``
+at commit af4d0c0, with the row's bench and corner, on the netlist with wire
+resistance that ``signoff extract`` writes. Every input edge is a 50 ps ramp
+and the load on X is 10 fF. The area is the boundary that lvs reports in
+``signoff run signoff/tumo.toml --only drc,abutment,lvs,goals`` at the same
+commit, which the specification holds with a goal.
 
 .. list-table::
    :header-rows: 1
@@ -175,25 +178,52 @@ that ``signoff extract`` writes.
      - corner
      - measured
      - limit
-   * - iso0_1_delay, slowest edge from A or ISO, 10 fF, 50 ps edges
+     - met or missed
+   * - iso0_1_delay, slowest edge from A or ISO
      - ss_100
-     - 305.0 ps
+     - 334.31 ps
      - 350 ps
+     - met
+   * - iso0_1_delay_cold, stretch row
+     - ss_n40
+     - 403.88 ps
+     - 350 ps
+     - missed
    * - iso0_1_sleep, ISO = 1, larger of A = 0 and A = VPWR
      - ff_100
-     - 220.0 pA
+     - 220.04 pA
      - 500 pA
+     - met
    * - iso0_1_float, ISO = 1, A swept from 0 to VPWR
      - ff_100
-     - 220.0 pA
+     - 220.04 pA
      - 500 pA
-   * - area within the cell's boundary, 2.76 by 2.72 um
-     - 
+     - met
+   * - area goal, 2.76 by 2.72 um
+     -
      - 7.5072 um²
      - 7.51 um²
+     - met
 
-The wiring capacitance of the extracted netlist is 3.45 fF. The area is the
-boundary that lvs reports, which the specification holds with a goal.
+The stretch row is printed on every run and gates nothing. The cell has no
+site left under its area goal, so the cold edge can't be bought with width.
 
-The kit's isolation cell of the same drive, sky130_fd_sc_hd__lpflow_inputiso0p_1,
-is also 6 sites wide.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - A rise, A fall (ps)
+     - ISO rise, ISO fall (ps)
+   * - ss_100
+     - 256.3, 253.9
+     - 290.3, 334.3
+   * - ss_n40
+     - 292.9, 272.1
+     - 296.0, 403.9
+
+ISO falling with A high, which releases X to 1, is the slowest edge at both
+corners. On it, pass rises through the hvt Xpass_p, the NAND2 output falls
+through its two NMOS in series, and the hvt Xout_p pulls X up.
+
+The kit's isolation cell of the same drive,
+sky130_fd_sc_hd__lpflow_inputiso0p_1, is also 6 sites wide.

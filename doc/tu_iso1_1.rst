@@ -134,8 +134,9 @@ sleep and are pfet_01v8, and the kit has no 1.8 V high-threshold NMOS.
 Xnor_iso_p has L = 0.18 um. At ff_100 with VPWR across it, its off current
 falls from 183 pA at L = 0.15 um to 6.9 pA, and at ss_100 its on current
 falls from 70.8 to 58.8 uA, which costs the slowest arc 10 ps on the bare
-schematic and 12 ps with drain and source areas. The sizes and the order of the series PMOS come from the sweep in
-tests/cases/iso1_1_sizing, whose record gives the runs.
+schematic and 12 ps with drain and source areas. The sizes and the order of
+the series PMOS come from the sweep of the sizing record "Sizing of
+tu_iso1_1", which gives the runs.
 
 Sleep state
 -----------
@@ -193,9 +194,12 @@ sites, 6.256 um², and the area goal is 6.26 um².
 Measured figures
 ----------------
 
-The rows, the area and the wiring come from ``signoff run signoff/tumo.toml``
-on this version, on the netlist that ``signoff extract`` writes
-(build/signoff/tumo/report.json).
+Each figure below comes from ``signoff sim signoff/tumo.toml BENCH --corner C``
+at commit af4d0c0, with the row's bench and corner, on the netlist with wire
+resistance that ``signoff extract`` writes. Every input edge is a 50 ps ramp
+and the load on X is 10 fF. The area is the boundary that lvs reports in
+``signoff run signoff/tumo.toml --only drc,abutment,lvs,goals`` at the same
+commit.
 
 .. list-table::
    :header-rows: 1
@@ -204,29 +208,38 @@ on this version, on the netlist that ``signoff extract`` writes
      - corner
      - measured
      - limit
-   * - iso1_1_delay, slowest edge from A or ISO, 10 fF, 50 ps edges
+     - met or missed
+   * - iso1_1_delay, slowest edge from A or ISO
      - ss_100
-     - 286.98 ps
+     - 303.20 ps
      - 350 ps
+     - met
+   * - iso1_1_delay_cold, stretch row
+     - ss_n40
+     - 344.59 ps
+     - 350 ps
+     - met
    * - iso1_1_sleep, ISO = 1, larger of A = 0 and A = VPWR
      - ff_100
      - 28.95 pA
      - 500 pA
+     - met
    * - iso1_1_float, ISO = 1, A swept from 0 to VPWR
      - ff_100
      - 28.95 pA
      - 500 pA
-   * - area within the cell's boundary, 2.30 by 2.72 um
+     - met
+   * - area goal, 2.30 by 2.72 um
      -
      - 6.256 um²
      - 6.26 um²
+     - met
 
-The wiring capacitance of the extracted netlist is 2.80 fF.
+The stretch row is printed on every run and gates nothing.
 
-The benches were also run at all five corners on the extracted netlist with
-``signoff sim signoff/tumo.toml iso1_1_delay --corner ss_100,tt_27,ff_100,sf_lo,fs_lo``
-and the same for iso1_1_sleep and iso1_1_float. These figures are for
-reference, since the rows are specified at ss_100 and ff_100 only.
+The same benches were run at every corner of the specification. The rows of
+this cell are read at ss_100, ss_n40 and ff_100 only, and the other figures
+are for reference.
 
 .. list-table::
    :header-rows: 1
@@ -236,33 +249,38 @@ reference, since the rows are specified at ss_100 and ff_100 only.
      - ISO rise, ISO fall (ps)
      - sleep, A = 0 and A = VPWR (pA)
      - float (pA)
-   * - ss_100
-     - 224.5, 256.3
-     - 238.2, 287.0
-     - 4.15, 4.34
-     - 4.34
    * - tt_27
-     - 157.5, 166.4
-     - 165.2, 187.7
+     - 175.3, 177.9
+     - 181.4, 201.7
      - 0.32, 1.29
      - 1.29
+   * - ss_100
+     - 243.8, 269.7
+     - 256.3, 303.2
+     - 4.15, 4.34
+     - 4.34
+   * - ss_n40
+     - 306.4, 309.0
+     - 312.5, 344.6
+     - 0.01, 0.32
+     - 0.32
    * - ff_100
-     - 112.4, 122.8
-     - 119.2, 140.5
+     - 127.4, 132.5
+     - 133.0, 152.3
      - 28.95, 27.57
      - 28.95
    * - sf_lo
-     - 171.9, 150.9
-     - 176.8, 170.6
+     - 191.2, 161.3
+     - 193.1, 183.6
      - 0.09, 3.08
      - 3.08
    * - fs_lo
-     - 132.4, 142.0
-     - 139.7, 157.4
+     - 149.1, 153.7
+     - 155.1, 171.3
      - 0.43, 3.07
      - 3.07
 
-ISO falling to X falling is the slowest arc at ss_100. On it, x_b rises
-through both series PMOS, one of them hvt, before Xout_n pulls X down. At
-ff_100 the float current is largest at A = 0, where it equals the sleep
-current.
+ISO falling to X falling is the slowest arc at ss_100 and ss_n40. On it,
+x_b rises through both series PMOS, one of them hvt, before Xout_n pulls X
+down. At ff_100 the float current is largest at A = 0, where it equals the
+sleep current.

@@ -7,6 +7,8 @@ VPWR. While ISO is asserted, X is held low whatever A does, including when
 VDDL is switched off and A floats. ISO is active high and belongs to the
 VPWR domain. The cell is two rows high, 5.44 um, on the site unithddbl, and
 13 unithd sites wide. Its rails are VGND, VPWR and VGND, as for tu_lsup_1.
+Its timing is characterised with VDDL from 1.08 to 1.32 V, and it flips with
+VDDL as low as 1.00 V.
 
 Function
 --------
@@ -188,14 +190,22 @@ Every PMOS on VPWR that is off with ISO asserted is pfet_01v8_hvt. The three
 NMOS of the lower row are lvt, which departs from the threshold-flavour
 method of the plan, because Xdown_q and Xcut are off in sleep. Xin_p is lvt
 as in tu_lsup_1, for the flip rows at VDDL = 1.00 V, although its supply is
-at 0 V in sleep, which the method also counts as off. Xdown_q has no voltage
-across it in sleep, and the delay row needs its low threshold. A
-standard-threshold Xcut would need its gate 0.595 um from the lvt gate beside
-it (lvtn.3b), which the lower row has no room for, so Xcut is lvt with
-L = 0.25 um to hold its off current. Row D13 of the design review records
-the departure. Xout_p, the widest PMOS that is off in sleep, has
-L = 0.18 um. The sizing record in tests/cases/lsiso0_1_sizing gives the runs
-behind each choice.
+at 0 V in sleep, which the method also counts as off. It is off with VDDL
+across it whenever A is high and the cell is awake, so its lvt leaks in that
+state, which lsiso0_1_high limits.
+
+Xdown_q has no voltage across it in any sleep case, since q is held at 0 and
+a_b is at 0. A standard-threshold Xdown_q of 1.3 to 2.1 um misses the delay
+row. A standard-threshold Xcut would lower the sleep and float currents, but
+it would need its gate 0.595 um from the lvt gate beside it (lvtn.3b), which
+the lower row has no room for. Xcut is therefore lvt with L = 0.25 um to hold
+its off current. Two standard-threshold fingers of Xcut would fit in the
+free part of the upper row within 13 sites, with mid crossing the rail in
+place of q_b, but that layout is not drawn. Row D13 of the design review
+records the departure.
+
+Xout_p, the widest PMOS that is off in sleep, has L = 0.18 um. The sizing
+record "Sizing of tu_lsiso0_1" gives the runs behind each choice.
 
 Sleep state
 -----------
@@ -204,11 +214,11 @@ The sleep state is ISO = 1 with VDDL at 0 V, so A may rest anywhere from 0 to
 1.32 V. The sleep bench sets both latch states with ``.nodeset``, in two
 copies of the cell, and reports the larger sum of the VPWR, VPB and VDDL
 currents with A at 0. Each supply counts only the current it delivers, so
-that current into the grounded VDDL can't cancel out of the sum. The float bench does the same while A is swept from 0
-to 1.32 V in 10 mV steps. Both print the current of each latch state. Since
-Xclamp_q holds q at 0 in either case, the two copies settle at the same
-operating point, and a second operating point would show as two different
-currents.
+that current into the grounded VDDL can't cancel out of the sum. The float
+bench does the same while A is swept from 0 to 1.32 V in 10 mV steps. Both
+print the current of each latch state. Since Xclamp_q holds q at 0 in either
+case, the two copies settle at the same operating point, and a second
+operating point would show as two different currents.
 
 Layout
 ------
@@ -272,11 +282,89 @@ all. The area goal is 0.8 of the two, 34.03 um².
 Measured figures
 ----------------
 
-The spec rows come from ``signoff run signoff/tumo.toml`` on this version,
-on the netlist that ``signoff extract`` writes (build/signoff/tumo/report.json).
+Each figure below comes from ``signoff sim signoff/tumo.toml BENCH --corner C``
+at commit af4d0c0, with the row's bench and corner, on the netlist with wire
+resistance that ``signoff extract`` writes. The flip bench runs with
+``--samples 0`` for lsiso0_1_flip and ``--samples 10`` for
+lsiso0_1_flip_mc. A and its thresholds are at VDDL levels, ISO and X at VPWR
+levels, every input edge is a 50 ps ramp and the load is 10 fF. The area is
+the boundary that lvs reports in
+``signoff run signoff/tumo.toml --only drc,abutment,lvs,goals`` at the same
+commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - corner
+     - measured
+     - limit
+     - met or missed
+   * - lsiso0_1_flip, ISO = 0, slower edge, at −40 and 100 °C
+     - ss_100, −40 °C
+     - 0.808 ns
+     - 3 ns
+     - met
+   * - lsiso0_1_flip_mc, 10 mismatch samples at each skew corner
+     - sf_lo, sample 8
+     - 0.872 ns
+     - 3 ns
+     - met
+   * - lsiso0_1_delay, slowest edge from A or ISO
+     - ss_100
+     - 677.47 ps
+     - 650 ps
+     - missed
+   * - lsiso0_1_delay_cold, stretch row
+     - ss_n40
+     - 808.47 ps
+     - 650 ps
+     - missed
+   * - lsiso0_1_sleep, ISO = 1, VDDL at 0 V, A at 0, both latch states
+     - ff_100
+     - 127.81 pA
+     - 500 pA
+     - met
+   * - lsiso0_1_float, as sleep with A swept from 0 to 1.32 V
+     - ff_100
+     - 172.88 pA
+     - 500 pA
+     - met
+   * - lsiso0_1_high, ISO = 0, VDDL on, A held at VDDL
+     - ff_100
+     -
+     - 5000 pA
+     - no bench yet
+   * - lsiso0_1_low, ISO = 0, VDDL on, A held at 0
+     - ff_100
+     -
+     - 5000 pA
+     - no bench yet
+   * - lsiso0_1_powerup, X after power-up with ISO tied to VPWR and VDDL at
+       0 V
+     - tt_27, ss_n40, ff_100
+     -
+     - 0.1 of VPWR
+     - no bench yet
+   * - lsiso0_1_powerup_current, settled supply current after power-up
+     - tt_27, ss_n40, ff_100
+     -
+     - 500 pA
+     - no bench yet
+   * - area goal, 5.98 by 5.44 um
+     -
+     - 32.531 um²
+     - 34.03 um²
+     - met
+
+The cell misses lsiso0_1_delay on this netlist, and its cold twin by more.
+The A-fall edge sets both. The stretch row is printed on every run and gates
+nothing. The awake rows and the power-up rows have no bench at this commit,
+and the power-up bench comes with the cell's redesign. Rows K1, K4 and K5 of
+the design review give the status of each.
+
 The flip row holds ISO at 0 and runs at every corner at −40 and 100 °C, with
-VDDL at its corner's value. A and its thresholds are at VDDL levels, ISO and
-X at VPWR levels, every input edge is a 50 ps ramp and the load is 10 fF.
+VDDL at its corner's value.
 
 .. list-table::
    :header-rows: 1
@@ -287,66 +375,28 @@ X at VPWR levels, every input edge is a 50 ps ramp and the load is 10 fF.
      - flip at 100 °C, A rise / A fall (ns)
    * - tt_27
      - 1.80, 1.20
-     - 0.216 / 0.403
-     - 0.246 / 0.387
+     - 0.253 / 0.452
+     - 0.279 / 0.430
    * - ss_100
      - 1.60, 1.08
-     - 0.393 / 0.743
-     - 0.400 / 0.625
+     - 0.445 / 0.808
+     - 0.445 / 0.678
    * - ff_100
      - 1.95, 1.32
-     - 0.148 / 0.259
-     - 0.176 / 0.263
+     - 0.177 / 0.299
+     - 0.204 / 0.300
    * - sf_lo
      - 1.95, 1.00
-     - 0.242 / 0.697
-     - 0.268 / 0.527
+     - 0.289 / 0.748
+     - 0.307 / 0.568
    * - fs_lo
      - 1.95, 1.00
-     - 0.437 / 0.605
-     - 0.413 / 0.528
+     - 0.517 / 0.672
+     - 0.450 / 0.576
 
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - corner
-     - measured
-     - limit
-   * - lsiso0_1_flip, slower edge
-     - ss_100, −40 °C
-     - 0.743 ns
-     - 3 ns
-   * - lsiso0_1_flip_mc, 10 mismatch samples at each skew corner
-     - sf_lo, sample 8
-     - 0.818 ns
-     - 3 ns
-   * - lsiso0_1_delay, slowest edge from A or ISO
-     - ss_100
-     - 625.2 ps
-     - 650 ps
-   * - lsiso0_1_sleep, ISO = 1, VDDL at 0 V, A at 0, both latch states
-     - ff_100
-     - 127.8 pA
-     - 500 pA
-   * - lsiso0_1_float, as sleep with A swept from 0 to 1.32 V
-     - ff_100
-     - 172.9 pA
-     - 500 pA
-   * - area within the boundary
-     -
-     - 32.531 um²
-     - 34.03 um²
-
-At ss_100 the four edges read 400.5 ps for A rise, 625.2 ps for A fall,
-335.2 ps for ISO rise and 568.9 ps for ISO fall, so the delay row has 25 ps to
-spare. The wiring capacitance of the extracted netlist is 10.56 fF.
-
-The delay, sleep and float benches were also run at all five corners on the
-extracted netlist with
-``signoff sim signoff/tumo.toml lsiso0_1_delay --corner tt_27,ss_100,ff_100,sf_lo,fs_lo``
-and the same for lsiso0_1_sleep and lsiso0_1_float. These figures are for
-reference, since the rows are specified at ss_100 and ff_100 only.
+The delay, sleep and float benches were also run at every corner of the
+specification. The rows of this cell are read at ss_100, ss_n40 and ff_100
+only, and the other figures are for reference.
 
 .. list-table::
    :header-rows: 1
@@ -357,54 +407,51 @@ reference, since the rows are specified at ss_100 and ff_100 only.
      - sleep (pA)
      - float (pA)
    * - tt_27
-     - 231.1 / 394.5
-     - 220.9 / 326.0
+     - 266.5 / 440.6
+     - 251.1 / 359.0
      - 4.97
-     - 5.52
+     - 5.53
    * - ss_100
-     - 400.5 / 625.2
-     - 335.2 / 568.9
+     - 444.5 / 677.5
+     - 368.5 / 613.3
      - 15.32
      - 27.22
+   * - ss_n40
+     - 445.5 / 808.5
+     - 400.9 / 645.5
+     - 1.20
+     - 1.21
    * - ff_100
-     - 176.4 / 263.3
-     - 165.8 / 242.2
+     - 203.7 / 299.9
+     - 191.3 / 266.4
      - 127.81
      - 172.88
    * - sf_lo
-     - 242.0 / 696.5
-     - 194.9 / 340.4
+     - 289.2 / 748.3
+     - 223.1 / 377.7
      - 11.64
      - 11.65
    * - fs_lo
-     - 436.9 / 604.7
-     - 204.7 / 654.5
-     - 11.63
-     - 11.63
+     - 517.0 / 671.6
+     - 236.8 / 807.3
+     - 11.64
+     - 11.65
 
 At the skew corners VDDL is at 1.00 V. The A-fall edge at sf_lo and the
-ISO-fall edge at fs_lo are then slower than at ss_100, and slower than the
-delay row's 650 ps. Those corners carry the flip rows only. In every run of
-the sleep and float benches, the two latch states read the same current to
-within 0.02 pA.
+ISO-fall edge at fs_lo are then slower than at ss_100. Those corners carry
+the flip rows only. In every run of the sleep and float benches, the two
+latch states read the same current to within 0.01 pA.
 
-Outside the specified states
-----------------------------
+Leakage with VDDL off
+---------------------
 
-With VDDL on and A held high, Xin_p is off with VDDL across it and, being
-lvt, leaks 373.6 nA from VDDL at ff_100 and 2.1 nA at tt_27 with ISO at
-either level, as the fresh review of row RV1 measured. With ISO asserted the
-VPWR current stays at the float figure. No row reads this state, but
-Liberty's leakage by state carries it. At ff_100 the state A & !ISO reads
-544.4 nW and A & ISO 493.5 nW over all supplies, against 4.56 nW for
-!A & !ISO. Parking A low while the VDDL domain idles avoids it.
+Liberty's leakage states all have VDDL on, because Liberty has no state for a
+supply that is off. The cell's leakage with VDDL at 0 V and ISO asserted is
+the figure of lsiso0_1_sleep above, and with A floating anywhere from 0 to
+1.32 V that of lsiso0_1_float. A power tool that takes a Liberty state in
+place of these reads a figure with VDDL on.
 
 While VDDL ramps with ISO asserted and A floating near mid-rail, the VDDL
-inverter conducts and draws up to 7.69 uA from VDDL at ff_100, as the fresh
-review of row RV2 measured. The VPWR current stays at 172.9 pA or less and X
-at 11 nV or less. The current comes from the collapsing domain's own supply.
-
-The delay row is read at 100 °C. At ss and −40 °C the A-fall edge takes
-742.9 ps, over the row's 650 ps, from
-``signoff sim signoff/tumo.toml lsiso0_1_delay --corner ss_100 --at temp=-40,100``
-(review row RV3).
+inverter conducts and draws current from VDDL. The VPWR current and X stay
+at their sleep levels, and the current comes from the collapsing domain's
+own supply.

@@ -3,10 +3,11 @@ tu_lsup_1
 
 tu_lsup_1 is an up-shifter. X follows A, with A swinging between VGND and
 VDDL and X between VGND and VPWR. VDDL is 1.2 V nominal and may be as low as
-1.00 V, while VPWR is 1.8 V. The cell is two rows high, 5.44 um, on the
-site unithddbl, and 11 unithd sites wide. Its rails are VGND, VPWR and VGND,
-so it sits on two rows that share a VPWR rail and abuts sky130_fd_sc_hd
-cells stacked two high.
+1.00 V, while VPWR is 1.8 V. The cell's timing is characterised with VDDL
+from 1.08 to 1.32 V. The cell is two rows high, 5.44 um, on the site
+unithddbl, and 11 unithd sites wide. Its rails are VGND, VPWR and VGND, so it
+sits on two rows that share a VPWR rail and abuts sky130_fd_sc_hd cells
+stacked two high.
 
 Function
 --------
@@ -142,17 +143,18 @@ carries three stages before X falls and is the slower one at every corner.
 
 The flavours follow the threshold-flavour method. Every PMOS that is off with
 A parked at 0 is pfet_01v8_hvt. lvt is used only on devices that are on in
-sleep, and only where the delay row needs it: on Xin_p, whose gate drive is
-VDDL, and on Xdown_q, which sets the speed of the slower edge. The sizing
-sweep in tests/cases/lsup_1_sizing records the choice.
+sleep, on Xin_p, whose gate drive is VDDL, and on Xdown_q, which sets the
+speed of the slower edge. Xin_p is off with VDDL across it whenever A is
+high, so its lvt leaks in that awake state, which lsup_1_high limits. The
+sizing record "Sizing of tu_lsup_1" gives the sweep behind each choice.
 
 Xdown_q_b is drawn as five fingers of 0.73 um because the upper row's n+
 region is no taller. Narrow fingers in the kit's models are markedly weaker
-at a gate drive of 1.00 V than one wide device. On the extracted netlist
-three fingers of 0.655 um did not flip at fs_lo and −40 °C, where one finger
-of 2.0 um had flipped in schematic, so the total width is well above the
-2.0 um that the sweep on a single device asked for. The sizing record,
-section "On the extracted netlist", gives those runs.
+at a gate drive of 1.00 V than one wide device. Three fingers of 0.655 um did
+not flip at fs_lo and −40 °C, where one finger of 2.0 um flips in schematic,
+so the total width is well above the 2.0 um that the sweep on a single
+device asked for. The sizing record, section "On the extracted netlist",
+gives those runs.
 
 Layout
 ------
@@ -209,11 +211,77 @@ sites, 35.03 um². The area goal is 0.8 of the kit's, 28.03 um².
 Measured figures
 ----------------
 
-The spec rows come from ``signoff run signoff/tumo.toml`` on this version,
-on the netlist that ``signoff extract`` writes (build/signoff/tumo/report.json).
+Each figure below comes from ``signoff sim signoff/tumo.toml BENCH --corner C``
+at commit af4d0c0, with the row's bench and corner, on the netlist with wire
+resistance that ``signoff extract`` writes. The flip bench runs with
+``--samples 0`` for lsup_1_flip and ``--samples 10`` for lsup_1_flip_mc. A
+and its thresholds are at VDDL levels and X at VPWR levels, every input edge
+is a 50 ps ramp and the load is 10 fF. The area is the boundary that lvs
+reports in ``signoff run signoff/tumo.toml --only drc,abutment,lvs,goals`` at
+the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - corner
+     - measured
+     - limit
+     - met or missed
+   * - lsup_1_flip, slower edge, at −40 and 100 °C
+     - fs_lo, −40 °C
+     - 0.802 ns
+     - 3 ns
+     - met
+   * - lsup_1_flip_mc, 10 mismatch samples at each skew corner
+     - fs_lo, sample 6
+     - 0.970 ns
+     - 3 ns
+     - met
+   * - lsup_1_delay, slower edge
+     - ss_100
+     - 628.45 ps
+     - 600 ps
+     - missed
+   * - lsup_1_delay_cold, stretch row
+     - ss_n40
+     - 741.82 ps
+     - 600 ps
+     - missed
+   * - lsup_1_sleep, A parked at 0, VDDL on, sum of the supplies
+     - ff_100
+     - 501.41 pA
+     - 5000 pA
+     - met
+   * - lsup_1_high, A held at VDDL, VDDL on
+     - ff_100
+     -
+     - 5000 pA
+     - no bench yet
+   * - lsup_1_powerup, stretch row, X after power-up with VDDL at 0 V
+     - tt_27, ss_n40, ff_100
+     -
+     - 0.1 of VPWR
+     - no bench yet
+   * - lsup_1_powerup_current, stretch row, settled supply current
+     - tt_27, ss_n40, ff_100
+     -
+     - 5000 pA
+     - no bench yet
+   * - area goal, 5.06 by 5.44 um
+     -
+     - 27.526 um²
+     - 28.03 um²
+     - met
+
+The cell misses lsup_1_delay on this netlist, and its cold twin by more. The
+A-fall edge sets both. The stretch rows are printed on every run and gate
+nothing. lsup_1_high and the power-up rows have no bench at this commit, and
+the power-up bench comes with the cell's redesign. Rows K1, K4 and K5 of the
+design review give the status of each.
+
 The flip row runs at every corner at −40 and 100 °C, with VDDL at its
-corner's value. A and its thresholds are at VDDL levels, X at VPWR levels,
-every input edge is a 50 ps ramp and the load is 10 fF.
+corner's value.
 
 .. list-table::
    :header-rows: 1
@@ -224,59 +292,28 @@ every input edge is a 50 ps ramp and the load is 10 fF.
      - flip at 100 °C, A rise / A fall (ns)
    * - tt_27
      - 1.80, 1.20
-     - 0.143 / 0.350
-     - 0.129 / 0.344
+     - 0.171 / 0.404
+     - 0.153 / 0.392
    * - ss_100
      - 1.60, 1.08
-     - 0.245 / 0.666
-     - 0.197 / 0.568
+     - 0.288 / 0.742
+     - 0.230 / 0.628
    * - ff_100
      - 1.95, 1.32
-     - 0.110 / 0.227
-     - 0.111 / 0.235
+     - 0.132 / 0.265
+     - 0.131 / 0.271
    * - sf_lo
      - 1.95, 1.00
-     - 0.162 / 0.612
-     - 0.142 / 0.478
+     - 0.200 / 0.661
+     - 0.173 / 0.518
    * - fs_lo
      - 1.95, 1.00
-     - 0.341 / 0.730
-     - 0.219 / 0.563
+     - 0.409 / 0.802
+     - 0.258 / 0.606
 
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - corner
-     - measured
-     - limit
-   * - lsup_1_flip, slower edge
-     - fs_lo, −40 °C
-     - 0.730 ns
-     - 3 ns
-   * - lsup_1_flip_mc, 10 mismatch samples at each skew corner
-     - fs_lo, sample 3
-     - 0.891 ns
-     - 3 ns
-   * - lsup_1_delay, slower edge
-     - ss_100
-     - 580.0 ps
-     - 600 ps
-   * - lsup_1_sleep, A parked at 0, VPWR, VPB and VDDL
-     - ff_100
-     - 501.4 pA
-     - 5000 pA
-   * - area within the boundary
-     -
-     - 27.526 um²
-     - 28.03 um²
-
-The delay row has 20 ps to spare. The A-fall edge sets it at every corner.
-
-The delay and sleep benches were also run at all five corners with
-``signoff sim signoff/tumo.toml lsup_1_delay --corner tt_27,ss_100,ff_100,sf_lo,fs_lo``
-and the same for lsup_1_sleep, on the extracted netlist. These figures are for
-reference, since the rows are specified at ss_100 and ff_100 only.
+The delay and sleep benches were also run at every corner of the
+specification. The rows of this cell are read at ss_100, ss_n40 and ff_100
+only, and the other figures are for reference.
 
 .. list-table::
    :header-rows: 1
@@ -285,32 +322,37 @@ reference, since the rows are specified at ss_100 and ff_100 only.
      - delay, A rise / A fall (ps)
      - sleep, VPWR and VPB / VDDL (pA)
    * - tt_27
-     - 133.1 / 354.0
-     - 4.56 / 0.02
+     - 160.9 / 397.7
+     - 4.66 / 0.02
    * - ss_100
-     - 197.3 / 580.0
-     - 20.98 / 1.02
+     - 230.2 / 628.5
+     - 21.33 / 1.02
+   * - ss_n40
+     - 287.7 / 741.8
+     - 1.07 / 0.00
    * - ff_100
-     - 109.8 / 235.1
-     - 485.56 / 15.88
+     - 130.5 / 270.8
+     - 485.52 / 15.88
    * - sf_lo
-     - 161.9 / 611.5
-     - 9.48 / 0.00
-   * - fs_lo
-     - 340.9 / 730.3
+     - 200.2 / 660.6
      - 9.45 / 0.00
+   * - fs_lo
+     - 409.4 / 802.4
+     - 9.68 / 0.00
 
 At the skew corners VDDL is at 1.00 V, so the A-fall edge is slower there
 than at ss_100. Those corners carry the flip rows only.
 
-With VDDL on and A held high, Xin_p is off with VDDL across it and, being
-lvt, leaks 373.6 nA from VDDL at ff_100, a state that no row reads (review
-row RV1). The figure comes from the lsup_1_sleep deck that
-``signoff sim signoff/tumo.toml lsup_1_sleep --corner ff_100`` writes, run
-again with A at VDDL. Liberty's leakage state A carries it as 528.7 nW at
-ff_100 over all supplies, against 0.97 nW for !A. Parking A low while the
-VDDL domain idles avoids it.
-The delay row is read at 100 °C, and at ss and −40 °C the A-fall edge takes
-681.6 ps, over the row's 600 ps, from
-``signoff sim signoff/tumo.toml lsup_1_delay --corner ss_100 --at temp=-40,100``
-(review row RV3).
+Leakage with VDDL off
+---------------------
+
+Liberty's leakage states all have VDDL on, because Liberty has no state for a
+supply that is off, and the sleep row also has VDDL on, with A parked at 0.
+The cell's current with VDDL at 0 V is what the power-up rows read, after
+VPWR has come up with VDDL at 0 V and A at 0. Their bench comes with the
+redesign, so this page gives no figure for it yet.
+
+With VDDL off, nothing drives the latch, and X after VPWR comes up is left to
+leakage. The cell does not hold X when VDDL falls either. A crossing that
+must keep its value while VDDL is off uses tu_lsiso0_1 with ISO asserted
+first.
