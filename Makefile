@@ -15,10 +15,10 @@ CHAR := $(TUMO) char $(CHAR_CELLS) --corners $(CHAR_CORNERS) --lib build/lib/tum
 # the build and the checks run one after another; cmake and signoff use the cores themselves
 .NOTPARALLEL:
 
-# The compiler cache sits in build/, which signoff copies with each fault's copy
-# of the project, and paths under the root are hashed as relative ones, so a
-# copy recompiles only the sources that its patch changes.
-export CCACHE_DIR := $(CURDIR)/build/ccache
+# A fault's copy of the project, made by signoff run from here, inherits this
+# tree's compiler cache, and paths under the root are hashed as relative ones,
+# so the copy recompiles only the sources that its patch changes.
+export CCACHE_DIR ?= $(CURDIR)/build/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 
 .PHONY: all deps tool programs cells extract char characterise unit geometry signoff test bench views clean $(DRAWINGS)
