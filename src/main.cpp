@@ -1,3 +1,4 @@
+#include <cctype>
 #include <filesystem>
 #include <iostream>
 #include <sstream>
@@ -25,7 +26,42 @@ bool ends_with(const std::string& s, const std::string& tail) {
     return s.size() >= tail.size() && s.compare(s.size() - tail.size(), tail.size(), tail) == 0;
 }
 
-// picks the writer by the file's ending; without a path, a GDS under build/
+constexpr int refused = 1;
+constexpr int misused = 2;
+
+std::string command_names(const CLI::App& app) {
+    std::string list;
+    auto commands = app.get_subcommands([](const CLI::App*) { return true; });
+    for (size_t i = 0; i < commands.size(); ++i)
+        list += (i == 0 ? "" : i + 1 == commands.size() ? " or " : ", ") + commands[i]->get_name();
+    return list;
+}
+
+// CLI11 reports a word that is no command only as a missing one, so the word
+// is found among those that the deepest parsed command left unread.
+std::string parse_message(const CLI::App& app, const CLI::ParseError& error) {
+    const CLI::App* deepest = &app;
+    std::string path = "tumo";
+    for (auto found = app.get_subcommands(); !found.empty(); found = found.front()->get_subcommands()) {
+        deepest = found.front();
+        path += " " + deepest->get_name();
+    }
+    bool wants_command = !deepest->get_subcommands([](const CLI::App*) { return true; }).empty() &&
+                         deepest->get_subcommands().empty();
+    if (wants_command) {
+        auto words = deepest->remaining();
+        std::string takes = path + " takes " + command_names(*deepest);
+        if (words.empty()) return "no command given (" + takes + ")";
+        std::string kind = words.front().rfind('-', 0) == 0 ? "option" : "command";
+        return "unknown " + kind + " '" + words.front() + "' (" + takes + ")";
+    }
+    std::string message = error.what();
+    if (message.size() > 1 && std::isupper(static_cast<unsigned char>(message[0])) &&
+        std::islower(static_cast<unsigned char>(message[1])))
+        message[0] = static_cast<char>(std::tolower(static_cast<unsigned char>(message[0])));
+    return message;
+}
+
 void write_layout(const tumo::Layout& layout, std::string path) {
     if (path.empty()) {
         fs::create_directories("build");
@@ -92,7 +128,16 @@ int main(int argc, char** argv) {
     characterise->add_option("--loads", load_list, "load index in pF");
     characterise->add_option("-j,--jobs", char_options.jobs, "ngspice processes at a time");
 
-    CLI11_PARSE(app, argc, argv);
+    try {
+        app.parse(argc, argv);
+    } catch (const CLI::CallForHelp& e) {
+        return app.exit(e);
+    } catch (const CLI::CallForAllHelp& e) {
+        return app.exit(e);
+    } catch (const CLI::ParseError& e) {
+        std::cerr << "tumo: " << parse_message(app, e) << "\n";
+        return misused;
+    }
 
     try {
         if (fet->parsed()) {
@@ -144,7 +189,7 @@ int main(int argc, char** argv) {
         }
     } catch (const std::exception& e) {
         std::cerr << "tumo: " << e.what() << "\n";
-        return 1;
+        return refused;
     }
     return 0;
 }

@@ -53,7 +53,7 @@ std::vector<std::string> rails(const CellPlan& cell) {
     return {"VPWR"};
 }
 
-// the deck's node for a port of one copy
+// a copy's node for a port
 std::string node(const std::string& copy, const std::string& port) {
     if (port == "VGND" || port == "VNB") return "0";
     if (port == "VPB") return copy + "_vpwr";
@@ -78,7 +78,6 @@ std::string arc_copy(size_t arc) { return "a" + std::to_string(arc); }
 std::string point_name(size_t arc, size_t slew, size_t load) {
     return arc_copy(arc) + "s" + std::to_string(slew) + "c" + std::to_string(load);
 }
-
 
 const std::map<std::string, double>::mapped_type& get(const std::map<std::string, double>& m, const std::string& key) {
     auto it = m.find(key);
@@ -245,7 +244,7 @@ Deck write_deck(const CellPlan& cell, const Corner& corner, const Grid& grid) {
     for (const auto& [k, v] : corner.params) out << " " << k << "=" << number(v);
     out << "\n" << cell.netlist << "\n";
 
-    // one copy for each arc, whose input ramps and load change from point to point
+    // one copy for each arc
     auto arcs = plan_arcs(cell);
     if (arcs.empty()) throw std::runtime_error(cell.name + " has no arc to characterise");
     auto ramp_source = [&](size_t a, double ramp) {
@@ -265,7 +264,7 @@ Deck write_deck(const CellPlan& cell, const Corner& corner, const Grid& grid) {
         out << "c" << copy << " " << node(copy, arc.output) << " 0 " << number(grid.loads[0]) << "p\n";
     }
 
-    // leakage of every input state on the first copy, at gmin 1e-18 as the sleep benches take it
+    // leakage at the sleep benches' gmin
     out << ".control\noption gmin=1e-18\n";
     auto inputs = cell.inputs();
     auto states = vectors(inputs);

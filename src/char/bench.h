@@ -5,13 +5,11 @@
 #include <vector>
 
 #include "cell/cell_file.h"
-#include "char/corner.h"
 #include "char/model.h"
+#include "spec/corner.h"
 
 namespace tumo {
 
-// The cell's pins and area from its source, and its ports and netlist from
-// the extracted subcircuit that signoff wrote.
 CellPlan make_plan(const CellSource& source, const std::string& extracted_path);
 
 struct Deck {
@@ -20,11 +18,9 @@ struct Deck {
     int points = 0;                     // grid points simulated
 };
 
-// Time that each input edge is given to settle, ns.
-constexpr double edge_window = 10.0;
+constexpr double edge_window = 10.0;  // ns for each input edge to settle
 
-// The grid point where the pin capacitance is read. A 0.1 ns slew is a
-// 167 ps ramp from rail to rail.
+// pin capacitance point, a 167 ps ramp into 10 fF
 constexpr double pin_capacitance_slew = 0.1;
 constexpr double pin_capacitance_load = 0.01;
 

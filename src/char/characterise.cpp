@@ -8,10 +8,10 @@
 
 #include "cell/cell_file.h"
 #include "char/bench.h"
-#include "char/corner.h"
 #include "char/liberty.h"
 #include "char/verilog.h"
 #include "geom/output.h"
+#include "spec/corner.h"
 #include "spice/measure.h"
 #include "spice/ngspice.h"
 
@@ -28,6 +28,15 @@ std::string replace_corner(std::string pattern, const std::string& corner) {
     return pattern;
 }
 
+// Refuse a missing folder before any run, so that a mistyped path costs no
+// simulation and leaves no folder behind.
+void check_folder(const fs::path& folder, const std::string& option) {
+    if (folder.empty()) return;
+    std::error_code error;
+    if (!fs::exists(folder, error)) throw std::runtime_error(option + ": the folder " + folder.string() + " does not exist");
+    if (!fs::is_directory(folder, error)) throw std::runtime_error(option + ": " + folder.string() + " is not a folder");
+}
+
 std::string read_text(const fs::path& path) {
     std::ifstream in(path);
     if (!in) throw std::runtime_error("cannot read " + path.string());
@@ -39,8 +48,8 @@ std::string read_text(const fs::path& path) {
 }
 
 Grid default_grid() {
-    // 0.2 and 0.8 ns are added to the five slews because interpolation between
-    // 0.1, 0.4 and 1.5 ns read delays up to 13 % short
+    // 0.2 and 0.8 ns are there because interpolation between 0.1, 0.4 and
+    // 1.5 ns read delays up to 13 % short.
     return {{0.01, 0.03, 0.1, 0.2, 0.4, 0.8, 1.5}, {0.0005, 0.003, 0.01, 0.03, 0.1}};
 }
 
@@ -52,6 +61,13 @@ void characterise(const CharOptions& options, std::ostream& progress) {
     auto corners = pick_corners(read_corners(options.limits), options.corners);
     if (corners.size() > 1 && options.lib.find("{corner}") == std::string::npos)
         throw std::runtime_error("--lib must hold {corner} when more than one corner is given");
+
+    for (const auto& c : corners) {
+        fs::path path = replace_corner(options.lib, c.name);
+        check_folder(path.parent_path(), "--lib " + path.string());
+        if (fs::is_directory(path)) throw std::runtime_error("--lib " + path.string() + " is a folder");
+    }
+    check_folder(options.verilog, "--verilog " + options.verilog);
 
     const Corner* typical = nullptr;
     if (!options.verilog.empty()) {
@@ -101,18 +117,17 @@ void characterise(const CharOptions& options, std::ostream& progress) {
         figures[k].push_back(read_figures(plans[c], corners[k], options.grid, measures));
     }
 
+    auto spans = supply_spans(corners);
     std::vector<std::pair<std::string, std::string>> files;
     for (size_t k = 0; k < corners.size(); ++k) {
         std::string path = replace_corner(options.lib, corners[k].name);
         std::string library = replace_corner(options.library, corners[k].name);
-        files.push_back({path, liberty_text(library, corners[k], options.grid, figures[k])});
+        files.push_back({path, liberty_text(library, corners[k], spans, options.grid, figures[k])});
         if (&corners[k] == typical)
             for (const auto& cell : figures[k])
                 files.push_back({(fs::path(options.verilog) / (cell.plan.name + ".v")).string(),
                                  with_specify(models.at(cell.plan.name), cell, options.grid)});
     }
-    for (const auto& [path, text] : files)
-        if (fs::path(path).has_parent_path()) fs::create_directories(fs::path(path).parent_path());
     write_all(files);
     for (const auto& [path, text] : files) progress << "wrote " << path << "\n";
 }

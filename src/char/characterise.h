@@ -16,17 +16,15 @@ struct CharOptions {
     std::string extracted = "build/extracted";
     std::string work = "build/char";       // one run folder for each cell and corner
     std::string lib;                       // {corner} stands for the corner's name
-    std::string library = "tumo_{corner}"; // the library's name
-    std::string verilog;                   // folder for the models with their specify blocks
+    std::string library = "tumo_{corner}"; // Liberty library name
+    std::string verilog;                   // folder for the models with specify blocks
     int jobs = 1;
     Grid grid;
 };
 
-// Characterises the cells at the corners and writes every library and model
-// at the end, or nothing.
+// writes every file at the end, or none
 void characterise(const CharOptions& options, std::ostream& progress);
 
-// the default grid: five slews and five loads
 Grid default_grid();
 
 }

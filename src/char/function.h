@@ -7,8 +7,7 @@
 
 namespace tumo {
 
-// A combinational output function as Liberty writes it: pin names, !, &, |
-// and parentheses, with ! binding tightest and | loosest.
+// Liberty's syntax, ! binding tightest and | loosest
 class Function {
 public:
     Function() = default;

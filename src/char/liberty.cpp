@@ -1,7 +1,7 @@
 #include "char/liberty.h"
 
-#include <cstdio>
 #include <algorithm>
+#include <cstdio>
 #include <sstream>
 #include <stdexcept>
 #include <tuple>
@@ -65,6 +65,22 @@ const char* const energy_template = "energy_template";
 
 }
 
+std::map<std::string, Span> supply_spans(const std::vector<Corner>& corners) {
+    if (corners.empty()) throw std::runtime_error("no corner to take the supplies' spans from");
+    std::map<std::string, Span> spans;
+    for (const std::string rail : {"VPWR", "VDDL"}) {
+        auto given = [&](const Corner& c) { return rail == "VPWR" || c.params.count("vddl") > 0; };
+        if (!std::all_of(corners.begin(), corners.end(), given)) continue;
+        Span span{corners[0].volts(rail), corners[0].volts(rail)};
+        for (const auto& c : corners) {
+            span.low = std::min(span.low, c.volts(rail));
+            span.high = std::max(span.high, c.volts(rail));
+        }
+        spans[rail] = span;
+    }
+    return spans;
+}
+
 double largest_load(const std::vector<const Table*>& slews, const std::vector<double>& loads, double limit) {
     if (slews.empty()) throw std::runtime_error("no slew table to bound the load by");
     std::vector<double> slowest(loads.size(), 0);
@@ -82,8 +98,14 @@ double largest_load(const std::vector<const Table*>& slews, const std::vector<do
     return loads.back();
 }
 
-std::string liberty_text(const std::string& library, const Corner& corner, const Grid& grid,
-                         const std::vector<CellFigures>& cells) {
+std::string liberty_text(const std::string& library, const Corner& corner, const std::map<std::string, Span>& spans,
+                         const Grid& grid, const std::vector<CellFigures>& cells) {
+    auto range = [&](const std::string& rail) {
+        auto it = spans.find(rail);
+        if (it == spans.end()) throw std::runtime_error("no span of " + rail + " over the corners for a voltage range");
+        return "(" + number(it->second.low) + ", " + number(it->second.high) + ");";
+    };
+
     Writer w;
     w.line("/* written by tumo char from the extracted netlists at " + corner.name + "; make views renews it */");
     w.open("library (\"" + library + "\")");
@@ -201,7 +223,7 @@ std::string liberty_text(const std::string& library, const Corner& corner, const
                 w.attribute("max_transition", number(grid.slews.back()));
                 if (p.supply != "VPWR") {
                     w.quoted("input_signal_level", p.supply);
-                    w.line("input_voltage_range (" + number(vddl_lowest) + ", " + number(vddl_highest) + ");");
+                    w.line("input_voltage_range " + range(p.supply));
                 }
                 if (shifter && p.supply != "VPWR") w.attribute("level_shifter_data_pin", "true");
                 if (p.enable) {
@@ -215,6 +237,7 @@ std::string liberty_text(const std::string& library, const Corner& corner, const
             }
 
             w.quoted("function", p.function.text());
+            if (shifter) w.line("output_voltage_range " + range(p.supply));
             std::vector<const Table*> slews;
             for (const auto& a : cell.arcs)
                 if (a.arc.output == p.name) slews.insert(slews.end(), {&a.rise_slew, &a.fall_slew});

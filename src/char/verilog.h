@@ -6,13 +6,11 @@
 
 namespace tumo {
 
-// The slew and load at which the Verilog delays are read: a 50 ps
-// rail-to-rail edge, whose 20 % to 80 % slew is 30 ps, into 10 fF.
+// a 50 ps rail-to-rail edge into 10 fF
 constexpr double specify_slew = 0.03;
 constexpr double specify_load = 0.01;
 
-// The model's text with its specify block written, or rewritten, from the
-// cell's tables at the specify slew and load, which must be grid points.
+// replaces a specify block that the model has
 std::string with_specify(const std::string& model, const CellFigures& cell, const Grid& grid);
 
 }

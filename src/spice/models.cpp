@@ -5,7 +5,7 @@
 #include <sstream>
 #include <stdexcept>
 
-#include "char/corner.h"
+#include "spec/corner.h"
 
 namespace fs = std::filesystem;
 

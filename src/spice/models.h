@@ -6,11 +6,10 @@ namespace tumo {
 
 struct Corner;
 
-// The model lines of a corner's deck: the kit's continuous models with the
-// corner's parameter file, as signoff's own runs include them.
+// the files of signoff's own runs, in their order
 std::string model_header(const Corner& corner);
 
-// $PDK_ROOT/$PDK, with the kit's defaults when they are unset
+// $PDK_ROOT/$PDK, else /opt/pdk/sky130A
 std::string kit_root();
 
 }

@@ -23,12 +23,11 @@ struct Subcircuit {
     std::vector<Device> devices;
 
     const Device& device(const std::string& name) const;
-    // every device terminal and port that touches a net
+    // terminals and ports on the net
     int uses(const std::string& net) const;
 };
 
-// Reads the one subcircuit of a cell schematic: MOS devices written as
-// X instances of the kit's sky130_fd_pr__ models, W and L in um.
+// kit MOS instances only, W and L in um
 Subcircuit read_subcircuit(const std::string& path);
 Subcircuit parse_subcircuit(const std::string& text, const std::string& source);
 

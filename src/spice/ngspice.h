@@ -13,9 +13,7 @@ struct SpiceRun {
     int status = -1;
 };
 
-// Runs each deck in its own folder with one ngspice process of one thread,
-// at most `jobs` at a time, and calls `done` as each finishes. A process
-// that can't start or ends with a non-zero status throws after all have ended.
+// throws for a failed run only once every run has ended
 void run_ngspice(std::vector<SpiceRun>& runs, int jobs, const std::function<void(const SpiceRun&)>& done);
 
 }

@@ -9,6 +9,7 @@ class LibertyError(Exception):
 TOKEN = re.compile(r'(?P<space>\s+|/\*.*?\*/|//[^\n]*|\\\r?\n)|"(?P<string>(?:[^"\\\n]|\\.)*)"|(?P<mark>[{}();:,])'
                    r'|(?P<word>(?:[^\s{}();:,"/\\]|/(?![*/]))+)', re.S)
 Token = namedtuple("Token", "kind text line")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 class Group:
@@ -37,6 +38,21 @@ class Group:
         if len(found) != 1:
             raise LibertyError(f"{where}: {name} {'is missing' if not found else f'appears {len(found)} times'}")
         return found[0]
+
+    # a range such as input_voltage_range (1.08, 1.32) as (low, high), or None where the group has none
+    def voltage_range(self, name, where):
+        found = [values for key, values in self.complex if key == name]
+        if not found:
+            return None
+        if len(found) > 1:
+            raise LibertyError(f"{where}: {name} appears {len(found)} times")
+        values = found[0]
+        if len(values) != 2 or not all(NUMBER.fullmatch(value) for value in values):
+            raise LibertyError(f"{where}: {name} ({', '.join(values)}) is not two numbers")
+        low, high = (float(value) for value in values)
+        if low > high:
+            raise LibertyError(f"{where}: {name} ({', '.join(values)}) runs downward")
+        return low, high
 
     def children(self, kind, name=None):
         return [g for g in self.groups if g.kind == kind and (name is None or g.args[:1] == [name])]

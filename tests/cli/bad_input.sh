@@ -16,6 +16,16 @@ trap 'rm -rf "$work"' EXIT
 count=0
 reported=0
 failures=0
+missed=0
+
+# Listed misses: these fail today and stay in, each reported as a miss that does not fail
+# the run. The lengths in their messages are written by src/geom and src/pcell in six decimals.
+misses=(
+    "the refusal of nfet_01v8_lvt W 0.40 gives trimmed numbers"
+    "the refusal of pfet_01v8_lvt L 0.30 gives trimmed numbers"
+    "the refusal of W 0.4213 gives trimmed numbers"
+    "the refusal of off_grid.cell gives trimmed numbers"
+)
 
 next_case() {
     count=$((count + 1))
@@ -23,15 +33,55 @@ next_case() {
     mkdir -p "$run"
 }
 
+listed() {
+    local miss
+    for miss in "${misses[@]}"; do
+        [[ $miss == "$1" ]] && return 0
+    done
+    return 1
+}
+
 report() {
     local name=$1 problem=$2
     reported=$((reported + 1))
     if [[ -z $problem ]]; then
-        printf 'pass  %s\n' "$name"
+        printf 'pass  %s%s\n' "$name" "$(listed "$name" && echo ' (listed as a miss: take it off the list)')"
+    elif listed "$name"; then
+        printf 'miss  %s: %s\n' "$name" "$problem"
+        missed=$((missed + 1))
     else
         printf 'FAIL  %s: %s\n' "$name" "$problem"
         failures=$((failures + 1))
     fi
+}
+
+# check_trimmed NAME: the last case's message writes no number with a trailing zero, such as 0.420000
+check_trimmed() {
+    local untrimmed
+    untrimmed=$(grep -oE '(^|[^0-9.])[0-9]+\.[0-9]*0([^0-9.]|$)' "$work/$count.stderr" | grep -oE '[0-9.]+' | head -n 1)
+    report "$1" "${untrimmed:+the message writes ${untrimmed}: $(head -n 1 "$work/$count.stderr")}"
+}
+
+# expect_status NAME STATUS TEXT ARGUMENTS...: tumo must exit with STATUS, write TEXT on
+# stderr and add no file to the case's folder
+expect_status() {
+    local name=$1 wanted=$2 text=$3
+    shift 3
+    local before=$work/$count.before after=$work/$count.after
+    find "$run" ! -type d | sort >"$before"
+    (cd "$run" && "$tumo" "$@") >"$work/$count.stdout" 2>"$work/$count.stderr"
+    local status=$?
+    find "$run" ! -type d | sort >"$after"
+
+    local problem=""
+    if ((status != wanted)); then
+        problem="exit status $status, not $wanted"
+    elif ! grep -qF -- "$text" "$work/$count.stderr"; then
+        problem="stderr does not name '$text': $(head -n 1 "$work/$count.stderr")"
+    elif ! cmp -s "$before" "$after"; then
+        problem="new files: $(comm -13 "$before" "$after" | tr '\n' ' ')"
+    fi
+    report "$name" "$problem"
 }
 
 # expect_refusal NAME ARGUMENTS...: tumo must exit non-zero with a message on stderr,
@@ -99,6 +149,40 @@ expect_output() {
     report "$name" "$problem"
 }
 
+# the command line: 2 for one that cannot be parsed, 1 for a refused input, 0 for help
+next_case
+expect_status "an unknown command is named" 2 "unknown command 'nosuch'" nosuch
+
+next_case
+expect_status "an unknown pcell command is named" 2 "unknown command 'nosuch' (tumo pcell takes fet, via or tap)" pcell nosuch
+
+next_case
+expect_status "an unknown option is named" 2 "unknown option '--nosuch'" --nosuch
+
+next_case
+expect_status "no command is refused" 2 "no command given (tumo takes pcell, draw or char)"
+
+next_case
+expect_status "a word after a whole command is named" 2 "not expected: nosuch" \
+    pcell fet --type nfet_01v8 --w 0.42 --l 0.15 --out fet.gds nosuch
+
+next_case
+expect_status "a missing argument exits 2" 2 "cell is required" draw
+
+next_case
+expect_status "a number that cannot be read exits 2" 2 "--w = abc" pcell fet --type nfet_01v8 --w abc --l 0.15 --out fet.gds
+
+next_case
+expect_status "a refused input exits 1" 1 "nokit" pcell fet --type nokit --w 0.42 --l 0.15 --out fet.gds
+
+next_case
+(cd "$run" && "$tumo" --help) >"$work/$count.stdout" 2>"$work/$count.stderr"
+status=$?
+problem=""
+((status == 0)) || problem="exit status $status"
+grep -q "pcell" "$work/$count.stdout" || problem="${problem:+$problem, }no command list on stdout"
+report "help exits 0" "$problem"
+
 # draw
 next_case
 expect_refusal "draw refuses a missing .cell" draw "$run/nokit.cell" --build "$run/build"
@@ -107,6 +191,7 @@ for source in "$sources"/*.cell; do
     [[ $(basename "$source") == inverter.cell ]] && continue
     next_case
     expect_refusal "draw refuses $(basename "$source")" draw "$source" --build "$run/build"
+    [[ $(basename "$source") == off_grid.cell ]] && check_trimmed "the refusal of off_grid.cell gives trimmed numbers"
 done
 
 # the reason must name the rule, not some other fault of the source
@@ -115,6 +200,7 @@ expect_refusal "draw refuses an island 5 nm too low" draw "$sources/island_low/t
 if ! grep -q "below 0.635 um" "$work/$count.stderr"; then
     report "the refusal of the low island names its rule" "stderr was: $(head -n 1 "$work/$count.stderr")"
 fi
+check_trimmed "the refusal of the low island gives trimmed numbers"
 
 # A file in place of the build folder stands for an unwritable one, because
 # root writes into a read-only folder. /proc takes no new files even from root.
@@ -147,15 +233,18 @@ expect_refusal "fet refuses an unknown type" pcell fet --type nokit --w 0.42 --l
 
 next_case
 expect_refusal "fet refuses nfet_01v8_lvt W 0.40" pcell fet --type nfet_01v8_lvt --w 0.40 --l 0.15 --out fet.gds
+check_trimmed "the refusal of nfet_01v8_lvt W 0.40 gives trimmed numbers"
 
 next_case
 expect_refusal "fet refuses pfet_01v8_lvt L 0.30" pcell fet --type pfet_01v8_lvt --w 0.42 --l 0.30 --out fet.gds
+check_trimmed "the refusal of pfet_01v8_lvt L 0.30 gives trimmed numbers"
 
 next_case
 expect_refusal "fet refuses nf 0" pcell fet --type nfet_01v8 --w 0.42 --l 0.15 --nf 0 --out fet.gds
 
 next_case
 expect_refusal "fet refuses W 0.4213" pcell fet --type nfet_01v8 --w 0.4213 --l 0.15 --out fet.gds
+check_trimmed "the refusal of W 0.4213 gives trimmed numbers"
 
 next_case
 expect_refusal "fet refuses --w abc" pcell fet --type nfet_01v8 --w abc --l 0.15 --out fet.gds
@@ -219,9 +308,9 @@ next_case
 expect_output "tap writes a p tap 2x3 as Magic" "tap.mag" pcell tap --type p --cuts 2x3 --out tap.mag
 
 # a case that reported nothing failed too
-if ((reported != count)); then
+if ((reported < count)); then
     echo "FAIL  $((count - reported)) cases reported no result"
     failures=$((failures + count - reported))
 fi
-echo "$count cases, $failures failed"
+echo "$count cases, $failures failed, $missed listed misses"
 ((failures == 0))

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Each case characterises tu_lsup_1 at tt_27 into an empty folder of its own and must be refused
-# with a message that names the cause, leaving no Liberty or Verilog file behind.
+# with exit status 1 and a message that names the cause, leaving no Liberty or Verilog file behind.
 # Run from the repository after make tool and make extract.
 set -u
 
@@ -53,10 +53,13 @@ awk -v mode="$mode" '
 EOF
 chmod +x "$work/bin/ngspice"
 
+# the case's outputs go to lib and verilog in its folder, which a case may change
 next_case() {
     count=$((count + 1))
     run=$work/$count
-    mkdir -p "$run"
+    mkdir -p "$run/lib" "$run/verilog"
+    lib=$run/lib/tumo_{corner}.lib
+    verilog=$run/verilog
 }
 
 report() {
@@ -90,16 +93,16 @@ expect_refusal() {
     extra=("$@")
 
     (cd "$run" && env ${settings[@]+"${settings[@]}"} "$tumo" char "$cell" \
-        --lib "$run/lib/tumo_{corner}.lib" --verilog "$run/verilog" \
+        --lib "$lib" --verilog "$verilog" \
         --limits "$root/signoff/tumo.limits.toml" --sources "$root/cells" \
         --work "$run/work" "${extra[@]}") >"$work/$count.stdout" 2>"$work/$count.stderr"
     local status=$?
 
     local problem=""
-    if ((status == 0)); then
-        problem="exit status 0"
-    elif ((status > 128)); then
+    if ((status > 128)); then
         problem="killed by signal $((status - 128))"
+    elif ((status != 1)); then
+        problem="exit status $status, not 1"
     elif [[ ! -s $work/$count.stderr ]]; then
         problem="no message on stderr"
     elif ! grep -qF -- "$cause" "$work/$count.stderr"; then
@@ -144,6 +147,46 @@ fi
 next_case
 expect_refusal "char refuses a run cut short" "the run stopped before its end" \
     "$fake" TUMO_FAKE_NGSPICE=short -- --corners "$corner" --extracted "$extracted"
+
+# A folder that does not exist is refused before any run, and is not made.
+next_case
+rmdir "$run/lib"
+expect_refusal "char refuses a --lib folder that does not exist" "--lib $run/lib/tumo_tt_27.lib: the folder $run/lib does not exist" \
+    "$fake" TUMO_FAKE_NGSPICE=fails -- --corners "$corner" --extracted "$extracted"
+[[ -e $run/lib ]] && report "the refused --lib folder is not made" "$run/lib appeared"
+[[ -e $run/work ]] && report "the refusal of the --lib folder runs no simulation" "$run/work appeared"
+
+next_case
+lib=$run/lib/{corner}/tumo.lib
+mkdir -p "$run/lib/tt_27"
+expect_refusal "char refuses a --lib folder of one corner that does not exist" "the folder $run/lib/ss_100 does not exist" \
+    "$fake" TUMO_FAKE_NGSPICE=fails -- --corners "$corner,ss_100" --extracted "$extracted"
+
+next_case
+rmdir "$run/verilog"
+expect_refusal "char refuses a --verilog folder that does not exist" "--verilog $run/verilog: the folder $run/verilog does not exist" \
+    "$fake" TUMO_FAKE_NGSPICE=fails -- --corners "$corner" --extracted "$extracted"
+[[ -e $run/verilog ]] && report "the refused --verilog folder is not made" "$run/verilog appeared"
+
+next_case
+rmdir "$run/verilog"
+touch "$run/verilog"
+expect_refusal "char refuses a --verilog folder that is a file" "$run/verilog is not a folder" \
+    "$fake" TUMO_FAKE_NGSPICE=fails -- --corners "$corner" --extracted "$extracted"
+
+next_case
+lib=$run/lib
+expect_refusal "char refuses a --lib that is a folder" "--lib $run/lib is a folder" \
+    "$fake" TUMO_FAKE_NGSPICE=fails -- --corners "$corner" --extracted "$extracted"
+
+# numbers in messages are trimmed: 0.005, not 0.005000
+next_case
+expect_refusal "char refuses loads that fall" "load index: 0.005 does not follow 0.01" \
+    -- --corners "$corner" --extracted "$extracted" --loads 0.01,0.005
+
+next_case
+expect_refusal "char refuses slews without the capacitance point" "slew index lacks 0.1, where the pin capacitance is read" \
+    -- --corners "$corner" --extracted "$extracted" --slews 0.01,0.03,0.2
 
 # The stand-in's whole answer must pass the measure reader, or the three cases above would
 # pass for a fault of the stand-in. Its flat numbers then fail the first check of the figures.

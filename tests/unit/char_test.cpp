@@ -15,11 +15,11 @@
 
 #include "cell/cell_file.h"
 #include "char/bench.h"
-#include "char/corner.h"
 #include "char/function.h"
 #include "char/liberty.h"
 #include "char/model.h"
 #include "char/verilog.h"
+#include "spec/corner.h"
 #include "spice/measure.h"
 #include "cell_support.h"
 
@@ -94,14 +94,22 @@ CellPlan conditional_plan() {
                       {"X", "output", "VPWR", "A & (B | C)"}});
 }
 
-Corner hand_corner() {
+Corner corner(const std::string& name, const std::string& process, double vdd, double temp, double vddl) {
     Corner c;
-    c.name = "ss_100";
-    c.process = "ss";
-    c.vdd = 1.6;
-    c.temp = 100;
-    c.params["vddl"] = 1.08;
+    c.name = name;
+    c.process = process;
+    c.vdd = vdd;
+    c.temp = temp;
+    c.params["vddl"] = vddl;
     return c;
+}
+
+Corner hand_corner() { return corner("ss_100", "ss", 1.6, 100, 1.08); }
+Corner cold_corner() { return corner("ss_n40", "ss", 1.6, -40, 1.08); }
+
+// the four corners of the libraries, as the flow characterises them
+std::vector<Corner> library_corners() {
+    return {corner("tt_27", "tt", 1.8, 27, 1.2), hand_corner(), cold_corner(), corner("ff_100", "ff", 1.95, 100, 1.32)};
 }
 
 // Every value differs, so a swapped index or table shows in the output.
@@ -365,140 +373,6 @@ TEST(Function, MissingLevelIsRefused) {
     expect_refused([] { Function()({{"A", true}}); }, {"an empty function"});
 }
 
-// corners
-
-TEST(Corners, ReadsTheFiveCornersOfTheSpecification) {
-    auto corners = read_corners(limits_path);
-    ASSERT_EQ(corners.size(), 5u);
-    struct Expected {
-        const char* name;
-        const char* process;
-        double vdd, temp, vddl;
-    };
-    const Expected expected[] = {{"tt_27", "tt", 1.80, 27, 1.20},
-                                 {"ss_100", "ss", 1.60, 100, 1.08},
-                                 {"ff_100", "ff", 1.95, 100, 1.32},
-                                 {"sf_lo", "sf", 1.95, -40, 1.00},
-                                 {"fs_lo", "fs", 1.95, -40, 1.00}};
-    for (size_t i = 0; i < 5; ++i) {
-        SCOPED_TRACE(expected[i].name);
-        EXPECT_EQ(corners[i].name, expected[i].name);
-        EXPECT_EQ(corners[i].process, expected[i].process);
-        EXPECT_DOUBLE_EQ(corners[i].vdd, expected[i].vdd);
-        EXPECT_DOUBLE_EQ(corners[i].temp, expected[i].temp);
-        EXPECT_DOUBLE_EQ(corners[i].volts("VDDL"), expected[i].vddl);
-    }
-}
-
-TEST(Corners, PicksInTheOrderGiven) {
-    auto known = read_corners(limits_path);
-    auto picked = pick_corners(known, {"ff_100", "tt_27"});
-    ASSERT_EQ(picked.size(), 2u);
-    EXPECT_EQ(picked[0].name, "ff_100");
-    EXPECT_EQ(picked[1].name, "tt_27");
-}
-
-TEST(Corners, MadeUpCornerIsRefusedByName) {
-    auto known = read_corners(limits_path);
-    expect_refused([&] { pick_corners(known, {"tt_27", "nokit_27"}); }, {"unknown corner 'nokit_27'", "tt_27, ss_100"});
-}
-
-TEST(Corners, CornerPickedTwiceIsRefused) {
-    auto known = read_corners(limits_path);
-    expect_refused([&] { pick_corners(known, {"tt_27", "ss_100", "tt_27"}); }, {"corner 'tt_27' is given twice"});
-    expect_refused([&] { pick_corners(known, {}); }, {"no corner given"});
-}
-
-namespace {
-
-const std::string two_corners = R"(
-[[corner]]
-name = "tt_27"
-process = "tt"
-vdd = 1.80
-temp = 27
-params = {vddl = 1.20}
-
-[[corner]]
-name = "ss_100"
-process = "ss"
-vdd = 1.60
-temp = 100
-params = {vddl = 1.08}
-)";
-
-}
-
-TEST(Corners, ParsesAHandWrittenText) {
-    auto corners = parse_corners(two_corners, "spec.toml");
-    ASSERT_EQ(corners.size(), 2u);
-    EXPECT_EQ(corners[1].name, "ss_100");
-    EXPECT_DOUBLE_EQ(corners[1].vdd, 1.6);
-    EXPECT_DOUBLE_EQ(corners[1].temp, 100);
-    EXPECT_DOUBLE_EQ(corners[1].params.at("vddl"), 1.08);
-}
-
-TEST(Corners, CornerDefinedTwiceIsRefused) {
-    std::string text = replaced(two_corners, "name = \"ss_100\"", "name = \"tt_27\"");
-    expect_refused([&] { parse_corners(text, "spec.toml"); }, {"spec.toml", "corner 2", "corner tt_27 is given twice"});
-}
-
-TEST(Corners, UnknownKeyIsRefused) {
-    std::string text = replaced(two_corners, "temp = 100\n", "temp = 100\nres = \"high\"\n");
-    expect_refused([&] { parse_corners(text, "spec.toml"); }, {"spec.toml", "corner 2", "key 'res'"});
-}
-
-TEST(Corners, MissingVddIsRefused) {
-    std::string text = replaced(two_corners, "vdd = 1.60\n", "");
-    expect_refused([&] { parse_corners(text, "spec.toml"); }, {"spec.toml", "corner 2", "needs name, process, vdd and temp"});
-}
-
-TEST(Corners, VddOfZeroIsRefused) {
-    std::string text = replaced(two_corners, "vdd = 1.60\n", "vdd = 0.0\n");
-    expect_refused([&] { parse_corners(text, "spec.toml"); }, {"vdd must be positive"});
-    text = replaced(two_corners, "vdd = 1.60\n", "vdd = \"1.60\"\n");
-    expect_refused([&] { parse_corners(text, "spec.toml"); }, {"vdd: expected a number"});
-}
-
-// TOML reads nan and inf as floats, so they reach the corner unless refused.
-TEST(Corners, NonFiniteNumberIsRefused) {
-    for (const char* bad : {"nan", "inf"}) {
-        SCOPED_TRACE(bad);
-        EXPECT_FALSE(message_of([&] { parse_corners(replaced(two_corners, "vdd = 1.60", std::string("vdd = ") + bad), "spec.toml"); }).empty())
-            << "vdd = " << bad << " was taken";
-        EXPECT_FALSE(message_of([&] { parse_corners(replaced(two_corners, "temp = 100", std::string("temp = ") + bad), "spec.toml"); }).empty())
-            << "temp = " << bad << " was taken";
-        EXPECT_FALSE(message_of([&] { parse_corners(replaced(two_corners, "vddl = 1.08", std::string("vddl = ") + bad), "spec.toml"); }).empty())
-            << "vddl = " << bad << " was taken";
-    }
-}
-
-TEST(Corners, UnknownProcessIsRefused) {
-    std::string text = replaced(two_corners, "process = \"ss\"", "process = \"nokit\"");
-    expect_refused([&] { parse_corners(text, "spec.toml"); }, {"unknown process 'nokit'"});
-}
-
-TEST(Corners, GarbledTomlIsRefused) {
-    std::string text = replaced(two_corners, "vdd = 1.60", "vdd = = 1.60");
-    expect_refused([&] { parse_corners(text, "spec.toml"); }, {"spec.toml"});
-    expect_refused([&] { parse_corners("kit = \"sky130\"\n", "spec.toml"); }, {"spec.toml", "no [[corner]] tables"});
-}
-
-TEST(Corners, MissingFileIsRefused) {
-    std::string path = testing::TempDir() + "char_test_missing/tumo.limits.toml";
-    expect_refused([&] { read_corners(path); }, {"cannot read", path});
-}
-
-TEST(Corners, VoltsOfEachRail) {
-    Corner c = hand_corner();
-    EXPECT_DOUBLE_EQ(c.volts("VPWR"), 1.6);
-    EXPECT_DOUBLE_EQ(c.volts("VDDL"), 1.08);
-    EXPECT_DOUBLE_EQ(c.volts("VGND"), 0.0);
-    expect_refused([&] { c.volts("VPB"); }, {"no voltage for rail VPB"});
-    c.params.clear();
-    expect_refused([&] { c.volts("VDDL"); }, {"corner ss_100 gives no vddl"});
-}
-
 // grid indices
 
 TEST(Index, ReadsAnIncreasingList) {
@@ -669,10 +543,57 @@ namespace {
 
 const Grid small_grid{{0.01, 0.03, 0.1}, {0.0005, 0.003, 0.01}};
 
-Group library_of(const std::vector<CellFigures>& cells) {
-    auto root = read_liberty(liberty_text("tumo_ss_100", hand_corner(), small_grid, cells));
+std::string library_text(const std::vector<CellFigures>& cells, const Corner& at = hand_corner()) {
+    return liberty_text("tumo_" + at.name, at, supply_spans(library_corners()), small_grid, cells);
+}
+
+Group library_group(const std::string& text) {
+    auto root = read_liberty(text);
     if (root.groups.size() != 1) throw std::runtime_error("the text holds no single library");
     return root.groups[0];
+}
+
+Group library_of(const std::vector<CellFigures>& cells, const Corner& at = hand_corner()) {
+    return library_group(library_text(cells, at));
+}
+
+// what is wrong with a pin's range, where a pin without a wanted span must state none
+std::string range_fault(const Group& pin, const std::string& key, std::optional<Span> wanted) {
+    auto found = pin.complex(key);
+    if (!wanted) return found.empty() ? "" : pin.head + " has " + key + " (" + found.front() + ")";
+    if (found.size() != 1) return pin.head + " has " + std::to_string(found.size()) + " " + key + " lines";
+    static const std::regex pair(R"(([-+.\deE]+), ([-+.\deE]+))");
+    std::smatch m;
+    if (!std::regex_match(found.front(), m, pair)) return pin.head + ": cannot read " + key + " (" + found.front() + ")";
+    if (std::fabs(std::stod(m[1]) - wanted->low) > 1e-9 || std::fabs(std::stod(m[2]) - wanted->high) > 1e-9)
+        return pin.head + ": " + key + " (" + found.front() + ")";
+    return "";
+}
+
+// every range fault of the first release's three kinds of cell
+std::vector<std::string> range_faults(const Group& library) {
+    const Span vddl{1.08, 1.32}, vpwr{1.6, 1.95};
+    struct Wanted {
+        const char* cell;
+        const char* pin;
+        std::optional<Span> input, output;
+    };
+    const Wanted wanted[] = {{"tu_lsup_1", "A", vddl, std::nullopt},     {"tu_lsup_1", "X", std::nullopt, vpwr},
+                             {"tu_lsiso0_1", "A", vddl, std::nullopt},   {"tu_lsiso0_1", "ISO", std::nullopt, std::nullopt},
+                             {"tu_lsiso0_1", "X", std::nullopt, vpwr},   {"tu_iso0_1", "A", std::nullopt, std::nullopt},
+                             {"tu_iso0_1", "ISO", std::nullopt, std::nullopt}, {"tu_iso0_1", "X", std::nullopt, std::nullopt}};
+    std::vector<std::string> faults;
+    for (const auto& w : wanted) {
+        const auto& pin = library.one("cell (\"" + std::string(w.cell) + "\")").one("pin (\"" + std::string(w.pin) + "\")");
+        for (const auto& fault : {range_fault(pin, "input_voltage_range", w.input), range_fault(pin, "output_voltage_range", w.output)})
+            if (!fault.empty()) faults.push_back(std::string(w.cell) + " " + fault);
+    }
+    return faults;
+}
+
+std::vector<CellFigures> first_release() {
+    return {hand_figures(shifter_plan(), small_grid), hand_figures(shifting_isolation_plan(), small_grid),
+            hand_figures(isolation_plan(), small_grid)};
 }
 
 }
@@ -710,7 +631,7 @@ TEST(Liberty, ShifterInputBelongsToVddl) {
     EXPECT_EQ(a.attribute("related_power_pin"), "\"VDDL\"");
     EXPECT_EQ(a.attribute("related_ground_pin"), "\"VGND\"");
     EXPECT_EQ(a.attribute("input_signal_level"), "\"VDDL\"");
-    EXPECT_EQ(a.complex("input_voltage_range"), std::vector<std::string>{"1, 1.95"});
+    EXPECT_EQ(a.complex("input_voltage_range"), std::vector<std::string>{"1.08, 1.32"});
     EXPECT_EQ(a.attribute("level_shifter_data_pin"), "true");
     EXPECT_EQ(a.attribute("rise_capacitance"), "0.0021");
     EXPECT_EQ(a.attribute("fall_capacitance"), "0.0019");
@@ -718,6 +639,7 @@ TEST(Liberty, ShifterInputBelongsToVddl) {
     const auto& x = cell.one("pin (\"X\")");
     EXPECT_EQ(x.attribute("related_power_pin"), "\"VPWR\"");
     EXPECT_EQ(x.attribute("function"), "\"A\"");
+    EXPECT_EQ(x.complex("output_voltage_range"), std::vector<std::string>{"1.6, 1.95"});
     EXPECT_EQ(x.attribute("power_down_function"), "\"!VDDL | !VPWR | VGND\"");
     const auto& timing = timing_from(x, "A");
     EXPECT_EQ(timing.attribute("timing_sense"), "positive_unate");
@@ -787,6 +709,83 @@ TEST(Liberty, WhenOnlyOnConditionalArcs) {
     EXPECT_EQ(conditional_power, 3u);
 }
 
+// voltage ranges
+
+TEST(Spans, LeastAndGreatestInEitherOrder) {
+    auto corners = library_corners();
+    for (int order = 0; order < 2; ++order) {
+        SCOPED_TRACE(order);
+        auto spans = supply_spans(corners);
+        ASSERT_EQ(spans.size(), 2u);
+        EXPECT_DOUBLE_EQ(spans.at("VDDL").low, 1.08);
+        EXPECT_DOUBLE_EQ(spans.at("VDDL").high, 1.32);
+        EXPECT_DOUBLE_EQ(spans.at("VPWR").low, 1.6);
+        EXPECT_DOUBLE_EQ(spans.at("VPWR").high, 1.95);
+        std::reverse(corners.begin(), corners.end());
+    }
+    auto pair = supply_spans({corner("ff_100", "ff", 1.95, 100, 1.32), hand_corner()});
+    auto reversed = supply_spans({hand_corner(), corner("ff_100", "ff", 1.95, 100, 1.32)});
+    EXPECT_DOUBLE_EQ(pair.at("VDDL").low, reversed.at("VDDL").low);
+    EXPECT_DOUBLE_EQ(pair.at("VDDL").high, reversed.at("VDDL").high);
+}
+
+TEST(Spans, OneCornerSpansItsOwnLevel) {
+    auto spans = supply_spans({cold_corner()});
+    EXPECT_DOUBLE_EQ(spans.at("VDDL").low, 1.08);
+    EXPECT_DOUBLE_EQ(spans.at("VDDL").high, 1.08);
+}
+
+TEST(Spans, TheSpecificationsLibraryCorners) {
+    auto spans = supply_spans(pick_corners(read_corners(limits_path), {"tt_27", "ss_100", "ss_n40", "ff_100"}));
+    EXPECT_DOUBLE_EQ(spans.at("VDDL").low, 1.08);
+    EXPECT_DOUBLE_EQ(spans.at("VDDL").high, 1.32);
+    EXPECT_DOUBLE_EQ(spans.at("VPWR").low, 1.6);
+    EXPECT_DOUBLE_EQ(spans.at("VPWR").high, 1.95);
+}
+
+TEST(Spans, NoCornerOrNoVddlIsRefused) {
+    expect_refused([] { supply_spans({}); }, {"no corner"});
+    Corner bare = hand_corner();
+    bare.params.clear();
+    auto spans = supply_spans({hand_corner(), bare});
+    EXPECT_FALSE(spans.count("VDDL"));
+    expect_refused([&] { liberty_text("tumo_ss_100", hand_corner(), spans, small_grid, {hand_figures(shifter_plan(), small_grid)}); },
+                   {"no span of VDDL"});
+}
+
+TEST(Liberty, VoltageRangesAreTheSpansOfTheRun) {
+    EXPECT_EQ(range_faults(library_of(first_release())), std::vector<std::string>{});
+    EXPECT_EQ(range_faults(library_of(first_release(), cold_corner())), std::vector<std::string>{});
+}
+
+TEST(Liberty, RangeReadBackFailsAWrongOrMissingRange) {
+    const std::string text = library_text(first_release());
+    const std::string input = "input_voltage_range (1.08, 1.32);\n", output = "output_voltage_range (1.6, 1.95);\n";
+    const std::pair<std::string, std::string> faults[] = {
+        {input, "input_voltage_range (1, 1.95);\n"},
+        {input, "input_voltage_range (1.08, 1.3);\n"},
+        {input, ""},
+        {input, input + input},
+        {input, "input_voltage_range (1.08);\n"},
+        {output, "output_voltage_range (1.08, 1.32);\n"},
+        {output, "output_voltage_range (1.6, 1.9);\n"},
+        {output, ""},
+        {"isolation_cell_enable_pin : true;\n", "isolation_cell_enable_pin : true;\n" + input},
+    };
+    for (const auto& [from, to] : faults) {
+        SCOPED_TRACE(from + " to " + to);
+        EXPECT_FALSE(range_faults(library_group(replaced(text, from, to))).empty());
+    }
+}
+
+TEST(Liberty, ColdCornerLibrary) {
+    auto library = library_of({hand_figures(shifter_plan(), small_grid)}, cold_corner());
+    EXPECT_EQ(library.head, "library (\"tumo_ss_n40\")");
+    EXPECT_EQ(library.attribute("nom_temperature"), "-40");
+    EXPECT_EQ(library.one("operating_conditions (\"ss_n40\")").attribute("temperature"), "-40");
+    EXPECT_DOUBLE_EQ(voltage_maps(library).at("VDDL"), 1.08);
+}
+
 // design review S3: the pin's supply sets the bench's levels and thresholds
 TEST(Deck, EachInputIsDrivenAndMeasuredAtItsSupply) {
     auto plan = shifting_isolation_plan();
@@ -853,6 +852,13 @@ TEST(Deck, CornerSetsTheModelsAndParameters) {
     EXPECT_NE(deck.text.find(".temp 100\n"), std::string::npos);
     EXPECT_NE(deck.text.find(".param vdd=1.6 vddl=1.08\n"), std::string::npos);
     EXPECT_NE(deck.text.find("echo \"" + std::string(end_of_run) + "\""), std::string::npos);
+}
+
+TEST(Deck, ColdCornerSetsItsTemperature) {
+    auto deck = write_deck(shifter_plan(), cold_corner(), {{0.1}, {0.01}});
+    EXPECT_NE(deck.text.find("/corners/ss.spice\n"), std::string::npos);
+    EXPECT_NE(deck.text.find(".temp -40\n"), std::string::npos);
+    EXPECT_NE(deck.text.find(".param vdd=1.6 vddl=1.08\n"), std::string::npos);
 }
 
 TEST(Deck, EveryMeasureWrittenIsExpectedAndNoOther) {

@@ -3,6 +3,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 from collections import namedtuple
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
@@ -15,7 +16,9 @@ OUT = pathlib.Path("build/char_checks")
 TYPICAL_LIBERTY = "lib/tumo_tt_27.lib"
 LEAKAGE_CORNER = "ff_100"
 LEAKAGE_LIBERTY = f"lib/tumo_{LEAKAGE_CORNER}.lib"
-MODEL_CORNERS = ("tt_27", "ss_100", "ff_100")
+MODEL_CORNERS = ("tt_27", "ss_100", "ss_n40", "ff_100")
+# the corners that make characterises in one run, whose supplies the voltage ranges span
+LIBRARY_CORNERS = ("tt_27", "ss_100", "ss_n40", "ff_100")
 MODEL_BENCH = "iso0_1_sleep"
 
 # the grid point where tumo char reads the Verilog delays
@@ -652,6 +655,103 @@ def check_energy():
         return [["-", "-", "", "", "", "", "", "", "", "", "", f"fails: {error}"]]
 
 
+# voltage ranges against the spans of the run
+
+RANGES = ("input_voltage_range", "output_voltage_range")
+SPANNED = ("VPWR", "VDDL")
+
+
+def supply_spans(libraries):
+    if not libraries:
+        raise CheckError("no library to take the supplies' spans from")
+    spans = {}
+    for name, library in libraries.items():
+        volts = supply_volts(library)
+        for rail in SPANNED:
+            if rail not in volts:
+                raise CheckError(f"{name} maps no voltage for {rail}")
+            low, high = spans.get(rail, (volts[rail], volts[rail]))
+            spans[rail] = (min(low, volts[rail]), max(high, volts[rail]))
+    return spans
+
+
+# each pin's direction and supply, as the cell's source gives them
+def pin_supplies(text, where):
+    try:
+        source = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise CheckError(f"{where}: {error}")
+    pins = {}
+    for pin in source.get("pin", []):
+        if not isinstance(pin, dict) or not all(isinstance(pin.get(key), str) for key in ("name", "direction", "supply")):
+            raise CheckError(f"{where}: a pin lacks its name, direction or supply")
+        pins[pin["name"]] = (pin["direction"], pin["supply"])
+    if not pins:
+        raise CheckError(f"{where}: no pins")
+    return pins
+
+
+# An input on VDDL takes VDDL's span. Every output of a cell that shifts takes its own supply's span.
+def wanted_ranges(pins, spans):
+    outputs = {supply for direction, supply in pins.values() if direction == "output"}
+    shifts = any(direction == "input" and supply not in outputs for direction, supply in pins.values())
+    wanted = {}
+    for name, (direction, supply) in pins.items():
+        if supply not in spans:
+            raise CheckError(f"pin {name} is on {supply}, whose span no library gives")
+        wanted[name, "input_voltage_range"] = spans[supply] if direction == "input" and supply == "VDDL" else None
+        wanted[name, "output_voltage_range"] = spans[supply] if direction == "output" and shifts else None
+    return wanted
+
+
+def range_text(found):
+    return "none" if found is None else f"({found[0]:g}, {found[1]:g})"
+
+
+def same_range(found, wanted):
+    if found is None or wanted is None:
+        return found is None and wanted is None
+    return all(abs(a - b) <= 1e-9 for a, b in zip(found, wanted))
+
+
+def range_rows(corner, library, cell, pins, spans):
+    group = liberty_cell(library, cell)
+    rows = []
+    for (pin, kind), wanted in wanted_ranges(pins, spans).items():
+        where = f"{corner} {cell} pin {pin}"
+        found_pins = group.children("pin", pin)
+        if len(found_pins) != 1:
+            raise CheckError(f"{where}: the Liberty cell has {'no' if not found_pins else len(found_pins)} pin {pin}")
+        found = found_pins[0].voltage_range(kind, where)
+        rows.append([corner, cell, pin, kind, range_text(wanted), range_text(found),
+                     "agrees" if same_range(found, wanted) else "differs"])
+    return rows
+
+
+def check_ranges(cells):
+    if not cells:
+        return [["-", "-", "-", "-", "", "", "fails: no cells to check"]]
+    try:
+        libraries = {corner: load_liberty(ROOT / f"lib/tumo_{corner}.lib") for corner in LIBRARY_CORNERS}
+        spans = supply_spans(libraries)
+    except FAILURES as error:
+        return [["-", "-", "-", "-", "", "", f"fails: {error}"]]
+    rows = []
+    for cell in cells:
+        source = ROOT / "cells" / f"{cell}.cell"
+        try:
+            pins = pin_supplies(read_text(source, "cell source"), source)
+        except FAILURES as error:
+            rows.append(["-", cell, "-", "-", "", "", f"fails: {error}"])
+            continue
+        for corner, library in libraries.items():
+            try:
+                rows += range_rows(corner, library, cell, pins, spans)
+            except FAILURES as error:
+                rows.append([corner, cell, "-", "-", "", "", f"fails: {error}"])
+    return rows
+
+
 def failed(rows):
     return [row for row in rows if row[-1] not in ("agrees", "same") and not row[-1].startswith("not comparable")]
 
@@ -682,6 +782,11 @@ def main():
                   "status"], rows))
     for note in notes:
         print(f"  {note}")
+    failures += len(failed(rows))
+
+    print(f"\nVoltage ranges of every library against the spans of VPWR and VDDL over {', '.join(LIBRARY_CORNERS)}")
+    rows = check_ranges(cells)
+    print(render(["corner", "cell", "pin", "range", "span", "Liberty", "status"], rows))
     failures += len(failed(rows))
 
     print(f"\nEnergy of {ENERGY_CELL} from each supply at {ENERGY_CORNER} against {TYPICAL_LIBERTY} at slew "

@@ -583,6 +583,151 @@ class SimulatingChecks(unittest.TestCase):
                 self.assertRegex(run()[0][-1], "fails: signoff sim exited")
 
 
+SHIFTER_PINS = {"A": ("input", "VDDL"), "ISO": ("input", "VPWR"), "X": ("output", "VPWR")}
+ISOLATION_PINS = {"A": ("input", "VPWR"), "ISO": ("input", "VPWR"), "X": ("output", "VPWR")}
+SPANS = {"VPWR": (1.6, 1.95), "VDDL": (1.08, 1.32)}
+INPUT_RANGE = "input_voltage_range (1.08, 1.32);"
+OUTPUT_RANGE = "output_voltage_range (1.6, 1.95);"
+
+
+def ranged_liberty(a=INPUT_RANGE, iso="", x=OUTPUT_RANGE, cell="tu_lsiso0_1", vpwr=1.95, vddl=1.32):
+    pins = "".join(f'    pin ("{name}") {{\n      direction : {direction};\n      {text}\n    }}\n'
+                   for name, direction, text in (("A", "input", a), ("ISO", "input", iso), ("X", "output", x)))
+    return (f'library ("tumo_test") {{\n  voltage_map ("VPWR", {vpwr});\n  voltage_map ("VDDL", {vddl});\n'
+            f'  cell ("{cell}") {{\n{pins}  }}\n}}\n')
+
+
+def cell_source(pins=SHIFTER_PINS):
+    return "".join(f'[[pin]]\nname = "{name}"\ndirection = "{direction}"\nsupply = "{supply}"\n\n'
+                   for name, (direction, supply) in pins.items())
+
+
+class Spans(unittest.TestCase):
+    def libraries(self, levels):
+        return {name: check.parse_liberty(ranged_liberty(vpwr=vpwr, vddl=vddl)) for name, vpwr, vddl in levels}
+
+    def test_least_and_greatest_in_either_order(self):
+        levels = [("tt_27", 1.8, 1.2), ("ss_n40", 1.6, 1.08), ("ff_100", 1.95, 1.32)]
+        for order in (levels, levels[::-1]):
+            with self.subTest(order=[name for name, _, _ in order]):
+                self.assertEqual(check.supply_spans(self.libraries(order)), SPANS)
+
+    def test_one_library_spans_its_own_level(self):
+        self.assertEqual(check.supply_spans(self.libraries([("tt_27", 1.8, 1.2)]))["VDDL"], (1.2, 1.2))
+
+    def test_library_without_vddl_fails(self):
+        library = check.parse_liberty(ranged_liberty().replace('  voltage_map ("VDDL", 1.32);\n', ""))
+        with self.assertRaisesRegex(check.FAILURES, "maps no voltage for VDDL"):
+            check.supply_spans({"tt_27": library})
+
+    def test_no_library_fails(self):
+        with self.assertRaises(check.FAILURES):
+            check.supply_spans({})
+
+
+class Ranges(unittest.TestCase):
+    def statuses(self, text, pins=SHIFTER_PINS, cell="tu_lsiso0_1"):
+        rows = check.range_rows("ss_n40", check.parse_liberty(text), cell, pins, SPANS)
+        return {(row[2], row[3]): row[-1] for row in rows}
+
+    def test_shifting_isolation_cell_agrees(self):
+        found = self.statuses(ranged_liberty())
+        self.assertEqual(set(found.values()), {"agrees"})
+        self.assertEqual(len(found), 6)
+
+    def test_isolation_cell_without_ranges_agrees(self):
+        text = ranged_liberty(a="", x="", cell="tu_iso0_1")
+        self.assertEqual(set(self.statuses(text, ISOLATION_PINS, "tu_iso0_1").values()), {"agrees"})
+
+    def test_wrong_or_missing_input_range_fails(self):
+        for a in ("input_voltage_range (1, 1.95);", "input_voltage_range (1.08, 1.3);",
+                  "input_voltage_range (1.6, 1.95);", ""):
+            with self.subTest(a=a):
+                self.assertEqual(self.statuses(ranged_liberty(a=a))["A", "input_voltage_range"], "differs")
+
+    def test_wrong_or_missing_output_range_fails(self):
+        for x in ("output_voltage_range (1.08, 1.32);", "output_voltage_range (1.6, 1.9);", ""):
+            with self.subTest(x=x):
+                self.assertEqual(self.statuses(ranged_liberty(x=x))["X", "output_voltage_range"], "differs")
+
+    def test_range_on_a_vpwr_input_fails(self):
+        self.assertEqual(self.statuses(ranged_liberty(iso=INPUT_RANGE))["ISO", "input_voltage_range"], "differs")
+        text = ranged_liberty(a=INPUT_RANGE, x="", cell="tu_iso0_1")
+        self.assertEqual(self.statuses(text, ISOLATION_PINS, "tu_iso0_1")["A", "input_voltage_range"], "differs")
+
+    def test_output_range_on_a_cell_that_does_not_shift_fails(self):
+        text = ranged_liberty(a="", cell="tu_iso0_1")
+        self.assertEqual(self.statuses(text, ISOLATION_PINS, "tu_iso0_1")["X", "output_voltage_range"], "differs")
+
+    def test_down_shifter_output_takes_vddl(self):
+        pins = {"A": ("input", "VPWR"), "X": ("output", "VDDL")}
+        wanted = check.wanted_ranges(pins, SPANS)
+        self.assertEqual(wanted["X", "output_voltage_range"], SPANS["VDDL"])
+        self.assertIsNone(wanted["A", "input_voltage_range"])
+
+    def test_garbled_range_fails(self):
+        for a in ("input_voltage_range (1.08);", "input_voltage_range (1.08, 1.3x);",
+                  "input_voltage_range (1.32, 1.08);", INPUT_RANGE + "\n      " + INPUT_RANGE):
+            with self.subTest(a=a), self.assertRaises(check.FAILURES):
+                self.statuses(ranged_liberty(a=a))
+
+    def test_missing_pin_fails(self):
+        with self.assertRaisesRegex(check.FAILURES, "no pin Y"):
+            self.statuses(ranged_liberty(), {**SHIFTER_PINS, "Y": ("output", "VPWR")})
+
+    def test_unknown_supply_fails(self):
+        with self.assertRaisesRegex(check.FAILURES, "on VNB"):
+            check.wanted_ranges({"A": ("input", "VNB")}, SPANS)
+
+
+class PinSupplies(unittest.TestCase):
+    def test_reads_each_pin(self):
+        self.assertEqual(check.pin_supplies(cell_source(), "test.cell"), SHIFTER_PINS)
+
+    def test_pin_without_supply_fails(self):
+        with self.assertRaisesRegex(check.FAILURES, "lacks its name, direction or supply"):
+            check.pin_supplies(cell_source().replace('supply = "VDDL"\n', ""), "test.cell")
+
+    def test_garbled_source_fails(self):
+        with self.assertRaisesRegex(check.FAILURES, "test.cell"):
+            check.pin_supplies(cell_source().replace('name = "A"', 'name = A"'), "test.cell")
+
+    def test_source_without_pins_fails(self):
+        with self.assertRaisesRegex(check.FAILURES, "no pins"):
+            check.pin_supplies('sites = 5\n', "test.cell")
+
+
+class CheckRanges(unittest.TestCase):
+    def run_check(self, libraries=check.LIBRARY_CORNERS, source=cell_source()):
+        with tempfile.TemporaryDirectory() as folder:
+            root = pathlib.Path(folder)
+            (root / "lib").mkdir()
+            (root / "cells").mkdir()
+            levels = {"tt_27": (1.8, 1.2), "ss_100": (1.6, 1.08), "ss_n40": (1.6, 1.08), "ff_100": (1.95, 1.32)}
+            for corner in libraries:
+                vpwr, vddl = levels[corner]
+                (root / "lib" / f"tumo_{corner}.lib").write_text(ranged_liberty(vpwr=vpwr, vddl=vddl))
+            if source is not None:
+                (root / "cells" / "tu_lsiso0_1.cell").write_text(source)
+            with mock.patch.object(check, "ROOT", root):
+                return check.check_ranges(["tu_lsiso0_1"])
+
+    def test_agrees(self):
+        rows = self.run_check()
+        self.assertEqual(len(rows), 24)
+        self.assertFalse(check.failed(rows))
+
+    def test_missing_library_fails(self):
+        rows = self.run_check(libraries=("tt_27", "ss_100", "ff_100"))
+        self.assertRegex(rows[0][-1], "fails: no Liberty file at .*tumo_ss_n40.lib")
+
+    def test_missing_cell_source_fails(self):
+        self.assertRegex(self.run_check(source=None)[0][-1], "fails: no cell source")
+
+    def test_no_cells_fails(self):
+        self.assertTrue(check.failed(check.check_ranges([])))
+
+
 class Status(unittest.TestCase):
     def test_only_agreement_and_not_comparable_pass(self):
         rows = [["agrees"], ["same"], ["not comparable: reason"], ["differs"], ["fails: reason"]]

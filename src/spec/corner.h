@@ -13,15 +13,13 @@ struct Corner {
     double temp = 0;
     std::map<std::string, double> params;
 
-    // the rail's voltage at this corner: VPWR, VDDL or VGND
     double volts(const std::string& rail) const;
 };
 
-// The [[corner]] tables of a specification file.
 std::vector<Corner> read_corners(const std::string& path);
 std::vector<Corner> parse_corners(const std::string& text, const std::string& path);
 
-// The named corners, in the order given; an unknown name is an error.
+// in the order named
 std::vector<Corner> pick_corners(const std::vector<Corner>& known, const std::vector<std::string>& names);
 
 }

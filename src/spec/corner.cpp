@@ -1,4 +1,4 @@
-#include "char/corner.h"
+#include "spec/corner.h"
 
 #include <cmath>
 #include <fstream>

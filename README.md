@@ -33,7 +33,7 @@ Two commands build and check everything from the project's root.
 | tool | configures and builds build/tool/tumo with CMake, Release |
 | cells | runs `tumo draw` on every cells/*.cell, writing build/gds, build/mag and build/lef |
 | extract | `signoff extract signoff/tumo.toml`, writing build/extracted |
-| char | `tumo char` on every cell at tt_27, ss_100 and ff_100, writing build/lib and build/verilog; CHAR_CELLS and CHAR_CORNERS narrow it |
+| char | `tumo char` on every cell at tt_27, ss_100, ss_n40 and ff_100, writing build/lib and build/verilog; CHAR_CELLS and CHAR_CORNERS narrow it |
 | unit | the unit tests through ctest in build/tool, then tests/cli/bad_input.sh |
 | geometry | tests/geometry/run.sh |
 | signoff | `signoff run signoff/tumo.toml`, failing when signoff exits non-zero |
@@ -49,7 +49,7 @@ CI runs .ci/run, which calls .ci/install and then `make test` under a 55 minute 
 | path | contents |
 |---|---|
 | cells/ | each cell's schematic (NAME.spice, drawn up apart from the layout), layout source (NAME.cell) and Verilog model (NAME.v) |
-| src/ | the tool: geom (layers, shapes and the GDS and Magic writers), pcell, cell (the .cell reader, row template, drawer and LEF writer), spice (netlists, model files, the ngspice runner and the measure reader) and char (the characteriser and the Liberty and specify writers) |
+| src/ | the tool: geom (layers, shapes and the GDS and Magic writers), pcell, cell (the .cell reader, row template, drawer and LEF writer), spec (the specification's corners), spice (netlists, model files, the ngspice runner and the measure reader) and char (the characteriser and the Liberty and specify writers) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | benches/ | the ngspice decks behind the specification rows |
 | tests/unit | the GoogleTest unit tests of the tool |
