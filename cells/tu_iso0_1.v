@@ -39,8 +39,8 @@ module tu_iso0_1 (
 
     specify
         // written by tumo char from the typical library at 30 ps and 10 fF
-        (A +=> X) = (0.154, 0.161);
-        (ISO -=> X) = (0.202, 0.176);
+        (A +=> X) = (0.173, 0.174);
+        (ISO -=> X) = (0.227, 0.193);
     endspecify
 
 endmodule

@@ -36,8 +36,8 @@ module tu_iso1_1 (
 
     specify
         // written by tumo char from the typical library at 30 ps and 10 fF
-        (A +=> X) = (0.158, 0.166);
-        (ISO +=> X) = (0.165, 0.188);
+        (A +=> X) = (0.175, 0.178);
+        (ISO +=> X) = (0.181, 0.202);
     endspecify
 
 endmodule

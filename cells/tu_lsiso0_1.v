@@ -43,8 +43,8 @@ module tu_lsiso0_1 (
 
     specify
         // written by tumo char from the typical library at 30 ps and 10 fF
-        (A +=> X) = (0.231, 0.394);
-        (ISO -=> X) = (0.326, 0.221);
+        (A +=> X) = (0.266, 0.441);
+        (ISO -=> X) = (0.359, 0.251);
     endspecify
 
 endmodule

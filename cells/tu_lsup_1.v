@@ -37,7 +37,7 @@ module tu_lsup_1 (
 
     specify
         // written by tumo char from the typical library at 30 ps and 10 fF
-        (A +=> X) = (0.133, 0.354);
+        (A +=> X) = (0.161, 0.398);
     endspecify
 
 endmodule
