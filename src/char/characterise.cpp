@@ -48,8 +48,8 @@ std::string read_text(const fs::path& path) {
 }
 
 Grid default_grid() {
-    // 0.2 and 0.8 ns are there because interpolation between 0.1, 0.4 and
-    // 1.5 ns read delays up to 13 % short.
+    // 0.2 and 0.8 ns are there because interpolation across the gaps
+    // between 0.1, 0.4 and 1.5 ns read delays short.
     return {{0.01, 0.03, 0.1, 0.2, 0.4, 0.8, 1.5}, {0.0005, 0.003, 0.01, 0.03, 0.1}};
 }
 

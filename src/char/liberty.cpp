@@ -90,7 +90,7 @@ double largest_load(const std::vector<const Table*>& slews, const std::vector<do
             for (size_t c = 0; c < loads.size(); ++c) slowest[c] = std::max(slowest[c], row[c]);
         }
     if (slowest[0] > limit)
-        throw std::runtime_error("the output slew is " + number(slowest[0]) + " ns at the smallest load, past the limit of " +
+        throw std::runtime_error("the output slew is " + number(slowest[0]) + " ns at the smallest load, past the largest slew of " +
                                  number(limit) + " ns");
     for (size_t c = 1; c < loads.size(); ++c)
         if (slowest[c] > limit)
@@ -241,7 +241,13 @@ std::string liberty_text(const std::string& library, const Corner& corner, const
             std::vector<const Table*> slews;
             for (const auto& a : cell.arcs)
                 if (a.arc.output == p.name) slews.insert(slews.end(), {&a.rise_slew, &a.fall_slew});
-            w.attribute("max_capacitance", number(largest_load(slews, grid.loads, grid.slews.back())));
+            double load = 0;
+            try {
+                load = largest_load(slews, grid.loads, grid.slews.back());
+            } catch (const std::runtime_error& e) {
+                throw std::runtime_error(plan.name + " " + p.name + " at " + corner.name + ": " + e.what());
+            }
+            w.attribute("max_capacitance", number(load));
             w.attribute("max_transition", number(grid.slews.back()));
             std::string down = "!VPWR | VGND";
             if (plan.has_vddl() && !isolation) down = "!VDDL | " + down;

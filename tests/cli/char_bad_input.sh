@@ -188,6 +188,11 @@ next_case
 expect_refusal "char refuses slews without the capacitance point" "slew index lacks 0.1, where the pin capacitance is read" \
     -- --corners "$corner" --extracted "$extracted" --slews 0.01,0.03,0.2
 
+# the largest slew bounds every output's slew, so a grid that stops at 0.1 ns is refused after its run
+next_case
+expect_refusal "char refuses a largest slew below the output's slew" "tu_lsup_1 X at tt_27: the output slew is" \
+    -- --corners "$corner" --extracted "$extracted" --slews 0.03,0.1 --loads 0.01
+
 # The stand-in's whole answer must pass the measure reader, or the three cases above would
 # pass for a fault of the stand-in. Its flat numbers then fail the first check of the figures.
 next_case

@@ -1068,6 +1068,13 @@ TEST(LargestLoad, SlewPastTheLimitAtTheSmallestLoadIsRefused) {
     EXPECT_DOUBLE_EQ(largest_load({&edge}, {0.001, 0.01, 0.1}, 1.5), 0.001);
 }
 
+TEST(LargestLoad, GridWhoseLargestSlewIsTooShortIsRefusedByCell) {
+    auto figures = hand_figures(shifter_plan(), small_grid);
+    for (auto& row : figures.arcs[0].fall_slew) row.assign(row.size(), 0.12);
+    expect_refused([&] { library_text({figures}); },
+                   {"tu_lsup_1 X at ss_100", "the output slew is 0.12 ns at the smallest load, past the largest slew of 0.1 ns"});
+}
+
 TEST(LargestLoad, NoTableOrAShortRowIsRefused) {
     EXPECT_THROW(largest_load({}, {0.001, 0.01}, 1.5), std::runtime_error);
     Table short_row{{0.1}};
