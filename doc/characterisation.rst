@@ -3,18 +3,21 @@ Characterisation
 
 ``tumo char`` simulates the netlists that ``signoff extract`` writes and
 turns them into one Liberty library for each corner and a specify block for
-each Verilog model. ``make`` runs it after extraction for every cell at
-tt_27, ss_100 and ff_100.
+each Verilog model. The netlists are extracted with wire resistance
+(``parasitics = "rc"`` in the sign-off configuration), so the tables hold the
+delay of the in-cell li1 wiring. ``make`` runs the command after extraction
+for every cell at tt_27, ss_100, ss_n40 and ff_100.
 
 ::
 
     tumo char tu_iso0_1 tu_iso1_1 tu_lsup_1 tu_lsiso0_1 \
-        --corners tt_27,ss_100,ff_100 --lib build/lib/tumo_{corner}.lib \
+        --corners tt_27,ss_100,ss_n40,ff_100 --lib build/lib/tumo_{corner}.lib \
         --verilog build/verilog -j 2
 
-The libraries are committed as lib/tumo_tt_27.lib, lib/tumo_ss_100.lib and
-lib/tumo_ff_100.lib, and the models as cells/C.v. ``make views`` copies the
-rebuilt ones into place, and signoff's rebuilt check compares the two.
+The libraries are committed as lib/tumo_tt_27.lib, lib/tumo_ss_100.lib,
+lib/tumo_ss_n40.lib and lib/tumo_ff_100.lib, and the models as cells/C.v.
+``make views`` copies the rebuilt ones into place, and signoff's rebuilt
+check compares the two.
 
 Options
 -------
@@ -30,10 +33,10 @@ Options
      - corners of the specification, by name
    * - ``--lib``
      -
-     - the Liberty file. ``{corner}`` stands for the corner's name and is needed when more than one corner is given
+     - the Liberty file. ``{corner}`` stands for the corner's name and is needed when more than one corner is given. Its folder must exist
    * - ``--verilog``
      - none
-     - folder for the models with their specify blocks, written from the corner whose process is tt
+     - an existing folder for the models with their specify blocks, written from the corner whose process is tt
    * - ``--limits``
      - signoff/tumo.limits.toml
      - the specification, which gives each corner's process, VPWR, VDDL and temperature
@@ -45,17 +48,63 @@ Options
      - folder of the extracted netlists
    * - ``--work``
      - build/char
-     - run folders, one for each cell and corner
+     - run folders, one for each cell and corner, made as needed
    * - ``--slews``, ``--loads``
      - 0.01,0.03,0.1,0.2,0.4,0.8,1.5 and 0.0005,0.003,0.01,0.03,0.1
-     - the table indices in ns and pF, each positive and strictly increasing. The slews must hold 0.03 and 0.1 and the loads 0.01
+     - the table indices in ns and pF, each positive and strictly increasing
    * - ``-j``
      - 1
      - ngspice processes at a time
 
+The slews must hold 0.03 ns, where the specify delays are read, and 0.1 ns,
+where the pin capacitance is read, and the loads must hold 0.01 pF. The
+largest slew is every pin's ``max_transition`` and sets each output's
+``max_capacitance``, so it must be at least the slowest output slew at the
+smallest load. A grid of 0.03 and 0.1 ns by 0.01 pF is therefore refused,
+because every first-release output is slower than 0.1 ns into 0.01 pF.
+
 Each signal pin in C.cell names its supply, VPWR or VDDL, and each output
 its function. Pins are driven and measured at the levels of their own
-supply, as the pin table of the plan gives them.
+supply. In the first release A of tu_lsup_1 and of tu_lsiso0_1 belongs to
+VDDL, and every other signal pin, ISO included, belongs to VPWR.
+
+Corners
+-------
+
+The corners are read from the specification. The four that the libraries
+are made at are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - kit section
+     - VPWR (V)
+     - VDDL (V)
+     - temperature (°C)
+   * - tt_27
+     - tt
+     - 1.80
+     - 1.20
+     - 27
+   * - ss_100
+     - ss
+     - 1.60
+     - 1.08
+     - 100
+   * - ss_n40
+     - ss
+     - 1.60
+     - 1.08
+     - −40
+   * - ff_100
+     - ff
+     - 1.95
+     - 1.32
+     - 100
+
+ss_n40 matches the kit's sky130_fd_sc_hd__ss_n40C_1v60 library. In this kit
+the cold slow corner is the slower one, most of all for the shifters.
 
 The testbench
 -------------
@@ -67,8 +116,9 @@ file, and takes the temperature and supplies from the specification. The
 deck holds one copy of the cell for each arc, with its own supply sources.
 It first sets the first copy's inputs to every input state in turn for the
 leakage, and then steps through the grid. At each slew and load it alters
-every copy's input ramp and load and runs one transient for all the arcs.
-The tool prints a count of points as each process ends.
+every copy's input ramp and load and runs one transient for all the arcs,
+with a largest step of 5 ps. The tool prints a count of points as each
+process ends.
 
 An arc is an input that switches an output while the other inputs hold a
 level that lets it. A cell with more than one such level for an arc gets a
@@ -92,17 +142,12 @@ table for each, with a ``when``. In the first release every arc has one.
    * - internal energy
      - the energy from each supply over the edge's 10 ns, less that supply's leakage in the state after the edge, and less the load's C V² from the output's supply on a rising output
 
-The transient takes a largest step of 5 ps. Against a run at 2 ps with
-20 ns for each edge, the delays of tu_iso1_1 at tt_27 moved by 0.83 ps at
-most and the slews by 0.40 ps. Stepping through the points gave the same
-tables as one transient over a copy for every point, within 0.9 %, in a
-third of the time.
+The pin capacitance is taken over the input's ramp only, because charge
+taken until the output has settled adds the Miller charge of the switching
+stage, which the driver does not see as load.
 
-The slew index has seven points. With five, from 0.01 to 1.5 ns, the
-fresh review of the characterisation (rows CR1 to CR8 of the design review)
-found that bilinear interpolation read delays up to 13.4 % short between
-0.1, 0.4 and 1.5 ns. The points at 0.2 and 0.8 ns brought the worst it found
-to 5.8 %.
+The slew index has points at 0.2 and 0.8 ns between 0.1, 0.4 and 1.5 ns,
+because bilinear interpolation across the wider gaps reads delays short.
 
 Library contents
 ----------------
@@ -121,9 +166,9 @@ Library contents
    * - ``pg_pin``
      - VPWR and VDDL as primary power, VGND as primary ground, VPB as nwell and VNB as pwell. VPWR is ``std_cell_main_rail`` in a cell with VDDL
    * - signal pins
-     - ``related_power_pin`` from the pin's supply and ``related_ground_pin`` VGND. A VDDL input has ``input_signal_level`` VDDL and ``input_voltage_range (1, 1.95)``
+     - ``related_power_pin`` from the pin's supply and ``related_ground_pin`` VGND. A VDDL input has ``input_signal_level`` VDDL and an ``input_voltage_range``
    * - shifters
-     - ``is_level_shifter``, ``level_shifter_type`` LH and ``level_shifter_data_pin`` on A
+     - ``is_level_shifter``, ``level_shifter_type`` LH, ``level_shifter_data_pin`` on A and an ``output_voltage_range`` on X
    * - isolation cells
      - ``is_isolation_cell``, ``isolation_cell_enable_pin`` on ISO and ``isolation_cell_data_pin`` on A. tu_lsiso0_1 carries both sets, and its ISO is also ``level_shifter_enable_pin``
    * - outputs
@@ -137,67 +182,136 @@ edge from rail to rail, as in the delay benches, and it suits a fast driver.
 A kit buffer on VDDL drives A far more slowly (row CR8), so gate-level
 simulation of a VDDL path should take its delays from SDF.
 
+Voltage ranges
+--------------
+
+A voltage range states the levels that a pin's supply was characterised at,
+which is the span of that supply over the corners of the same run. An input
+that belongs to VDDL carries ``input_voltage_range`` with the span of VDDL.
+The output of a cell that shifts, whose inputs and output are not all on one
+supply, carries ``output_voltage_range`` with the span of its own supply. An
+input on VPWR, such as ISO, carries no range, and neither does any pin of a
+cell that does not shift. Every library of one run carries the same ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - attribute
+     - range at the four corners (V)
+   * - A of tu_lsup_1 and tu_lsiso0_1
+     - ``input_voltage_range``
+     - 1.08 to 1.32
+   * - X of tu_lsup_1 and tu_lsiso0_1
+     - ``output_voltage_range``
+     - 1.6 to 1.95
+
+The cells must still flip with VDDL at 1.00 V, which the specification's
+flip rows hold, but no library is characterised there, so the ranges do not
+claim it. A run at fewer corners states a narrower range, and a run at one
+corner states that corner's level alone.
+
 Failures
 --------
 
-The command stops with a message and writes no file when a corner is not in
-the specification, a cell has no extracted netlist, ngspice ends with an
-error or stops before the deck's last line, a measure fails, comes back
-missing or cannot be read, an output does not settle, or an index is not
-positive and strictly increasing. All files are written together at the end.
+The command stops with a message on standard error, exit status 1 and no
+file written when
+
+* a corner is not in the specification,
+* the folder of ``--lib`` or ``--verilog`` does not exist or is not a folder,
+  or ``--lib`` names a folder, all found before any simulation,
+* a cell has no extracted netlist,
+* ngspice ends with an error or stops before the deck's last line,
+* a measure fails, comes back missing or cannot be read,
+* an output does not settle,
+* an index is not positive and strictly increasing or lacks a point that a
+  figure is read at, or
+* an output is slower at the smallest load than the largest slew.
+
+All files are written together at the end.
 
 Checks
 ------
 
 Signoff's liberty and arcs checks read the libraries and simulate them again.
-In the signoff run of this landing the largest delay or slew difference was
-1.76 % (0.33 ps on an 18.7 ps slew of tu_lsup_1, A to X falling, ff_100),
-and the largest in ps was 5 ps on a 1.08 ns slew. Signoff found no sharp
-bend in the tables, so it asked for no point to be added.
-
 The project's own checks cover what signoff does not simulate in the same
-way.
+way. They read the committed libraries and models.
 
 .. list-table::
    :header-rows: 1
 
    * - check
      - test
-     - result in this landing
-   * - each specify delay equals its tt_27 table entry
+   * - each specify delay equals its tt_27 table entry, within the rounding to 1 ps
      - tests/cases/char_checks/check.py
-     - all 14 delays within 0.5 ps of the table, which is the rounding to 1 ps
-   * - the sleep leakage at ff_100 against the spec rows
+   * - the sleep leakage at ff_100 against the spec rows, within 5 %. tu_lsiso0_1's sleep state has VDDL at 0 V, which no Liberty state holds
      - tests/cases/char_checks/check.py
-     - iso0_1_sleep 220.04 pA and iso1_1_sleep 28.95 pA from VPWR, and lsup_1_sleep 485.56 pA from VPWR and 15.88 pA from VDDL, each equal to Liberty's state within 0.01 %. tu_lsiso0_1's sleep state has VDDL at 0 V, which no Liberty state holds
-   * - the model files are signoff's
+   * - the model files and temperature of each corner are signoff's
      - tests/cases/char_checks/check.py
-     - the same 13 files and parameters at each corner
-   * - the internal energy of each supply, which signoff sums, against a bench of tu_lsup_1 at tt_27, 30 ps and 10 fF
+   * - every pin's voltage ranges against the spans of VPWR and VDDL over the four libraries
+     - tests/cases/char_checks/check.py
+   * - the internal energy of each supply, which signoff sums, against a bench of tu_lsup_1 at tt_27, 30 ps and 10 fF, within 5 % or 0.5 fJ
      - tests/cases/char_checks/check.py with tests/cases/char_checks/lsup_1_energy.sp
-     - VPWR 24.15 and 37.06 fJ and VDDL −0.49 and 5.66 fJ for X rising and falling, each within 0.04 fJ of Liberty. VDDL takes back 0.39 fC while A rises
-   * - pin capacitance against a delay-matched load, by the method of Lecture 17 of Design and Implementation of VLSI Systems
+   * - pin capacitance against a delay-matched load, by the method of Lecture 17 of Design and Implementation of VLSI Systems, within 0.8 to 1.25 times
      - tests/cases/pin_capacitance/match.py
-     - Liberty is 1.08 to 1.17 times the matched value, within 20 %
 
-The pin capacitance is taken over the input's ramp only. Charge taken until
-the output has settled adds the Miller charge of the switching stage and
-came out 21 % to 34 % above the delay-matched value in a trial run, past the
-20 % of the project's test. Signoff's own charge over swing, which it gives
-as a range over edges and states, runs from 0.73 to 1.23 times the Liberty
-value.
+These figures come from ``python3 tests/cases/char_checks/check.py`` and
+``python3 tests/cases/pin_capacitance/match.py`` at commit b221661.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+   * - specify delays
+     - all 14 within 0.46 ps of the table
+   * - sleep leakage
+     - iso0_1_sleep 220.04 pA and iso1_1_sleep 28.95 pA from VPWR, and lsup_1_sleep 485.52 pA from VPWR and 15.88 pA from VDDL, each equal to Liberty's state within 0.02 %
+   * - model files
+     - the same 13 files and 5 parameters at each of the four corners
+   * - voltage ranges
+     - every pin of the four cells agrees in all four libraries
+   * - internal energy
+     - VPWR 24.05 and 37.01 fJ and VDDL −0.49 and 5.66 fJ for X rising and falling, each within 0.10 fJ of the bench. VDDL takes back 0.39 fC while A rises
+   * - pin capacitance
+     - Liberty is 1.04 to 1.15 times the matched value
+
+``signoff run signoff/tumo.toml --only liberty,arcs`` at commit 910f11e
+passes the liberty check and 206 of the 209 items of the arcs check. The
+largest delay or slew difference is 1.67 % (229.8 against 233.7 ps, tu_iso1_1
+ISO to X falling at ss_100), and the largest in ps is 6.8 ps on a 497 ps
+delay at ss_n40. The three items that fail are all at ss_n40.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - Liberty
+     - signoff's ngspice
+   * - tu_iso1_1 leakage, !A & ISO
+     - 0.0116 pW
+     - 0.0200 pW at gmin 1e-15
+   * - tu_lsup_1 leakage, !A
+     - 1.85 pW
+     - 1.37 pW at gmin 1e-15
+   * - tu_lsup_1 fall capacitance of A
+     - 5.97 fF
+     - 8.08 fF of charge over swing, 1.353 times
+
+Both leakage figures are below 2 pA of supply current, where the operating
+point's tolerances and gmin weigh on the result. Signoff's charge over swing
+on tu_lsup_1's A is 1.29 times Liberty's fall capacitance at tt_27, 1.32
+times at ss_100 and 1.35 times at ss_n40, where it passes the bound.
 
 Use in a flow
 -------------
 
-OpenSTA and OpenROAD read the three libraries with and without the kit's
-sky130_fd_sc_hd libraries and print no warning, in the fresh review's runs.
-Two limits of those tools bear on a crossing.
+Signoff's liberty check reads every library with OpenSTA and Yosys, and
+OpenSTA prints no warning. Two limits of those tools bear on a crossing.
 
 * The kit has no sky130_fd_sc_hd library at a VDDL level, so a kit cell in
-  the VDDL domain that drives A is timed from a 1.8 V library. The review
-  timed a buf_1 on 1.2 V into tu_lsup_1 at 126 ps where ngspice gives
-  298 ps, and handed A a 107 ps slew where it sees 445 ps (row CR1).
+  the VDDL domain that drives A is timed from a 1.8 V library, which reads
+  its delay and the slew that it hands A far too short (row CR1).
 * OpenROAD's UPF insertion finds shifters only by the cell named in
   ``set_level_shifter_cell``, and with a strategy into the top domain it
   isolates without shifting, even with a VPWR-only isolation cell (row CR2).
@@ -206,9 +320,7 @@ Two limits of those tools bear on a crossing.
 Time
 ----
 
-For four cells at three corners, ``tumo char -j 2``, which runs two ngspice
-processes at a time as two cores would, took 121.8 s on this machine and
-228.5 s of processor time. The run holds 245 points a corner. The whole
-library of nine cells holds 490, because five of its cells have two inputs,
-so it is expected to take about 245 s on two cores, against the budget of
-12 minutes.
+``taskset -c 4,5 make characterise JOBS=2`` at commit e75d246 characterised
+the four cells at the four corners, 980 points, in 392 s, with 748 s of
+processor time. The run holds 245 points a corner. The whole library of nine
+cells holds 490, because five of its cells have two inputs.

@@ -10,6 +10,9 @@ work.
 Every command fails with a message on standard error and a non-zero exit on
 a missing or garbled input, and then writes nothing. A file is written under
 a neighbouring name and renamed into place, so no partial view is left.
+``tumo pcell --out`` and ``tumo char`` write into folders that exist and
+refuse a missing one, while ``tumo draw`` makes gds/, mag/ and lef/ under its
+build folder.
 
 Commands
 --------
@@ -34,7 +37,7 @@ Commands
      - ``DIR/gds/C.gds``, ``DIR/mag/C.mag`` and ``DIR/lef/C.lef``
    * - ``tumo char C... --corners K,... --lib F [--verilog DIR] [-j N]``
      - each cell's source, Verilog model and extracted netlist, and the corners of the specification
-     - one Liberty file for each corner, and each model with its specify block in ``DIR``
+     - one Liberty file for each corner, and each model with its specify block in ``DIR``, into folders that exist
 
 The device types are nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt and
 pfet_01v8_lvt. A device is refused when the kit's models do not cover it:
@@ -211,3 +214,24 @@ strapped to its rail in li1. The supply pins VPWR, VGND, VPB and VNB come from
 the row template, and VDDL from the island.
 
 ``tumo char`` is described in the characterisation page.
+
+Exit status
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - status
+     - meaning
+   * - 0
+     - the command did its work, or printed its help for ``--help``
+   * - 1
+     - an input was refused or a run failed, and nothing was written
+   * - 2
+     - the command line could not be read: an unknown command or option, a missing or surplus argument, or a value that is not a number
+
+Every message begins with ``tumo:``. An unknown command is named together
+with the commands that its place takes, as in
+``tumo: unknown command 'nosuch' (tumo takes pcell, draw or char)``, and a
+command given without one of its own, such as ``tumo pcell`` alone, gets
+``no command given (tumo pcell takes fet, via or tap)``.
