@@ -57,7 +57,7 @@ CI runs .ci/run, which calls .ci/install and then `make test` under a 55 minute 
 | path | contents |
 |---|---|
 | cells/ | each cell's schematic (NAME.spice, drawn up apart from the layout), layout source (NAME.cell) and Verilog model (NAME.v) |
-| src/ | the tool: geom (layers, shapes and the GDS and Magic writers), pcell, cell (the .cell reader, row template, drawer and LEF writer), spice (netlists, model files, the ngspice runner and the measure reader) and char (the characteriser and the Liberty and specify writers) |
+| src/ | the tool: geom (layers, shapes and the GDS and Magic writers), pcell, cell (the .cell reader, row template, drawer and LEF writer), spec (the specification's corners), spice (netlists, model files, the ngspice runner and the measure reader) and char (the characteriser and the Liberty and specify writers) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | benches/ | the ngspice decks behind the specification rows |
 | tests/unit | the GoogleTest unit tests of the tool |
