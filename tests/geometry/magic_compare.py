@@ -9,6 +9,10 @@ from pathlib import Path
 import layouts
 from layouts import Failure, db
 
+# Magic 8.3.629 prints this after every whole group of four values of a string
+# MASKHINTS_ property, in its own saved files as much as in tumo's, and says
+# nothing of a group left short. So a layout must show it exactly once for each
+# hint rectangle of its .mag, and the .mag itself is read for short groups.
 HINT_WARNING = "Mask-hint property number of values is not divisible by four"
 # Magic carries on after most errors, so its log is read for them as well.
 MAGIC_TROUBLE = re.compile(
@@ -38,13 +42,21 @@ def drawn_cells(folder):
     return {n: (mags[n], gdss[n]) for n in sorted(set(mags) & set(gdss))}, problems
 
 
-def hint_rectangles(mag):
+# the hint rectangles of a .mag, and each hint line that is not whole groups of four integers
+def hint_rectangles(text):
     count = 0
-    for line in mag.read_text().splitlines():
+    problems = []
+    for line in text.splitlines():
         words = line.split()
-        if len(words) > 2 and words[0] == "string" and words[1].startswith("MASKHINTS_"):
-            count += (len(words) - 2) // 4
-    return count
+        if len(words) < 2 or words[0] != "string" or not words[1].startswith("MASKHINTS_"):
+            continue
+        values = words[2:]
+        numbers = all(v.lstrip("-").isdigit() for v in values)
+        if not values or len(values) % 4 or not numbers:
+            problems.append(f"{words[1]} does not hold whole rectangles: {' '.join(values)}")
+        if numbers:
+            count += len(values) // 4
+    return count, problems
 
 
 # Magic writes each .mag as GDS in a folder of its own; returns its log lines by cell
@@ -124,8 +136,19 @@ def shifted_copy(source, target):
     layout.write(str(target))
 
 
-# A shape or a text moved by 5 nm must show, or the comparison proves nothing.
-def self_check(tumo_gds, magic_gds, folder):
+def garbled_hints(text):
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith("string MASKHINTS_"):
+            short = lines[:index] + [line.rsplit(" ", 1)[0]] + lines[index + 1 :]
+            worded = lines[:index] + [line.rsplit(" ", 1)[0] + " x"] + lines[index + 1 :]
+            return "\n".join(short), "\n".join(worded)
+    raise Failure("the port sample's .mag has no mask hint to garble")
+
+
+# A shape or a text moved by 5 nm, and a hint short of a value or with a word
+# among its values, must show, or the comparison proves nothing.
+def self_check(tumo_gds, magic_gds, tumo_mag, folder):
     shifted = folder / "shifted.gds"
     shifted_copy(magic_gds, shifted)
     problems, _, _ = differences(tumo_gds, shifted)
@@ -134,6 +157,11 @@ def self_check(tumo_gds, magic_gds, folder):
         unnoticed.append("an li1 shape moved by 5 nm")
     if not any(p.startswith("text only") for p in problems):
         unnoticed.append("a text moved by 5 nm")
+    short, worded = garbled_hints(tumo_mag.read_text())
+    if not hint_rectangles(short)[1]:
+        unnoticed.append("a mask hint short of one value")
+    if not hint_rectangles(worded)[1]:
+        unnoticed.append("a mask hint with a word among its values")
     return unnoticed
 
 
@@ -180,8 +208,13 @@ def main():
             except Failure as failure:
                 problems, layers, texts = [str(failure)], 0, 0
             problems += [f"Magic: {line.strip()}" for line in trouble]
-            warnings += sum(HINT_WARNING in line for line in logs[name])
-            rectangles += hint_rectangles(mag)
+            hints, hint_problems = hint_rectangles(mag.read_text())
+            problems += hint_problems
+            printed = sum(HINT_WARNING in line for line in logs[name])
+            if printed != hints:
+                problems.append(f"Magic printed the mask-hint warning {printed} times for {hints} hint rectangles")
+            warnings += printed
+            rectangles += hints
             kind = "cell" if name in cells else "tap" if name in tap_names else "sample"
             if problems:
                 failed += 1
@@ -195,7 +228,10 @@ def main():
             print(f"FAIL {problem}")
 
         unnoticed = self_check(
-            work / "samples" / "port_sample.gds", work / "magic" / "port_sample.magic.gds", work
+            work / "samples" / "port_sample.gds",
+            work / "magic" / "port_sample.magic.gds",
+            work / "samples" / "port_sample.mag",
+            work,
         )
         for label in unnoticed:
             print(f"FAIL self-check: {label} went unnoticed")
@@ -205,7 +241,7 @@ def main():
     print(f"Magic printed '{HINT_WARNING}' {warnings} times for {rectangles} mask-hint rectangles")
     print(
         f"magic compare: {len(samples)} samples, {len(taps)} taps and {len(cells)} cells, {failed} differ, "
-        f"{2 - len(unnoticed)} of 2 wrong cases caught"
+        f"{4 - len(unnoticed)} of 4 wrong cases caught"
     )
     return layouts.DIFFERENT if failed or unnoticed else 0
 
