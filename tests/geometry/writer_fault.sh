@@ -1,10 +1,13 @@
 #!/bin/sh
-# Builds a copy of tumo with the .mag writer fault planted and exits 0 only
-# when the Magic comparison fails on that copy.
 set -eu
 
 repository=$(cd "$(dirname "$0")/../.." && pwd)
-fault=$repository/tests/faults/mag_rectangles_moved.patch
+fault=${1:-$repository/tests/faults/mag_rectangles_moved.patch}
+if [ ! -f "$fault" ]; then
+    echo "writer fault: the patch $fault is missing"
+    exit 2
+fi
+fault=$(cd "$(dirname "$fault")" && pwd)/$(basename "$fault")
 python=${PYTHON_EXE:?PYTHON_EXE must name the Python that has the klayout module}
 work=$(mktemp -d "${TMPDIR:-/tmp}/tumo-writer-fault.XXXXXX")
 trap 'rm -rf "$work"' EXIT
@@ -16,8 +19,20 @@ if ! (cd "$work" && patch -p1 --forward --quiet < "$fault"); then
     exit 2
 fi
 
+# The copy shares the tree's compiler cache. Paths under the copy are hashed
+# as relative ones, so only the sources that the patch changes recompile.
+launcher=
+if command -v ccache > /dev/null 2>&1; then
+    export CCACHE_DIR="${CCACHE_DIR:-$repository/build/ccache}"
+    export CCACHE_BASEDIR="$work"
+    launcher=-DCMAKE_CXX_COMPILER_LAUNCHER=ccache
+    echo "writer fault: building the copy through ccache, with the cache in $CCACHE_DIR"
+else
+    echo "writer fault: ccache is not on the PATH, so the copy builds from scratch"
+fi
+
 # build
-if ! cmake -S "$work" -B "$work/build/tool" > "$work/build.log" 2>&1 ||
+if ! cmake -S "$work" -B "$work/build/tool" -DCMAKE_BUILD_TYPE=Release $launcher > "$work/build.log" 2>&1 ||
     ! cmake --build "$work/build/tool" -j2 --target tumo geometry_samples >> "$work/build.log" 2>&1; then
     tail -n 30 "$work/build.log"
     echo "writer fault: the copy with the fault does not build"
