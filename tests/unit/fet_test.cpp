@@ -29,7 +29,7 @@ TEST(FetType, UnknownTypesAreRefused) {
     EXPECT_ANY_THROW(check_fet(p));
 }
 
-TEST(CheckFet, LvtLimitsFromTheBrief) {
+TEST(CheckFet, LvtAtAndPastTheKitsLeastSizes) {
     EXPECT_NO_THROW(check_fet({FetType::nfet_01v8_lvt, 420, 150, 1}));
     EXPECT_THROW(check_fet({FetType::nfet_01v8_lvt, 415, 150, 1}), std::runtime_error);
     EXPECT_NO_THROW(check_fet({FetType::pfet_01v8_lvt, 420, 350, 1}));
