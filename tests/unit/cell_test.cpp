@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <filesystem>
 #include <fstream>
 #include <functional>
 #include <map>
@@ -24,7 +25,17 @@ namespace {
 
 const std::string sources = std::string(TUMO_SOURCE_DIR) + "/tests/cases/cell_sources/";
 const std::string inverter_path = sources + "inverter.cell";
-const std::string iso_path = std::string(TUMO_SOURCE_DIR) + "/cells/tu_iso0_1.cell";
+const std::string clamp_path = sources + "one_row/nor_clamp.cell";
+
+// every cell of the library, so that a new one is drawn here without a change to the test
+std::vector<std::string> library_cells() {
+    std::vector<std::string> out;
+    std::error_code error;
+    for (const auto& entry : std::filesystem::directory_iterator(std::string(TUMO_SOURCE_DIR) + "/cells", error))
+        if (entry.path().extension() == ".cell") out.push_back(entry.path().string());
+    std::sort(out.begin(), out.end());
+    return out;
+}
 
 void expect_refused(const std::function<void()>& call, const std::string& file, const std::string& reason) {
     std::string message = message_of(call);
@@ -155,18 +166,38 @@ TEST(ParseCell, ReadsTheInverter) {
     EXPECT_EQ(c.pins[1].direction, "output");
 }
 
-TEST(ParseCell, ReadsTheIsolationCell) {
-    CellSource c = read_cell(iso_path);
-    EXPECT_EQ(c.name, "tu_iso0_1");
-    EXPECT_EQ(c.sites, 6);
-    EXPECT_EQ(c.strips.size(), 3u);
-    EXPECT_EQ(c.strips[2].edges, (std::vector<Coord>{2485, 2160, 2160, 2485}));
-    EXPECT_EQ(c.gates.size(), 4u);
+TEST(ParseCell, ReadsTheClamp) {
+    CellSource c = read_cell(clamp_path);
+    EXPECT_EQ(c.name, "nor_clamp");
+    EXPECT_EQ(c.sites, 4);
+    EXPECT_EQ(c.rows, 1);
+    ASSERT_EQ(c.strips.size(), 2u);
+    EXPECT_EQ(c.strips[0].devices, (std::vector<std::string>{"Xn_iso", "Xn_a"}));
+    EXPECT_EQ(c.strips[0].x, (std::vector<Coord>{550, 980}));
+    EXPECT_TRUE(c.strips[0].edges.empty());
+    EXPECT_EQ(c.strips[1].left, "VPWR");
+    EXPECT_EQ(c.strips[1].edges, (std::vector<Coord>{2485, 2160}));
+
+    ASSERT_EQ(c.gates.size(), 2u);
+    EXPECT_TRUE(c.gates[0].li_along_x);
+    EXPECT_FALSE(c.gates[0].has_jog);
     EXPECT_TRUE(c.gates[1].has_jog);
-    EXPECT_EQ(c.gates[1].jog, 1305);
-    EXPECT_TRUE(c.gates[3].li_along_x);
-    EXPECT_EQ(c.shapes.size(), 7u);
-    EXPECT_EQ(c.pins.size(), 3u);
+    EXPECT_EQ(c.gates[1].jog, 1160);
+    EXPECT_FALSE(c.gates[1].li_along_x);
+    EXPECT_EQ(c.gates[1].contacts, (std::vector<Point>{{1350, 1160}}));
+
+    ASSERT_EQ(c.shapes.size(), 3u);
+    EXPECT_EQ(c.shapes[1].net, "X");
+    EXPECT_EQ(c.shapes[1].layer, "li1");
+    EXPECT_EQ(c.shapes[1].rect, (Rect{755, 1495, 1435, 1665}));
+
+    ASSERT_EQ(c.pins.size(), 3u);
+    EXPECT_EQ(c.pins[0].supply, "VPWR");
+    EXPECT_FALSE(c.pins[0].enable);
+    EXPECT_EQ(c.pins[1].name, "ISO");
+    EXPECT_TRUE(c.pins[1].enable);
+    EXPECT_EQ(c.pins[2].direction, "output");
+    EXPECT_EQ(c.pins[2].function, "!(A | ISO)");
 }
 
 TEST(ParseCell, SitesAtTheirLimitsAreRead) {
@@ -205,55 +236,77 @@ TEST(ParseCell, MissingFileIsRefused) {
 
 // drawing
 
-class DrawBothCells : public testing::TestWithParam<std::string> {};
+class DrawEveryCell : public testing::TestWithParam<std::string> {};
 
-INSTANTIATE_TEST_SUITE_P(Cells, DrawBothCells, testing::Values(inverter_path, iso_path), stem);
+INSTANTIATE_TEST_SUITE_P(Library, DrawEveryCell, testing::ValuesIn(library_cells()), stem);
 
-TEST_P(DrawBothCells, BoundaryIsWholeSitesByTheRowHeight) {
+TEST(LibraryCells, SomeAreFound) {
+    EXPECT_FALSE(library_cells().empty()) << "no .cell source in " << TUMO_SOURCE_DIR << "/cells";
+}
+
+TEST_P(DrawEveryCell, BoundaryIsWholeSitesByTheRowHeight) {
     CellSource src = read_cell(GetParam());
     DrawnCell cell = draw_cell(src);
     EXPECT_EQ(cell.sites, src.sites);
+    EXPECT_EQ(cell.rows, src.rows);
     ASSERT_TRUE(cell.layout.has_boundary);
-    EXPECT_EQ(cell.layout.boundary, (Rect{0, 0, src.sites * 460, 2720}));
+    EXPECT_EQ(cell.layout.boundary, (Rect{0, 0, src.sites * 460, src.rows * 2720}));
 }
 
-TEST_P(DrawBothCells, Met1RailsAreFullWidthAndHalfAMicronThick) {
+// VGND at every even multiple of the row height, VPWR at every odd one
+TEST_P(DrawEveryCell, Met1RailsAreFullWidthAndHalfAMicronThick) {
     DrawnCell cell = draw_cell(read_cell(GetParam()));
     const Layout& L = cell.layout;
     Coord w = L.boundary.width();
-    Rect vgnd{0, -240, w, 240};
-    Rect vpwr{0, 2480, w, 2960};
     Region met1 = drawn(L, "met1");
-    Region below = met1 & Region({{-1000, -1000, w + 1000, 480}});
-    Region above = met1 & Region({{-1000, 2240, w + 1000, 3720}});
-    EXPECT_TRUE((below ^ Region({vgnd})).empty()) << "met1 near VGND is not the 0.48 um rail";
-    EXPECT_TRUE((above ^ Region({vpwr})).empty()) << "met1 near VPWR is not the 0.48 um rail";
-
-    const Label* g = label_of(L, "VGND");
-    const Label* p = label_of(L, "VPWR");
-    ASSERT_TRUE(g && p);
-    EXPECT_EQ(g->rect, vgnd);
-    EXPECT_EQ(p->rect, vpwr);
-    EXPECT_EQ(g->layer.name, "met1");
-    EXPECT_EQ(p->layer.name, "met1");
+    std::multiset<std::pair<std::string, Rect>> rails, labels;
+    for (int k = 0; k <= cell.rows; ++k) {
+        Coord y = k * 2720;
+        Rect rail{0, y - 240, w, y + 240};
+        std::string net = k % 2 ? "VPWR" : "VGND";
+        rails.insert({net, rail});
+        // met1 spacing around the rail
+        Region near = met1 & Region({{-1000, y - 380, w + 1000, y + 380}});
+        EXPECT_TRUE((near ^ Region({rail})).empty()) << "met1 near the " << net << " rail at y = " << y
+                                                     << " is not the 0.48 um rail";
+    }
+    for (const auto& l : L.labels)
+        if (l.text == "VPWR" || l.text == "VGND") {
+            EXPECT_EQ(l.layer.name, "met1") << l.text;
+            labels.insert({l.text, l.rect});
+        }
+    EXPECT_EQ(labels, rails);
 }
 
-TEST_P(DrawBothCells, DiffusionKeepsTheRowEdges) {
-    const Layout L = draw_cell(read_cell(GetParam())).layout;
+TEST_P(DrawEveryCell, DiffusionKeepsTheRowEdges) {
+    const CellSource src = read_cell(GetParam());
+    const Layout L = draw_cell(src).layout;
     Region diff = drawn(L, "diff");
     auto n = (diff & drawn(L, "nsdm")).strips();
     auto p = (diff & drawn(L, "psdm")).strips();
     ASSERT_FALSE(n.empty());
     ASSERT_FALSE(p.empty());
-    Coord lowest = n.front().y0, highest = p.front().y1;
-    for (const auto& r : n) lowest = std::min(lowest, r.y0);
-    for (const auto& r : p) highest = std::max(highest, r.y1);
+    Coord lowest = n.front().y0, highest = n.front().y1;
+    for (const auto& r : n) {
+        lowest = std::min(lowest, r.y0);
+        highest = std::max(highest, r.y1);
+    }
     EXPECT_EQ(lowest, 235) << "n+ diffusion must start 0.235 um above the VGND edge";
-    EXPECT_EQ(highest, 2720 - 235) << "p+ diffusion must end 0.235 um below the VPWR edge";
+    if (src.rows == 2) {
+        EXPECT_EQ(highest, 5440 - 235) << "n+ diffusion must end 0.235 um below the upper VGND edge";
+        Region wells = drawn(L, "nwell");
+        Region inside;
+        for (const auto& r : wells.strips()) inside.add(r.grown(-180));
+        EXPECT_TRUE((Region(p) - inside).empty()) << "p+ diffusion within 0.18 um of its n-well's edge";
+    } else {
+        Coord top = p.front().y1;
+        for (const auto& r : p) top = std::max(top, r.y1);
+        EXPECT_EQ(top, 2720 - 235) << "p+ diffusion must end 0.235 um below the VPWR edge";
+    }
     EXPECT_TRUE((diff - drawn(L, "nsdm") - drawn(L, "psdm")).empty()) << "diffusion without an implant";
 }
 
-TEST_P(DrawBothCells, EverySchematicDeviceIsAGate) {
+TEST_P(DrawEveryCell, EverySchematicDeviceIsAGate) {
     DrawnCell cell = draw_cell(read_cell(GetParam()));
     const Layout& L = cell.layout;
     Region gates = drawn(L, "poly") & drawn(L, "diff");
@@ -265,15 +318,21 @@ TEST_P(DrawBothCells, EverySchematicDeviceIsAGate) {
     EXPECT_EQ(lengths_and_widths(gates & drawn(L, "psdm")), p_devices);
 }
 
-TEST_P(DrawBothCells, EveryPortHasALabel) {
+// a two-row cell labels VGND on both of its rails
+TEST_P(DrawEveryCell, EveryPortHasALabel) {
     DrawnCell cell = draw_cell(read_cell(GetParam()));
     const auto& ports = cell.schematic.ports;
-    EXPECT_EQ(cell.layout.labels.size(), ports.size());
+    EXPECT_EQ(cell.layout.labels.size(), ports.size() + (cell.rows == 2 ? 1 : 0));
     for (std::size_t i = 0; i < ports.size(); ++i) {
         const Label* l = label_of(cell.layout, ports[i]);
         ASSERT_TRUE(l) << "port " << ports[i] << " has no label";
-        EXPECT_EQ(l->port, static_cast<int>(i) + 1) << ports[i];
-        bool supply = ports[i] == "VPWR" || ports[i] == "VGND" || ports[i] == "VPB" || ports[i] == "VNB";
+        for (const auto& other : cell.layout.labels) {
+            if (other.text == ports[i]) {
+                EXPECT_EQ(other.port, static_cast<int>(i) + 1) << ports[i];
+            }
+        }
+        bool supply = ports[i] == "VPWR" || ports[i] == "VGND" || ports[i] == "VPB" || ports[i] == "VNB" ||
+                      ports[i] == "VDDL";
         if (!supply) {
             EXPECT_EQ(l->layer.name, "li1") << ports[i];
             EXPECT_EQ(l->use, PinUse::signal) << ports[i];
@@ -281,6 +340,12 @@ TEST_P(DrawBothCells, EveryPortHasALabel) {
     }
     EXPECT_EQ(label_of(cell.layout, "VPB")->layer.name, "nwell");
     EXPECT_EQ(label_of(cell.layout, "VNB")->layer.name, "pwell");
+    if (cell.rows == 2) {
+        const Label* vddl = label_of(cell.layout, "VDDL");
+        ASSERT_TRUE(vddl) << "a two-row cell without VDDL";
+        EXPECT_EQ(vddl->layer.name, "met2");
+        EXPECT_EQ(vddl->use, PinUse::power);
+    }
 }
 
 TEST(DrawCell, UnplacedDeviceIsRefused) {
@@ -295,12 +360,10 @@ TEST(DrawCell, DevicePlacedInTwoStripsIsRefused) {
     expect_refused([&] { draw_cell(src); }, src.path, "Xn is placed twice");
 }
 
-// The message names neither the file nor the strip (tests/unit/known_misses.md).
 TEST(DrawCell, StripDeviceMissingFromTheSchematicIsRefused) {
     CellSource src = read_cell(inverter_path);
     src.strips[0].devices = {"Xq"};
-    std::string message = message_of([&] { draw_cell(src); });
-    EXPECT_NE(message.find("no device Xq"), std::string::npos) << message;
+    expect_refused([&] { draw_cell(src); }, src.path, "strip 1: the schematic has no device Xq");
 }
 
 TEST(DrawCell, PinOfNoPortIsRefused) {
@@ -331,36 +394,26 @@ TEST(DrawCell, DeviceInTheWrongRowIsRefused) {
     expect_refused([&] { draw_cell(n_in_p); }, n_in_p.path, "Xn is in the wrong row");
 }
 
-// In the first n strip of tu_iso0_1, Xout_n and Xnand_a_n share a contacted
-// VGND (0.28 um apart at least) and Xnand_a_n and Xnand_pass_n share the
-// uncontacted stack node (0.21 um, which the cell uses exactly).
+// the clamp's gates stand at the kit's least spacing already
 TEST(DrawCell, GatesAtTheKitsSpacingAreDrawn) {
-    CellSource src = read_cell(iso_path);
-    EXPECT_NO_THROW(draw_cell(src));
-    src.strips[0].x[1] = 830;
-    EXPECT_NO_THROW(draw_cell(src));
+    EXPECT_NO_THROW(draw_cell(read_cell(clamp_path)));
 }
 
 TEST(DrawCell, GatesCloserThanTheKitAllowsAreRefused) {
-    CellSource uncontacted = read_cell(iso_path);
-    uncontacted.strips[0].x[2] = 1225;
-    expect_refused([&] { draw_cell(uncontacted); }, iso_path, "um apart, below 0.21");
+    CellSource contacted = read_cell(clamp_path);
+    contacted.strips[0].x[1] = 975;
+    expect_refused([&] { draw_cell(contacted); }, clamp_path, "um apart, below 0.28");
 
-    CellSource contacted = read_cell(iso_path);
-    contacted.strips[0].x[1] = 825;
-    expect_refused([&] { draw_cell(contacted); }, iso_path, "um apart, below 0.28");
-
-    // Xnand_pass_p is standard threshold and Xpass_p high threshold, so 0.36 um
-    CellSource flavours = read_cell(iso_path);
-    flavours.strips[2].x[3] = 2075;
-    expect_refused([&] { draw_cell(flavours); }, iso_path, "um apart, below 0.36");
+    CellSource flavours = read_cell(clamp_path);
+    flavours.strips[1].x[1] = 1055;
+    expect_refused([&] { draw_cell(flavours); }, clamp_path, "um apart, below 0.36");
 }
 
 // abstract
 
 class LefOfBothCells : public testing::TestWithParam<std::string> {};
 
-INSTANTIATE_TEST_SUITE_P(Cells, LefOfBothCells, testing::Values(inverter_path, iso_path), stem);
+INSTANTIATE_TEST_SUITE_P(Cells, LefOfBothCells, testing::Values(inverter_path, clamp_path), stem);
 
 TEST_P(LefOfBothCells, SizeAndSite) {
     DrawnCell cell = draw_cell(read_cell(GetParam()));
@@ -425,11 +478,17 @@ TEST(DrawCell, DevicePlacedTwiceInOneStripIsRefused) {
     expect_refused([&] { draw_cell(src); }, src.path, "Xn is placed twice");
 }
 
+// the clamp's n strip split in two on a wider cell
 TEST(DrawCell, StripsCloserThanTheKitAllowsAreRefused) {
-    CellSource src = read_cell(iso_path);
-    src.strips[1].x[0] = 2175;
-    src.strips[2].x[3] = 2175;
-    expect_refused([&] { draw_cell(src); }, iso_path, "strip");
+    CellSource apart = read_cell(clamp_path);
+    apart.sites = 5;
+    apart.strips[0] = {"n", {"Xn_iso"}, {550}, "VGND", {}};
+    apart.strips.push_back({"n", {"Xn_a"}, {1500}, "X", {}});
+    EXPECT_NO_THROW(draw_cell(apart));
+
+    CellSource close = apart;
+    close.strips.back().x = {1495};
+    expect_refused([&] { draw_cell(close); }, clamp_path, "strip 3: its diffusion comes within 0.27 um of strip 1's");
 }
 
 TEST(DrawCell, PinOffItsMetalIsRefused) {
@@ -440,10 +499,4 @@ TEST(DrawCell, PinOffItsMetalIsRefused) {
     CellSource no_met1 = read_cell(inverter_path);
     no_met1.pins[0].layer = "met1";
     expect_refused([&] { draw_cell(no_met1); }, no_met1.path, "pin A");
-}
-
-TEST(DrawCell, StripDeviceMissingFromTheSchematicNamesTheFile) {
-    CellSource src = read_cell(inverter_path);
-    src.strips[0].devices = {"Xq"};
-    expect_refused([&] { draw_cell(src); }, src.path, "strip 1");
 }

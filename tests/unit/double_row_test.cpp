@@ -18,10 +18,11 @@ using namespace tumo::testing_support;
 
 namespace {
 
-const std::string shifter_path = std::string(TUMO_SOURCE_DIR) + "/cells/tu_lsup_1.cell";
+const std::string sources = std::string(TUMO_SOURCE_DIR) + "/tests/cases/cell_sources/";
+const std::string sample_path = sources + "two_row/two_row_sample.cell";
 
-// the island and band of tu_lsup_1, 11 sites wide
-const Rect island{1460, 635, 3380, 1475};
+// the sample's island and band, 11 sites wide
+const Rect island{1460, 635, 3240, 1475};
 constexpr Coord band = 2745;
 constexpr int sites = 11;
 constexpr Coord width = sites * 460;
@@ -32,8 +33,8 @@ void expect_refused(const std::function<void()>& call, const std::string& reason
     EXPECT_NE(message.find(reason), std::string::npos) << "expected '" << reason << "' in: " << message;
 }
 
-DrawnCell shifter_with(const std::string& from, const std::string& to) {
-    return draw_cell(parse_cell(replaced(read_text(shifter_path), from, to), shifter_path));
+DrawnCell sample_with(const std::string& from, const std::string& to) {
+    return draw_cell(parse_cell(replaced(read_text(sample_path), from, to), sample_path));
 }
 
 }
@@ -71,65 +72,93 @@ TEST(Island, BandTooShortForAWellFails) {
 }
 
 TEST(Island, TheDrawerRefusesABadIslandNamingTheFile) {
-    std::string message = message_of([] { shifter_with("rect = [1.46, 0.635, 3.38, 1.475]", "rect = [1.46, 0.63, 3.38, 1.475]"); });
-    EXPECT_NE(message.find(shifter_path), std::string::npos) << message;
+    std::string message = message_of([] { sample_with("rect = [1.46, 0.635, 3.24, 1.475]", "rect = [1.46, 0.63, 3.24, 1.475]"); });
+    EXPECT_NE(message.find(sample_path), std::string::npos) << message;
     EXPECT_NE(message.find("island"), std::string::npos) << message;
-    expect_refused([] { shifter_with("band = 2.745", "band = 2.74"); }, "under 1.27 um (nwell.2a)");
-    expect_refused([] { shifter_with("rect = [1.46, 0.635, 3.38, 1.475]", "rect = [1.455, 0.635, 3.38, 1.475]"); },
+    expect_refused([] { sample_with("band = 2.745", "band = 2.74"); }, "under 1.27 um (nwell.2a)");
+    expect_refused([] { sample_with("rect = [1.46, 0.635, 3.24, 1.475]", "rect = [1.455, 0.635, 3.24, 1.475]"); },
                    "under 1.46 um");
 }
 
 // source
 
+TEST(DoubleRowSource, TheSampleIsRead) {
+    CellSource c = read_cell(sample_path);
+    EXPECT_EQ(c.name, "two_row_sample");
+    EXPECT_EQ(c.rows, 2);
+    EXPECT_EQ(c.sites, sites);
+    EXPECT_EQ(c.island.rect, island);
+    EXPECT_EQ(c.island.band, band);
+    EXPECT_EQ(c.island.tap, (Point{2600, 930}));
+    EXPECT_EQ(c.island.tap_rows, 1);
+    EXPECT_EQ(c.island.supply, (Rect{2920, 350, 3060, 2300}));
+    ASSERT_EQ(c.strips.size(), 5u);
+    EXPECT_EQ(c.strips[1].row, "island");
+    EXPECT_EQ(c.strips[2].edges, std::vector<Coord>{370});
+    EXPECT_EQ(c.strips[3].row, "band");
+    EXPECT_EQ(c.strips[4].row, "upper");
+    ASSERT_EQ(c.vias.size(), 5u);
+    EXPECT_EQ(c.vias[0].to, "met2");
+    ASSERT_EQ(c.wires.size(), 2u);
+    EXPECT_EQ(c.wires[1].layer, "met2");
+    EXPECT_EQ(c.wires[1].points, (std::vector<Point>{{4270, 1100}, {4270, 3300}, {3260, 3300}}));
+    EXPECT_EQ(c.pins[0].supply, "VDDL");
+}
+
 TEST(DoubleRowSource, RowsOtherThanOneOrTwoAreRefused) {
-    expect_refused([] { shifter_with("rows = 2", "rows = 3"); }, "'rows' must be 1 or 2");
+    expect_refused([] { sample_with("rows = 2", "rows = 3"); }, "'rows' must be 1 or 2");
 }
 
 TEST(DoubleRowSource, AnIslandIsNeededAndOnlyInTwoRows) {
-    std::string text = read_text(shifter_path);
+    std::string text = read_text(sample_path);
     auto start = text.find("[island]");
-    auto end = text.find("# lower row and island");
+    auto end = text.find("[[strip]]");
     ASSERT_NE(start, std::string::npos);
     ASSERT_NE(end, std::string::npos);
     std::string without = text.substr(0, start) + text.substr(end);
-    expect_refused([&] { parse_cell(without, shifter_path); }, "needs an [island] table");
-    expect_refused([&] { parse_cell(replaced(text, "rows = 2", "rows = 1"), shifter_path); }, "only a two-row cell has an island");
+    expect_refused([&] { parse_cell(without, sample_path); }, "needs an [island] table");
+    expect_refused([&] { parse_cell(replaced(text, "rows = 2", "rows = 1"), sample_path); }, "only a two-row cell has an island");
 }
 
 TEST(DoubleRowSource, OneRowNamesAreRefusedInTwoRows) {
-    expect_refused([] { shifter_with("row = \"band\"", "row = \"p\""); }, "\"lower\", \"island\", \"band\" or \"upper\"");
+    expect_refused([] { sample_with("row = \"band\"", "row = \"p\""); }, "\"lower\", \"island\", \"band\" or \"upper\"");
 }
 
 TEST(DoubleRowSource, TheVddlSegmentMustSitOnATrack) {
-    expect_refused([] { shifter_with("supply = [2.85, 0.30, 3.13, 2.40]", "supply = [2.80, 0.30, 3.08, 2.40]"); }, "met2 track");
-    expect_refused([] { shifter_with("supply = [2.85, 0.30, 3.13, 2.40]", "supply = [2.85, 0.05, 3.13, 2.40]"); }, "0.07 um clear");
+    EXPECT_NO_THROW(sample_with("supply = [2.92, 0.35, 3.06, 2.30]", "supply = [2.92, 0.07, 3.06, 2.30]"));
+    expect_refused([] { sample_with("supply = [2.92, 0.35, 3.06, 2.30]", "supply = [2.915, 0.35, 3.055, 2.30]"); }, "met2 track");
+    expect_refused([] { sample_with("supply = [2.92, 0.35, 3.06, 2.30]", "supply = [2.92, 0.065, 3.06, 2.30]"); }, "0.07 um clear");
 }
 
+// the lvt pull-down at 3.845 um starts 0.34 um from the island
 TEST(DoubleRowSource, NDiffusionNearTheIslandIsRefused) {
-    expect_refused([] { shifter_with("x = [4.065]", "x = [3.745]"); }, "within 0.34 um of the island (difftap.9)");
+    EXPECT_NO_THROW(sample_with("x = [3.98]", "x = [3.845]"));
+    expect_refused([] { sample_with("x = [3.98]", "x = [3.84]"); }, "within 0.34 um of the island (difftap.9)");
 }
 
+// at 4.115 um it ends 0.53 um from the side, 0.34 um from a neighbour's n-well
 TEST(DoubleRowSource, NDiffusionUnderANeighboursWellIsRefused) {
-    expect_refused([] { shifter_with("x = [4.065]", "x = [4.18]"); }, "neighbour's n-well");
+    EXPECT_NO_THROW(sample_with("x = [3.98]", "x = [4.115]"));
+    expect_refused([] { sample_with("x = [3.98]", "x = [4.12]"); }, "neighbour's n-well");
 }
 
 TEST(DoubleRowSource, LvtNearAnHvtGateIsRefused) {
-    // a copy whose band pull-up turns lvt beside the hvt one (lvtn.9)
+    // a copy whose svt pull-up turns lvt beside the hvt load (lvtn.9)
     namespace fs = std::filesystem;
     fs::path folder = fs::temp_directory_path() / "tumo_double_row_test";
     fs::create_directories(folder);
-    std::string schematic = read_text(std::string(TUMO_SOURCE_DIR) + "/cells/tu_lsup_1.spice");
-    schematic = replaced(schematic, "Xup_q_b q_b q VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15",
-                         "Xup_q_b q_b q VPWR VPB sky130_fd_pr__pfet_01v8_lvt L=0.35");
-    std::ofstream(folder / "tu_lsup_1.spice") << schematic;
-    std::string cell = (folder / "tu_lsup_1.cell").string();
-    std::ofstream(cell) << read_text(shifter_path);
-    expect_refused([&] { draw_cell(read_cell(cell)); }, "lvt Xup_q_b comes within 0.74 um of Xup_q");
+    std::string schematic = read_text(sources + "two_row/two_row_sample.spice");
+    schematic = replaced(schematic, "Xout_p X q VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15",
+                         "Xout_p X q VPWR VPB sky130_fd_pr__pfet_01v8_lvt L=0.35");
+    std::ofstream(folder / "two_row_sample.spice") << schematic;
+    std::string cell = (folder / "two_row_sample.cell").string();
+    std::ofstream(cell) << read_text(sample_path);
+    expect_refused([&] { draw_cell(read_cell(cell)); }, "lvt Xout_p comes within 0.74 um of Xload");
 }
 
 TEST(DoubleRowSource, LvtnBesideAStandardGateAtTheLimitPassesAndJustInsideFails) {
     // the standard gate sits 0.415 um from the lvtn marker in the source-drain direction (lvtn.3b)
-    const std::string path = std::string(TUMO_SOURCE_DIR) + "/tests/cases/cell_sources/lvtn_beside/tu_lvtn_beside.cell";
+    const std::string path = sources + "lvtn_beside/tu_lvtn_beside.cell";
     const std::string text = read_text(path);
     EXPECT_NO_THROW(draw_cell(parse_cell(text, path)));
     expect_refused([&] { draw_cell(parse_cell(replaced(text, "x = [4.01, 4.755]", "x = [4.01, 4.75]"), path)); },
@@ -145,7 +174,7 @@ TEST(DoubleRowSource, LvtnBesideAStandardGateAtTheLimitPassesAndJustInsideFails)
 // drawing
 
 TEST(DoubleRow, BoundaryRailsAndBand) {
-    DrawnCell cell = draw_cell(read_cell(shifter_path));
+    DrawnCell cell = draw_cell(read_cell(sample_path));
     const Layout& L = cell.layout;
     EXPECT_EQ(cell.rows, 2);
     EXPECT_EQ(L.boundary, (Rect{0, 0, width, 5440}));
@@ -163,7 +192,7 @@ TEST(DoubleRow, BoundaryRailsAndBand) {
 }
 
 TEST(DoubleRow, NDiffusionKeepsClearOfTheIsland) {
-    const Layout L = draw_cell(read_cell(shifter_path)).layout;
+    const Layout L = draw_cell(read_cell(sample_path)).layout;
     Region n = drawn(L, "diff") & drawn(L, "nsdm");
     ASSERT_FALSE(n.empty());
     EXPECT_TRUE((n & Region({island.grown(339)})).empty());
@@ -173,7 +202,7 @@ TEST(DoubleRow, NDiffusionKeepsClearOfTheIsland) {
 }
 
 TEST(DoubleRow, IslandHoldsItsTapOnVddl) {
-    DrawnCell cell = draw_cell(read_cell(shifter_path));
+    DrawnCell cell = draw_cell(read_cell(sample_path));
     const Layout& L = cell.layout;
     Region tap = drawn(L, "tap");
     ASSERT_FALSE(tap.empty());
@@ -192,7 +221,7 @@ TEST(DoubleRow, IslandHoldsItsTapOnVddl) {
 }
 
 TEST(DoubleRow, LvtnEnclosesEachLvtGateAndNoOther) {
-    DrawnCell cell = draw_cell(read_cell(shifter_path));
+    DrawnCell cell = draw_cell(read_cell(sample_path));
     const Layout& L = cell.layout;
     Region lvtn = drawn(L, "lvtn");
     ASSERT_FALSE(lvtn.empty());
@@ -209,7 +238,7 @@ TEST(DoubleRow, LvtnEnclosesEachLvtGateAndNoOther) {
 }
 
 TEST(DoubleRow, LefStatesTheDoubleSite) {
-    DrawnCell cell = draw_cell(read_cell(shifter_path));
+    DrawnCell cell = draw_cell(read_cell(sample_path));
     std::string lef = lef_text(cell);
     EXPECT_NE(lef.find("SITE unithddbl ;"), std::string::npos);
     EXPECT_NE(lef.find("SYMMETRY X Y ;"), std::string::npos);

@@ -1,5 +1,8 @@
 #include <gtest/gtest.h>
 
+#include <stdexcept>
+#include <string>
+
 #include "pcell/fet.h"
 
 using namespace tumo;
@@ -69,4 +72,38 @@ TEST(CheckFet, FingerCount) {
 TEST(DrawFet, RefusesWhatTheCheckRefuses) {
     EXPECT_THROW(draw_fet({FetType::nfet_01v8, 415, 150, 1}), std::runtime_error);
     EXPECT_EQ(draw_fet({FetType::pfet_01v8_hvt, 420, 150, 2}).name, "pfet_01v8_hvt_w420_l150_nf2");
+}
+
+namespace {
+
+// two gates of L = 0.15 um on one diffusion, `gap` apart
+Strip two_gates(FetType left, FetType right, Coord left_w, Coord right_w, bool shared_contact, Coord gap) {
+    Strip s;
+    s.edge = 235;
+    s.gates = {{left, left_w, 150, 400}, {right, right_w, 150, 400 + 150 + gap}};
+    s.contacted = {true, shared_contact, true};
+    return s;
+}
+
+void expect_least_gap(const Strip& at_limit, Coord least, const std::string& reason) {
+    Layout L;
+    EXPECT_NO_THROW(draw_strip(L, at_limit)) << reason;
+    Strip closer = at_limit;
+    closer.gates[1].x -= 5;
+    try {
+        draw_strip(L, closer);
+        ADD_FAILURE() << reason << ": a gap 5 nm under " << least << " nm was drawn";
+    } catch (const std::runtime_error& e) {
+        EXPECT_NE(std::string(e.what()).find("below " + std::to_string(to_um(least))), std::string::npos) << e.what();
+    }
+}
+
+}
+
+TEST(DrawStrip, GatesAtTheKitsSpacingAreDrawnAndCloserOnesRefused) {
+    const auto n = FetType::nfet_01v8, lvt = FetType::nfet_01v8_lvt;
+    expect_least_gap(two_gates(n, n, 420, 420, false, 210), 210, "an uncontacted node (poly.2)");
+    expect_least_gap(two_gates(n, n, 420, 420, true, 280), 280, "a contacted node (licon.11)");
+    expect_least_gap(two_gates(n, n, 420, 650, false, 325), 325, "a step in the diffusion (poly.4 and poly.7)");
+    expect_least_gap(two_gates(n, lvt, 420, 420, true, 360), 360, "a change of flavour (lvtn.3a)");
 }
