@@ -45,15 +45,13 @@ struct ViaSource {
     int columns = 1;
 };
 
-// A poly contact of its own, on a poly wire that the source draws.
+// a poly contact on a poly wire of the source
 struct ContactSource {
     std::string net;
     Point at;
     bool li_along_x = false;
 };
 
-// The VDDL n-well of a two-row cell, the VPWR band above it, the island's
-// n-tap and the met2 segment that brings VDDL in.
 struct IslandSource {
     Rect rect;
     Coord band = 0;

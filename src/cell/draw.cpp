@@ -27,10 +27,7 @@ struct Placed {
     std::string row;
 };
 
-// Where the devices of one row lie: the rail-side edge and direction of
-// growth, the band their diffusion must stay in, the heights that keep a
-// contact's li1 clear of the rails, and the rails that supply contacts are
-// strapped to in li1.
+// where a row's devices lie, and the rails its supply contacts strap to
 struct RowSpec {
     bool p_type = false;
     Coord edge = 0;
@@ -96,8 +93,8 @@ Coord separation(const Rect& a, const Rect& b) {
     return std::max(dx, dy);
 }
 
-// Grows each span to the marker's enclosure, closes gaps narrower than the
-// marker's spacing and runs a span to the cell side when it ends closer than that.
+// Gaps under the marker's spacing close, and a span that ends closer than
+// that to a cell side runs to the side.
 std::vector<std::pair<Coord, Coord>> marker_spans(std::vector<std::pair<Coord, Coord>> spans, Coord width) {
     std::sort(spans.begin(), spans.end());
     std::vector<std::pair<Coord, Coord>> out;
@@ -114,8 +111,8 @@ std::vector<std::pair<Coord, Coord>> marker_spans(std::vector<std::pair<Coord, C
     return out;
 }
 
-// A threshold marker between `bottom` and `top` over the whole width, opened
-// from below around each gate of the other flavour. Its top edge stays whole.
+// The marker opens from below around each gate of the other flavour, and its
+// top edge stays whole.
 Region threshold_marker(const std::vector<const Placed*>& marked, const std::vector<const Placed*>& plain, Coord bottom,
                         Coord top, Coord width, const std::function<void(const std::string&)>& fail) {
     std::vector<std::pair<Coord, Coord>> spans;
@@ -356,8 +353,7 @@ DrawnCell draw_cell(const CellSource& src) {
         for (const auto& b : boxes) L.add("lvtn", b);
     }
 
-    // The island: its n-tap on VDDL, psdm over its p+ diffusion cut out of the
-    // lower row's nsdm, and the met2 segment that brings VDDL in.
+    // island, tap and VDDL segment
     if (two_rows) {
         L.add("nwell", island);
         TapParams tap{TapType::n, src.island.tap_rows, src.island.tap_columns};

@@ -15,9 +15,6 @@ struct DrawnCell {
     int rows = 1;
 };
 
-// Builds the layout of a cell from its source and schematic: the row
-// template, every device of the schematic where the strips place it, gate
-// columns and contacts, supply straps, the routes and the pins.
 DrawnCell draw_cell(const CellSource& source);
 
 }

@@ -42,19 +42,12 @@ constexpr Coord track_offset = 230;      // met2 tracks at x = 0.23 + 0.46 k
 
 namespace tumo {
 
-// Rails, wells, implants, markers and the supply ports of a cell of `sites`
-// sites. Port numbers follow the schematic.
 void add_row_template(Layout& layout, int sites, int vpwr_port, int vgnd_port, int vpb_port, int vnb_port);
 
-// The two-row template: VGND rails at the bottom and top edges, the VPWR rail
-// between the rows, the VPWR band from `band` to 2.72 + 1.415 um across the
-// whole width, and the upper row's implants. The lower row's implants depend
-// on its devices, so the drawer adds them.
+// The lower row's implants depend on its devices, so the drawer adds them.
 void add_double_row_template(Layout& layout, int sites, Coord band, int vpwr_port, int vgnd_port, int vpb_port,
                              int vnb_port);
 
-// Throws, naming the rule, when the island or the band above it breaks the
-// two-row rules of a cell of `sites` sites.
 void check_island(const Rect& island, Coord band, int sites);
 
 }

@@ -4,7 +4,7 @@
 
 namespace tumo {
 
-// numbers from the kit's layer properties, libs.tech/klayout/tech/sky130A.lyp
+// numbers from the kit's KLayout layer properties
 const std::vector<Layer>& layer_table() {
     static const std::vector<Layer> table = {
         {"nwell", "drawing", 64, 20},

@@ -63,8 +63,8 @@ std::string magic_type(const Layer& l) {
     throw std::runtime_error("no Magic label type for layer " + l.full_name());
 }
 
-// Drawn layers that the sections and hints below write. Any other layer
-// would vanish from the .mag while the GDS keeps it.
+// The writer refuses any other layer, which would vanish from the .mag
+// while the GDS keeps it.
 bool carried(const Layer& l) {
     static const char* names[] = {"nwell", "diff", "tap",  "poly", "licon1", "nsdm", "psdm",
                                   "hvtp",  "lvtn", "npc",  "li1",  "mcon",   "met1", "via",

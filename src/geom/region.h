@@ -6,9 +6,8 @@
 
 namespace tumo {
 
-// A set of points given by rectangles that may overlap. Boolean results come
-// back as disjoint maximal horizontal strips, merged upward where strips
-// stack with equal edges, so equal regions give equal lists.
+// Boolean results come back as disjoint maximal horizontal strips, merged
+// upward where their edges match, so equal regions give equal lists.
 class Region {
 public:
     Region() = default;

@@ -11,13 +11,12 @@
 
 namespace tumo {
 
-// Coordinates are integer nanometres. The kit's manufacturing grid is 5 nm.
+// integer nanometres on the kit's 5 nm grid
 using Coord = std::int64_t;
 constexpr Coord grid = 5;
 
 inline bool on_grid(Coord c) { return c % grid == 0; }
 
-// Converts micrometres to nanometres and refuses a value off the 5 nm grid.
 inline Coord to_nm(double um, const std::string& what = "value") {
     // the bound keeps the conversion to an integer defined, far beyond any cell
     if (!std::isfinite(um) || std::fabs(um) > 1e6) {
@@ -71,7 +70,7 @@ struct Shape {
     Rect rect;
 };
 
-// A closed outline with Manhattan edges, listed without repeating the first point.
+// Manhattan outline, first point not repeated
 struct Polygon {
     Layer layer;
     std::vector<Point> points;
@@ -80,8 +79,7 @@ struct Polygon {
 enum class PinUse { signal, power, ground };
 enum class PinDirection { input, output, inout };
 
-// A port: its shape on a conductor, which the writers turn into the pin
-// purpose and a text at the shape's centre on the label purpose.
+// a port, written as a pin shape and a text at its centre
 struct Label {
     std::string text;
     Layer layer;
@@ -111,18 +109,15 @@ struct Layout {
     }
 };
 
-// Grows a box about its centre to at least `size` in width and height, on the grid.
+// grown about its centre
 Rect at_least(Rect r, Coord size);
 
-// A length in um for messages, without trailing zeros: 635 gives "0.635".
+// 635 gives "0.635"
 std::string um_text(Coord nm);
 
-// Throws if any coordinate is off the manufacturing grid.
 void check_grid(const Layout& layout);
 
-// Throws if a port shape has no area, or a polygon is not a Manhattan
-// outline of at least four points. Both writers call it, so that neither
-// writes what the other refuses.
+// Both writers call it, so that neither writes what the other refuses.
 void check_outlines(const Layout& layout);
 
 }

@@ -20,10 +20,8 @@ struct FetParams {
     int nf = 1;
 };
 
-// Throws with the reason when the kit has no such device.
 void check_fet(const FetParams& p);
 
-// One gate of a diffusion strip, left to right.
 struct StripGate {
     FetType type;
     Coord w;
@@ -32,9 +30,7 @@ struct StripGate {
     Coord edge = 0;  // rail-side edge of this gate's diffusion; 0 takes the strip's
 };
 
-// A run of gates on one diffusion. Region i lies left of gate i, and region
-// gates.size() is the right end. The strip grows up from `edge` (an n row)
-// or down from it (a p row), so devices of a row share their rail side.
+// region i lies left of gate i, and region gates.size() is the right end
 struct Strip {
     std::vector<StripGate> gates;
     std::vector<bool> contacted;
@@ -52,18 +48,14 @@ struct StripShapes {
     Rect diffusion_box;
 };
 
-// Smallest distance from one gate's right edge to the next gate's left edge,
-// for gates whose diffusion spans are the same or not.
+// poly edge to poly edge
 Coord gate_gap(const StripGate& left, const StripGate& right, bool contacted, bool same_span = true);
-// Diffusion from the outer gate edge to the strip's end.
+// outer gate edge to the strip's end
 Coord end_extension();
-// Contacts that fit in a column across a diffusion of width w.
 int contacts_across(Coord w);
 
 StripShapes draw_strip(Layout& layout, const Strip& strip);
 
-// The standalone device: diffusion from x = 0, y = 0, with its implant,
-// threshold marker, well and one gate contact above the diffusion.
 Layout draw_fet(const FetParams& p);
 
 }

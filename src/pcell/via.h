@@ -13,13 +13,10 @@ struct ViaParams {
     int columns = 1;
 };
 
-// Parses "RxC", refusing anything else.
 void parse_cuts(const std::string& text, ViaParams& p);
 void check_via(const ViaParams& p);
 
-// A stack of cut arrays from one routing layer to another, centred on the
-// origin. Each metal covers its cuts with the kit's enclosures, the larger
-// one along x.
+// each metal's larger enclosure lies along x
 Layout draw_via(const ViaParams& p);
 
 struct CutRule {
@@ -34,7 +31,6 @@ struct CutRule {
     Coord above_over_end;
 };
 
-// The cut between a routing layer and the one above it.
 const CutRule& cut_above(const std::string& routing_layer);
 
 }

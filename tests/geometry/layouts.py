@@ -3,7 +3,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-# Exit status of every geometry test: 1 means a difference was found, 2 that the test could not run.
+# exit status of every geometry test
 DIFFERENT = 1
 BROKEN = 2
 
@@ -130,12 +130,11 @@ def read_shape_list(path, name):
     return sample
 
 
-# The taps come from the command line rather than the sample program, as type, rows and columns.
+# taps go through the command line, not the sample program
 TAPS = [("n", 1, 1), ("p", 1, 1), ("n", 2, 3)]
 
 
-# Draws every tap through the tool into the folder, one file for each ending.
-# Returns the samples and, by name, what the tool said when it refused one.
+# the taps, and the tool's refusals by name
 def draw_taps(build, folder, endings=("gds",)):
     program = tool(build)
     Path(folder).mkdir(parents=True, exist_ok=True)

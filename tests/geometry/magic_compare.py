@@ -33,7 +33,7 @@ def magic_command():
     return [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile)]
 
 
-# drawn cells as pairs of .mag and .gds; either one alone is a failure
+# drawn cells as pairs of .mag and .gds, with a failure for either one alone
 def drawn_cells(folder):
     mags = {p.stem: p for p in (folder / "mag").glob("*.mag")}
     gdss = {p.stem: p for p in (folder / "gds").glob("*.gds")}
@@ -59,7 +59,7 @@ def hint_rectangles(text):
     return count, problems
 
 
-# Magic writes each .mag as GDS in a folder of its own; returns its log lines by cell
+# Magic's GDS of each .mag in a folder of its own, and its log lines by cell
 def magic_gds(cells, folder):
     folder.mkdir()
     script = []

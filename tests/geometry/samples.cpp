@@ -26,9 +26,7 @@ std::string box_line(const Layer& l, const Rect& r) {
            " " + std::to_string(r.y1) + "\n";
 }
 
-// What the layout means in GDS terms: each shape and polygon as drawn, the
-// boundary on prBoundary, and each port as its shape on the pin purpose and
-// its text at the shape's centre on the label purpose.
+// the layout in GDS terms, as a reader sees it
 std::string shape_list(const Sample& s) {
     const Layout& L = s.layout;
     std::string out = "layout " + L.name + "\n";
@@ -60,8 +58,8 @@ Sample via(const std::string& from, const std::string& to, int rows, int columns
     return {draw_via(p), "via " + from + " " + to + " " + std::to_string(rows) + " " + std::to_string(columns)};
 }
 
-// A three-site frame with rails, wells, ports on every label layer that
-// cells use, and a polygon, so that texts, pins, polygons and hints are covered.
+// Ports on every label layer that cells use, and a polygon, so that texts,
+// pins, polygons and hints are covered.
 Sample ports() {
     Layout L;
     L.name = "port_sample";

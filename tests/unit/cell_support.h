@@ -24,7 +24,7 @@ inline std::string replaced(std::string text, const std::string& from, const std
     return text.replace(at, from.size(), to);
 }
 
-// The message of the runtime_error that the call throws, or nothing when it throws none.
+// empty when the call throws nothing
 inline std::string message_of(const std::function<void()>& call) {
     try {
         call();

@@ -27,7 +27,7 @@ const std::string sources = std::string(TUMO_SOURCE_DIR) + "/tests/cases/cell_so
 const std::string inverter_path = sources + "inverter.cell";
 const std::string clamp_path = sources + "one_row/nor_clamp.cell";
 
-// every cell of the library, so that a new one is drawn here without a change to the test
+// every cells/*.cell of the tree
 std::vector<std::string> library_cells() {
     std::vector<std::string> out;
     std::error_code error;
