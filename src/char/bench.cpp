@@ -10,6 +10,7 @@
 
 #include "spice/measure.h"
 #include "spice/models.h"
+#include "spice/netlist.h"
 
 namespace tumo {
 
@@ -167,7 +168,7 @@ CellPlan make_plan(const CellSource& source, const std::string& extracted_path) 
         cell.pins.push_back(pin);
     }
 
-    cell.netlist = read_text(extracted_path);
+    cell.netlist = raise_small_resistors(read_text(extracted_path), resistor_floor_ohms, extracted_path);
     std::regex header(R"(^\s*\.subckt\s+(\S+)((?:\s+\S+)*)\s*$)", std::regex::icase);
     std::istringstream lines(cell.netlist);
     std::string line;

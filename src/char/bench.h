@@ -20,9 +20,13 @@ struct Deck {
 
 constexpr double edge_window = 10.0;  // ns for each input edge to settle
 
-// pin capacitance point, a 167 ps ramp into 10 fF
-constexpr double pin_capacitance_slew = 0.1;
+// The pin capacitance is read at 0.4 ns, the middle of the slew index and
+// near the edge of a kit buffer on VDDL, because a faster ramp ends before
+// the Miller charge of a shifter's pull-downs is drawn.
+constexpr double pin_capacitance_slew = 0.4;
 constexpr double pin_capacitance_load = 0.01;
+
+constexpr double resistor_floor_ohms = 1.0;
 
 Deck write_deck(const CellPlan& cell, const Corner& corner, const Grid& grid);
 

@@ -28,7 +28,7 @@ std::string um_text(Coord nm) {
 void check_grid(const Layout& layout) {
     auto check = [&](Coord c, const std::string& where) {
         if (!on_grid(c))
-            throw std::runtime_error(layout.name + ": " + where + " coordinate " + std::to_string(to_um(c)) +
+            throw std::runtime_error(layout.name + ": " + where + " coordinate " + um_text(c) +
                                      " um is off the 5 nm grid");
     };
     for (const auto& s : layout.shapes)

@@ -26,8 +26,11 @@ inline Coord to_nm(double um, const std::string& what = "value") {
     }
     double nm = um * 1000.0;
     double rounded = std::round(nm);
-    if (std::fabs(nm - rounded) > 1e-6 || !on_grid(static_cast<Coord>(rounded)))
-        throw std::runtime_error(what + " " + std::to_string(um) + " um is off the 5 nm grid");
+    if (std::fabs(nm - rounded) > 1e-6 || !on_grid(static_cast<Coord>(rounded))) {
+        std::ostringstream text;
+        text << what << " " << um << " um is off the 5 nm grid";
+        throw std::runtime_error(text.str());
+    }
     return static_cast<Coord>(rounded);
 }
 

@@ -59,14 +59,14 @@ void check_fet(const FetParams& p) {
     Coord l_min = p.type == FetType::pfet_01v8_lvt ? 350 : 150;
     Coord l_max = 20200;
     if (p.w < w_min)
-        throw std::runtime_error(name + ": W = " + std::to_string(to_um(p.w)) + " um is below the kit's " +
-                                 std::to_string(to_um(w_min)) + " um");
+        throw std::runtime_error(name + ": W = " + um_text(p.w) + " um is below the kit's " +
+                                 um_text(w_min) + " um");
     if (p.l < l_min)
-        throw std::runtime_error(name + ": L = " + std::to_string(to_um(p.l)) + " um is below the kit's " +
-                                 std::to_string(to_um(l_min)) + " um");
+        throw std::runtime_error(name + ": L = " + um_text(p.l) + " um is below the kit's " +
+                                 um_text(l_min) + " um");
     if (p.l > l_max)
-        throw std::runtime_error(name + ": L = " + std::to_string(to_um(p.l)) + " um is above the kit's " +
-                                 std::to_string(to_um(l_max)) + " um");
+        throw std::runtime_error(name + ": L = " + um_text(p.l) + " um is above the kit's " +
+                                 um_text(l_max) + " um");
     if (p.w > 100000) throw std::runtime_error(name + ": W above 100 um is not drawn");
 }
 
@@ -108,7 +108,7 @@ StripShapes draw_strip(Layout& layout, const Strip& s) {
         Coord need = gate_gap(g[i], g[i + 1], s.contacted[i + 1], span(g[i]) == span(g[i + 1]));
         if (gap < need)
             throw std::runtime_error("gates " + std::to_string(i) + " and " + std::to_string(i + 1) + " are " +
-                                     std::to_string(to_um(gap)) + " um apart, below " + std::to_string(to_um(need)) +
+                                     um_text(gap) + " um apart, below " + um_text(need) +
                                      " um");
     }
 
@@ -126,7 +126,7 @@ StripShapes draw_strip(Layout& layout, const Strip& s) {
         Coord ya = std::max(left.first, right.first), yb = std::min(left.second, right.second);
         if (yb - ya < diff_width)
             throw std::runtime_error("the diffusion of neighbouring gates " + std::to_string(i) + " overlaps by " +
-                                     std::to_string(to_um(std::max<Coord>(0, yb - ya))) + " um only");
+                                     um_text(std::max<Coord>(0, yb - ya)) + " um only");
         diffusion.add({xa, ya, xb, yb});
         // each gate's own span reaches just past the gate, clear of the other gate's poly
         if (left != std::make_pair(ya, yb))

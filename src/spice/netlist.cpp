@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -42,6 +43,60 @@ Coord length(const std::string& text, const std::string& where) {
     return to_nm(um, where);
 }
 
+// a SPICE value with an optional scale suffix, such as 12.5, 3m or 1.2k
+double spice_value(const std::string& text, const std::string& where) {
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        throw std::runtime_error(where + ": '" + text + "' is not a value");
+    }
+    std::string suffix = lower(text.substr(used));
+    static const std::pair<const char*, double> scales[] = {
+        {"meg", 1e6}, {"t", 1e12}, {"g", 1e9}, {"k", 1e3}, {"m", 1e-3}, {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}};
+    double scale = 1;
+    if (!suffix.empty()) {
+        bool known = false;
+        for (const auto& [name, factor] : scales)
+            if (suffix.rfind(name, 0) == 0 && suffix.find_first_not_of("abcdefghijklmnopqrstuvwxyz") == std::string::npos) {
+                scale = factor;
+                known = true;
+                break;
+            }
+        if (!known) throw std::runtime_error(where + ": '" + text + "' has an unknown scale");
+    }
+    if (!std::isfinite(value * scale)) throw std::runtime_error(where + ": '" + text + "' is not a finite value");
+    return value * scale;
+}
+
+}
+
+std::string raise_small_resistors(const std::string& text, double floor_ohms, const std::string& source) {
+    std::istringstream in(text);
+    std::ostringstream out;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        auto w = words(line);
+        if (w.empty() || (w[0][0] != 'R' && w[0][0] != 'r')) {
+            out << line << "\n";
+            continue;
+        }
+        std::string where = source + ":" + std::to_string(number);
+        if (w.size() != 4) throw std::runtime_error(where + ": resistor " + w[0] + " is not two nodes and a value");
+        double ohms = spice_value(w[3], where);
+        if (ohms <= 0) throw std::runtime_error(where + ": resistor " + w[0] + " is not positive");
+        if (ohms < floor_ohms) {
+            std::ostringstream value;
+            value << floor_ohms;
+            out << w[0] << " " << w[1] << " " << w[2] << " " << value.str() << "\n";
+        } else {
+            out << line << "\n";
+        }
+    }
+    return out.str();
 }
 
 const Device& Subcircuit::device(const std::string& n) const {

@@ -31,4 +31,9 @@ struct Subcircuit {
 Subcircuit read_subcircuit(const std::string& path);
 Subcircuit parse_subcircuit(const std::string& text, const std::string& source);
 
+// Extracted wires of a few milliohms beside a gmin of 1e-18 leave the matrix
+// too ill-conditioned for picoamp currents, so every two-terminal resistor
+// below the floor is raised to it.
+std::string raise_small_resistors(const std::string& text, double floor_ohms, const std::string& source);
+
 }

@@ -19,13 +19,8 @@ failures=0
 missed=0
 
 # Listed misses: these fail today and stay in, each reported as a miss that does not fail
-# the run. The lengths in their messages are written by src/geom and src/pcell in six decimals.
-misses=(
-    "the refusal of nfet_01v8_lvt W 0.40 gives trimmed numbers"
-    "the refusal of pfet_01v8_lvt L 0.30 gives trimmed numbers"
-    "the refusal of W 0.4213 gives trimmed numbers"
-    "the refusal of off_grid.cell gives trimmed numbers"
-)
+# the run.
+misses=()
 
 next_case() {
     count=$((count + 1))

@@ -28,7 +28,8 @@ failures=0
 # The stand-in for ngspice answers deck.sp in its working folder as a finished run would:
 # every meas as NAME = 1e-10, every print as EXPR = -1e-12, then whatever the deck echoes.
 # TUMO_FAKE_NGSPICE picks the fault: fails, garbled (the first measure), missing (the
-# first measure), short (no echo) or whole (none).
+# first measure), short (no echo), whole (none) or slow, a shifter at tt_27 whose X
+# settles at the rails and slews 0.5 ns at every point.
 mkdir -p "$work/bin"
 cat >"$work/bin/ngspice" <<'EOF'
 #!/usr/bin/env bash
@@ -39,7 +40,17 @@ if [[ $mode == fails ]]; then
 fi
 [[ -r deck.sp ]] || { echo "stand-in ngspice: no deck.sp in $PWD"; exit 2; }
 awk -v mode="$mode" '
-    $1 == "meas" && $2 == "tran" { names[++n] = $3; values[n] = "1e-10" }
+    $1 == "meas" && $2 == "tran" {
+        names[++n] = $3
+        values[n] = "1e-10"
+        if (mode == "slow") {
+            if ($3 ~ /_v1$/) values[n] = "1.8"
+            else if ($3 ~ /_v2$/) values[n] = "0"
+            else if ($3 ~ /_t[12]$/) values[n] = "5e-10"
+            else if ($3 ~ /_c1$/) values[n] = "-1e-15"
+            else if ($3 ~ /_c2$/) values[n] = "1e-15"
+        }
+    }
     $1 == "print" { names[++n] = $2; values[n] = "-1e-12" }
     $1 == "echo" { line = $0; sub(/^echo[ \t]+/, "", line); gsub(/"/, "", line); echoes[++e] = line }
     END {
@@ -185,13 +196,14 @@ expect_refusal "char refuses loads that fall" "load index: 0.005 does not follow
     -- --corners "$corner" --extracted "$extracted" --loads 0.01,0.005
 
 next_case
-expect_refusal "char refuses slews without the capacitance point" "slew index lacks 0.1, where the pin capacitance is read" \
+expect_refusal "char refuses slews without the capacitance point" "slew index lacks 0.4, where the pin capacitance is read" \
     -- --corners "$corner" --extracted "$extracted" --slews 0.01,0.03,0.2
 
-# the largest slew bounds every output's slew, so a grid that stops at 0.1 ns is refused after its run
+# the largest slew bounds every output's slew, so a grid that stops at 0.4 ns is refused after its run
 next_case
-expect_refusal "char refuses a largest slew below the output's slew" "tu_lsup_1 X at tt_27: the output slew is" \
-    -- --corners "$corner" --extracted "$extracted" --slews 0.03,0.1 --loads 0.01
+expect_refusal "char refuses a largest slew below the output's slew" \
+    "tu_lsup_1 X at tt_27: the output slew is 0.5 ns at the smallest load, past the largest slew of 0.4 ns" \
+    "$fake" TUMO_FAKE_NGSPICE=slow -- --corners "$corner" --extracted "$extracted" --slews 0.03,0.4 --loads 0.01
 
 # The stand-in's whole answer must pass the measure reader, or the three cases above would
 # pass for a fault of the stand-in. Its flat numbers then fail the first check of the figures.

@@ -541,7 +541,7 @@ TEST(Arcs, SeveralSensitisingSideStatesGiveConditionalArcs) {
 
 namespace {
 
-const Grid small_grid{{0.01, 0.03, 0.1}, {0.0005, 0.003, 0.01}};
+const Grid small_grid{{0.01, 0.03, 0.4}, {0.0005, 0.003, 0.01}};
 
 std::string library_text(const std::vector<CellFigures>& cells, const Corner& at = hand_corner()) {
     return liberty_text("tumo_" + at.name, at, supply_spans(library_corners()), small_grid, cells);
@@ -791,7 +791,7 @@ TEST(Deck, EachInputIsDrivenAndMeasuredAtItsSupply) {
     auto plan = shifting_isolation_plan();
     Corner corner = hand_corner();
     const double vdd = 1.6, vddl = 1.08;
-    auto deck = write_deck(plan, corner, {{0.1}, {0.01}});
+    auto deck = write_deck(plan, corner, {{0.4}, {0.01}});
     auto arcs = plan_arcs(plan);
     ASSERT_EQ(arcs.size(), 2u);
     EXPECT_EQ(deck.points, 2);
@@ -846,7 +846,7 @@ TEST(Deck, EachInputIsDrivenAndMeasuredAtItsSupply) {
 }
 
 TEST(Deck, CornerSetsTheModelsAndParameters) {
-    auto deck = write_deck(shifter_plan(), hand_corner(), {{0.1}, {0.01}});
+    auto deck = write_deck(shifter_plan(), hand_corner(), {{0.4}, {0.01}});
     EXPECT_NE(deck.text.find("/corners/ss.spice\n"), std::string::npos);
     EXPECT_NE(deck.text.find("parameters_fet_ss.spice\n"), std::string::npos);
     EXPECT_NE(deck.text.find(".temp 100\n"), std::string::npos);
@@ -855,7 +855,7 @@ TEST(Deck, CornerSetsTheModelsAndParameters) {
 }
 
 TEST(Deck, ColdCornerSetsItsTemperature) {
-    auto deck = write_deck(shifter_plan(), cold_corner(), {{0.1}, {0.01}});
+    auto deck = write_deck(shifter_plan(), cold_corner(), {{0.4}, {0.01}});
     EXPECT_NE(deck.text.find("/corners/ss.spice\n"), std::string::npos);
     EXPECT_NE(deck.text.find(".temp -40\n"), std::string::npos);
     EXPECT_NE(deck.text.find(".param vdd=1.6 vddl=1.08\n"), std::string::npos);
@@ -1070,9 +1070,9 @@ TEST(LargestLoad, SlewPastTheLimitAtTheSmallestLoadIsRefused) {
 
 TEST(LargestLoad, GridWhoseLargestSlewIsTooShortIsRefusedByCell) {
     auto figures = hand_figures(shifter_plan(), small_grid);
-    for (auto& row : figures.arcs[0].fall_slew) row.assign(row.size(), 0.12);
+    for (auto& row : figures.arcs[0].fall_slew) row.assign(row.size(), 0.42);
     expect_refused([&] { library_text({figures}); },
-                   {"tu_lsup_1 X at ss_100", "the output slew is 0.12 ns at the smallest load, past the largest slew of 0.1 ns"});
+                   {"tu_lsup_1 X at ss_100", "the output slew is 0.42 ns at the smallest load, past the largest slew of 0.4 ns"});
 }
 
 TEST(LargestLoad, NoTableOrAShortRowIsRefused) {
@@ -1120,7 +1120,7 @@ TEST(Liberty, ShiftingIsolationEnableServesBoth) {
     EXPECT_EQ(cell.one("pin (\"X\")").attribute("power_down_function"), "\"!VPWR | VGND\"");
 }
 
-// pin capacitance is read at 0.1 ns and 10 fF
+// pin capacitance is read at 0.4 ns and 10 fF
 
 TEST(Deck, CapacitanceIsReadAtItsOwnPoint) {
     auto deck = write_deck(shifting_isolation_plan(), hand_corner(), small_grid);
@@ -1131,8 +1131,8 @@ TEST(Deck, CapacitanceIsReadAtItsOwnPoint) {
 }
 
 TEST(Deck, GridWithoutTheCapacitancePointIsRefused) {
-    expect_refused([] { write_deck(shifter_plan(), hand_corner(), {{0.01, 0.03}, {0.01}}); },
-                   {"slew index lacks 0.1, where the pin capacitance is read"});
-    expect_refused([] { write_deck(shifter_plan(), hand_corner(), {{0.1}, {0.003, 0.03}}); },
+    expect_refused([] { write_deck(shifter_plan(), hand_corner(), {{0.01, 0.1, 0.2}, {0.01}}); },
+                   {"slew index lacks 0.4, where the pin capacitance is read"});
+    expect_refused([] { write_deck(shifter_plan(), hand_corner(), {{0.4}, {0.003, 0.03}}); },
                    {"load index lacks 0.01"});
 }

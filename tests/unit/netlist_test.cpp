@@ -95,3 +95,26 @@ TEST(Netlist, UnknownModelIsAnError) {
     EXPECT_THROW(parse_subcircuit(cell_with("Xn X A VGND VNB nokit_nfet_01v8 w=0.42 l=0.15"), "model"),
                  std::runtime_error);
 }
+
+TEST(SmallResistors, AreRaisedToTheFloor) {
+    std::string text = cell_with("Rw0 A n1 0.00121491\nRw1 n1 X 0.999\nRw2 X n2 1\nRw3 n2 VGND 1.001\nrw4 A X 3m");
+    std::string raised = raise_small_resistors(text, 1.0, "wires");
+    EXPECT_NE(raised.find("Rw0 A n1 1\n"), std::string::npos);
+    EXPECT_NE(raised.find("Rw1 n1 X 1\n"), std::string::npos);
+    EXPECT_NE(raised.find("Rw2 X n2 1\n"), std::string::npos);
+    EXPECT_NE(raised.find("Rw3 n2 VGND 1.001\n"), std::string::npos);
+    EXPECT_NE(raised.find("rw4 A X 1\n"), std::string::npos);
+}
+
+TEST(SmallResistors, LeaveLargeValuesAndOtherLinesAlone) {
+    std::string text = "* wires\n.subckt cell A X VGND VNB\nRw0 A X 1.2k\nRw1 A X 2meg\n"
+                       "Xn X A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nCw0 A X 0.1f\n.ends\n";
+    EXPECT_EQ(raise_small_resistors(text, 1.0, "wires"), text);
+}
+
+TEST(SmallResistors, GarbledResistorsAreErrors) {
+    const char* lines[] = {"Rw0 A X", "Rw0 A X abc", "Rw0 A X 1x", "Rw0 A X 0", "Rw0 A X -5", "Rw0 A X 1 tc=0.1",
+                           "Rw0 A X nan"};
+    for (const char* line : lines)
+        EXPECT_THROW(raise_small_resistors(cell_with(line), 1.0, "garbled"), std::runtime_error) << line;
+}

@@ -16,6 +16,8 @@ OUT = pathlib.Path("build/char_checks")
 TYPICAL_LIBERTY = "lib/tumo_tt_27.lib"
 LEAKAGE_CORNER = "ff_100"
 LEAKAGE_LIBERTY = f"lib/tumo_{LEAKAGE_CORNER}.lib"
+COLD_CORNER = "ss_n40"
+COLD_LIBERTY = f"lib/tumo_{COLD_CORNER}.lib"
 MODEL_CORNERS = ("tt_27", "ss_100", "ss_n40", "ff_100")
 # the corners that make characterises in one run, whose supplies the voltage ranges span
 LIBRARY_CORNERS = ("tt_27", "ss_100", "ss_n40", "ff_100")
@@ -299,7 +301,15 @@ SLEEPS = [
     Sleep("lsiso0_1_sleep", "tu_lsiso0_1", "none", [],
           "the bench holds VDDL at 0 V, and every Liberty state has VDDL at the corner's level"),
 ]
+
+# Signoff's arcs check reads this state at a gmin of 1e-15, whose own current is near the cell's
+# 7 fA there, so the state is held to the sleep bench at the specification's gmin instead.
+COLD_SLEEPS = [
+    Sleep("iso1_1_sleep", "tu_iso1_1", "level", [{"A": False, "ISO": True}]),
+]
+
 FIGURES = {
+    "level": ["i_a0_pa"],
     "larger": ["i_a0_pa", "i_a1_pa", "i_max_pa"],
     "sum": ["i_vpwr_pa", "i_vddl_pa", "i_max_pa"],
     "none": ["i_max_pa"],
@@ -363,8 +373,8 @@ def same_supplies(volts, deck_text, where):
                              f"to {volts[rail]:g} V")
 
 
-def sleep_row(sleep, library, figures, deck_text):
-    where = f"{sleep.bench} at {LEAKAGE_CORNER}"
+def sleep_row(sleep, library, figures, deck_text, corner=LEAKAGE_CORNER):
+    where = f"{sleep.bench} at {corner}"
     volts = supply_volts(library)
     if sleep.kind == "none":
         reason = f"{sleep.reason} ({volts['VDDL']:g} V)" if "VDDL" in volts else sleep.reason
@@ -373,6 +383,15 @@ def sleep_row(sleep, library, figures, deck_text):
 
     same_supplies(volts, deck_text, where)
     cell = liberty_cell(library, sleep.cell)
+
+    if sleep.kind == "level":
+        (levels,) = sleep.states
+        watts = leakage_state(cell, levels, "VPWR", where)
+        liberty = watts / volts["VPWR"] * 1e3
+        bench = figures["i_a0_pa"]
+        return [sleep.bench, sleep.cell, f"{state_name(levels)} {watts:.6g}", f"A = 0 {bench:.4g}",
+                f"pA, Liberty over VPWR {volts['VPWR']:g} V", f"{bench:.4g} pA", f"{liberty:.4g} pA",
+                f"{liberty / bench:.4f}", "agrees" if within_tolerance(liberty, bench) else "differs"]
 
     if sleep.kind == "larger":
         states = [(state_name(levels), leakage_state(cell, levels, "VPWR", where)) for levels in sleep.states]
@@ -410,18 +429,18 @@ def simulate(benches, corners, out, config=CONFIG):
     return ROOT / out / "spec"
 
 
-def check_sleep():
+def check_sleep(sleeps=SLEEPS, corner=LEAKAGE_CORNER, liberty=LEAKAGE_LIBERTY, out=OUT / "sim"):
     try:
-        library = load_liberty(ROOT / LEAKAGE_LIBERTY)
-        runs = simulate([s.bench for s in SLEEPS], [LEAKAGE_CORNER], OUT / "sim")
+        library = load_liberty(ROOT / liberty)
+        runs = simulate([s.bench for s in sleeps], [corner], out)
     except FAILURES as error:
         return [["-", "-", "", "", "", "", "", "", f"fails: {error}"]]
     rows = []
-    for sleep in SLEEPS:
-        folder = runs / sleep.bench / LEAKAGE_CORNER
+    for sleep in sleeps:
+        folder = runs / sleep.bench / corner
         try:
             figures = read_figures(read_text(folder / "run.log", "run log"), FIGURES[sleep.kind], folder / "run.log")
-            rows.append(sleep_row(sleep, library, figures, read_text(folder / "run.sp", "run deck")))
+            rows.append(sleep_row(sleep, library, figures, read_text(folder / "run.sp", "run deck"), corner))
         except FAILURES as error:
             rows.append([sleep.bench, sleep.cell, "", "", "", "", "", "", f"fails: {error}"])
     return rows
@@ -771,6 +790,13 @@ def main():
     print(f"\nSleep leakage at {LEAKAGE_CORNER} against {LEAKAGE_LIBERTY} (within {LEAKAGE_TOLERANCE:.0%}, "
           f"runs in {OUT / 'sim'})")
     rows = check_sleep()
+    print(render(["row", "cell", "Liberty states (nW)", "bench figures (pA)", "compared as", "bench",
+                  "Liberty", "ratio", "status"], rows))
+    failures += len(failed(rows))
+
+    print(f"\nSleep leakage at {COLD_CORNER} against {COLD_LIBERTY} (within {LEAKAGE_TOLERANCE:.0%}, "
+          f"runs in {OUT / 'cold'})")
+    rows = check_sleep(COLD_SLEEPS, COLD_CORNER, COLD_LIBERTY, OUT / "cold")
     print(render(["row", "cell", "Liberty states (nW)", "bench figures (pA)", "compared as", "bench",
                   "Liberty", "ratio", "status"], rows))
     failures += len(failed(rows))

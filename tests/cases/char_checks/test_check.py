@@ -207,8 +207,8 @@ DECK = ".param vdd=1.95\n.param vddl=1.32\n.include cells.spice\n.param vdd=1.95
 
 
 class SleepRow(unittest.TestCase):
-    def row(self, leakage, figures, sleep=ISO_SLEEP, cell="tu_iso0_1", deck=DECK):
-        library = check.parse_liberty(liberty(cell=cell, leakage=leakage))
+    def row(self, leakage, figures, sleep=ISO_SLEEP, cell="tu_iso0_1", deck=DECK, volts=(1.95, 1.32)):
+        library = check.parse_liberty(liberty(cell=cell, leakage=leakage, vpwr=volts[0], vddl=volts[1]))
         return check.sleep_row(sleep, library, figures, deck)
 
     def test_liberty_larger_state_in_both_orders(self):
@@ -265,6 +265,24 @@ class SleepRow(unittest.TestCase):
         row = self.row(None, {"i_max_pa": 127.8}, sleep=check.SLEEPS[3])
         self.assertTrue(row[-1].startswith("not comparable: the bench holds VDDL at 0 V"))
         self.assertFalse(check.failed([row]))
+
+    def test_one_level_at_the_cold_corner(self):
+        cold = DECK.replace("1.95", "1.6").replace("1.32", "1.08")
+        figures = {"i_a0_pa": 0.0072694}
+        row = self.row({"!A & ISO": 1.16303e-05, "A & ISO": 0.000505}, figures, sleep=check.COLD_SLEEPS[0],
+                       cell="tu_iso1_1", deck=cold, volts=(1.6, 1.08))
+        self.assertEqual(row[-1], "agrees")
+        for factor in (1.051, 0.949):
+            with self.subTest(factor=factor):
+                row = self.row({"!A & ISO": 1.16303e-05 * factor, "A & ISO": 0.000505}, figures,
+                               sleep=check.COLD_SLEEPS[0], cell="tu_iso1_1", deck=cold, volts=(1.6, 1.08))
+                self.assertEqual(row[-1], "differs")
+
+    def test_one_level_reads_the_state_it_names(self):
+        cold = DECK.replace("1.95", "1.6").replace("1.32", "1.08")
+        row = self.row({"!A & ISO": 0.000505, "A & ISO": 1.16303e-05}, {"i_a0_pa": 0.0072694},
+                       sleep=check.COLD_SLEEPS[0], cell="tu_iso1_1", deck=cold, volts=(1.6, 1.08))
+        self.assertEqual(row[-1], "differs")
 
     def test_missing_figure_fails(self):
         with self.assertRaisesRegex(check.FAILURES, "i_a1_pa is missing"):
