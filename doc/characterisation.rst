@@ -56,12 +56,11 @@ Options
      - 1
      - ngspice processes at a time
 
-The slews must hold 0.03 ns, where the specify delays are read, and 0.1 ns,
+The slews must hold 0.03 ns, where the specify delays are read, and 0.4 ns,
 where the pin capacitance is read, and the loads must hold 0.01 pF. The
 largest slew is every pin's ``max_transition`` and sets each output's
 ``max_capacitance``, so it must be at least the slowest output slew at the
-smallest load. A grid of 0.03 and 0.1 ns by 0.01 pF is therefore refused,
-because every first-release output is slower than 0.1 ns into 0.01 pF.
+smallest load.
 
 Each signal pin in C.cell names its supply, VPWR or VDDL, and each output
 its function. Pins are driven and measured at the levels of their own
@@ -109,6 +108,16 @@ the cold slow corner is the slower one, most of all for the shifters.
 The testbench
 -------------
 
+The extracted netlist is simulated as signoff writes it, except that every
+wire resistor below 1 Ω is raised to 1 Ω. Wires of a few milliohms beside
+a gmin of 1e-18 leave the matrix too ill-conditioned for currents of a
+picoampere, and the result then depends on the linear solver. Without the
+floor, ``signoff run signoff/tumo.toml --only liberty,arcs`` at commit
+910f11e found tu_lsup_1's leakage with A low at ss_n40 to be 1.85 pW in
+Liberty against 1.37 pW in its own run. With it, the same command at
+commit 3106dc6 finds 1.344 against 1.365 pW. A 1 Ω wire adds 10 fs to an
+edge into 10 fF.
+
 One ngspice process of one thread runs for each cell and corner, because
 loading the models costs more than a point. It includes the same model files
 as signoff's runs, the kit's continuous models with the corner's parameter
@@ -138,13 +147,18 @@ table for each, with a ``when``. In the first release every arc has one.
    * - leakage
      - an operating point at gmin 1e-18 for every input state, as the sleep benches take it, as power from VPWR with VPB, and from VDDL
    * - pin capacitance
-     - the charge that the input source delivers during its own ramp, over the swing, at a 0.1 ns slew and 10 fF on the pin's first arc, for each edge
+     - the charge that the input source delivers during its own ramp, over the swing, at a 0.4 ns slew and 10 fF on the pin's first arc, for each edge
    * - internal energy
      - the energy from each supply over the edge's 10 ns, less that supply's leakage in the state after the edge, and less the load's C V² from the output's supply on a rising output
 
 The pin capacitance is taken over the input's ramp only, because charge
 taken until the output has settled adds the Miller charge of the switching
-stage, which the driver does not see as load.
+stage, which the driver does not see as load. It is read at 0.4 ns, the
+middle of the slew index and near the edge that a kit buffer on VDDL hands
+A, because a faster ramp ends before the pull-downs of a shifter draw their
+Miller charge. On tu_lsup_1's A at ss_n40 the whole swing takes 8.08 fF in
+signoff's arcs check, against 5.97 fF over a 0.1 ns ramp (commit 910f11e)
+and 6.77 fF over a 0.4 ns ramp (commit 3106dc6).
 
 The slew index has points at 0.2 and 0.8 ns between 0.1, 0.4 and 1.5 ns,
 because bilinear interpolation across the wider gaps reads delays short.

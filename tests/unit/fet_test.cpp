@@ -94,7 +94,7 @@ void expect_least_gap(const Strip& at_limit, Coord least, const std::string& rea
         draw_strip(L, closer);
         ADD_FAILURE() << reason << ": a gap 5 nm under " << least << " nm was drawn";
     } catch (const std::runtime_error& e) {
-        EXPECT_NE(std::string(e.what()).find("below " + std::to_string(to_um(least))), std::string::npos) << e.what();
+        EXPECT_NE(std::string(e.what()).find("below " + um_text(least) + " um"), std::string::npos) << e.what();
     }
 }
 
