@@ -6,8 +6,8 @@ with its severity, the fix or the reason for none, the test or run that
 covers it, and its status. Rows R1 to R11, S1 to S4, T1 to T5, K1 to K5, U1
 to U5 and V1 to V4 come from the three rounds of the plan's review. Rows D1
 to D13 come from laying out the first release's cells, RV1 to RV8 from a
-review of tu_lsiso0_1, C1 and C2 from building ``tumo char``, and CR1 to CR8
-from a review of its libraries. A figure in a failing case is the one that
+review of tu_lsiso0_1, C1 to C5 from building ``tumo char``, CR1 to CR8
+from a review of its libraries, and G1 from the geometry tests. A figure in a failing case is the one that
 the review or layout run found, and the cells' measured figures are on their
 pages. A row stays open until the part it concerns is built and the test it
 names runs.
@@ -390,6 +390,48 @@ names runs.
      - Each VDDL cell's page states its leakage with VDDL off.
      - lsiso0_1_sleep, and the power-up rows of tu_lsup_1.
      - Closed. The pages of tu_lsup_1 and tu_lsiso0_1 state it.
+   * - C3
+     - On the RC netlists, wires of a few milliohms beside a gmin of 1e-18
+       leave the matrix ill-conditioned, and tu_lsup_1's leakage at ss_n40
+       read 1.85 pW in Liberty against 1.37 pW in signoff's own run, past
+       the arcs check's factor of 1.35.
+     - medium
+     - ``tumo char`` raises every extracted resistor below 1 Ω to 1 Ω, which
+       makes the figure independent of the linear solver.
+     - The arcs check at ss_n40, and the unit tests of the floor.
+     - Fixed. Liberty reads 1.344 pW against signoff's 1.365 pW.
+   * - C4
+     - The pin capacitance read over a 0.1 ns ramp ends before a shifter's
+       pull-downs draw their Miller charge. On tu_lsup_1's A at ss_n40 the
+       whole swing took 1.353 times Liberty's fall capacitance.
+     - medium
+     - The capacitance is read at 0.4 ns, the middle of the slew index and
+       near the edge of a kit buffer on VDDL.
+     - The arcs check at every corner, and the delay-matched check of
+       tests/cases/pin_capacitance, which must stay within 0.8 to 1.25.
+     - Fixed. The ratio is 1.19 at ss_n40. Liberty is now 1.12 to 1.24 of
+       the delay-matched loads, closer to the bound than before.
+   * - C5
+     - tu_iso1_1 with A low and ISO asserted leaks 7.3 fA at ss_n40, and
+       signoff's arcs check reads the state at gmin 1e-15, whose own current
+       is of that size, so it finds 0.0200 pW against Liberty's 0.0116 pW.
+     - low
+     - None in the cell or Liberty, whose figure is the specification's
+       gmin of 1e-18. The item is a 'tool:' row on the pending list.
+     - tests/cases/char_checks/check.py holds the state to iso1_1_sleep at
+       ss_n40 within 5 %.
+     - Pending, with its stand-in.
+   * - G1
+     - Magic prints "Mask-hint property number of values is not divisible
+       by four" for every .mag that tumo writes.
+     - low
+     - None in the writer. This Magic warns once for every complete group of
+       four values, also on a file that it saved itself, and stays silent on
+       a short group.
+     - tests/geometry/magic_compare.py requires exactly one warning for each
+       hint rectangle, and reads each hint line for whole groups of four
+       integers itself.
+     - Closed. The expected count goes to zero once Magic is mended.
    * - CR1
      - The kit has no sky130_fd_sc_hd library at a VDDL level, so a kit cell
        driving A from the VDDL domain is timed from a 1.8 V library, and

@@ -27,15 +27,15 @@ run() {
     summary=$?
 }
 
-run 'echo checks; echo SIGNOFF OPEN'
+run 'echo checks; echo "SIGNOFF OPEN tumo (not signed off): 11 passed; open: routed, spec"'
 check "an open verdict is recorded as OPEN" OPEN "$word"
 check "an open verdict passes the summary" 0 "$summary"
 
-run 'echo SIGNOFF PASS'
+run 'echo SIGNOFF PASS tumo'
 check "a pass is recorded as PASS" PASS "$word"
 check "a pass passes the summary" 0 "$summary"
 
-run 'echo SIGNOFF FAIL; exit 1'
+run 'echo "SIGNOFF FAIL tumo (not signed off): 10 passed; failed: lock"; exit 1'
 check "a failure is recorded as FAIL" FAIL "$word"
 check "a failure fails the summary" 1 "$summary"
 
@@ -47,12 +47,18 @@ run 'echo all done'
 check "no verdict line is recorded as a failure" fail "$word"
 check "no verdict line fails the summary" 1 "$summary"
 
-run 'echo SIGNOFF OPEN; exit 1'
+run 'echo "SIGNOFF OPEN tumo"; exit 1'
 check "an open verdict with a failed exit is a failure" fail "$word"
 check "an open verdict with a failed exit fails the summary" 1 "$summary"
 
 run 'echo SIGNOFF OPENED'
 check "a garbled verdict is a failure" fail "$word"
+
+run 'echo SIGNOFF PASS; echo "SIGNOFF OPEN tumo (not signed off): open: spec"'
+check "the last verdict line counts" OPEN "$word"
+
+run 'echo "SIGNOFF ERROR: the topics are block"; exit 2'
+check "a verdict word followed by a colon is not read as a verdict" fail "$word"
 
 # a stage without --verdict keeps pass and fail
 "$stage" --reset

@@ -15,6 +15,7 @@
 
 #include "cell/cell_file.h"
 #include "char/bench.h"
+#include "spice/netlist.h"
 #include "char/function.h"
 #include "char/liberty.h"
 #include "char/model.h"
@@ -990,6 +991,14 @@ TEST(Plan, ReadsPortsFromTheExtractedNetlist) {
     EXPECT_EQ(plan.pin("A").supply, "VDDL");
     EXPECT_EQ(plan.pin("X").function.text(), "A");
     EXPECT_EQ(plan.netlist, shifter_netlist);
+}
+
+TEST(Plan, RaisesMilliohmWiresToTheFloor) {
+    auto path = write_file("wires.spice", shifter_netlist.substr(0, shifter_netlist.size() - 6) +
+                                              "Rw0 X X__1 0.00121491\nRw1 X__1 VGND 35.2\n.ends\n");
+    auto plan = make_plan(shifter_source(), path);
+    EXPECT_NE(plan.netlist.find("Rw0 X X__1 1\n"), std::string::npos);
+    EXPECT_NE(plan.netlist.find("Rw1 X__1 VGND 35.2\n"), std::string::npos);
 }
 
 TEST(Plan, MissingNetlistIsRefused) {
