@@ -5,6 +5,9 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <vector>
+
+#include <gtest/gtest.h>
 
 #include "geom/region.h"
 
@@ -32,6 +35,13 @@ inline std::string message_of(const std::function<void()>& call) {
         return e.what();
     }
     return {};
+}
+
+// the call must throw, and its message must hold every part
+inline void expect_message(const std::function<void()>& call, const std::vector<std::string>& parts) {
+    std::string message = message_of(call);
+    ASSERT_FALSE(message.empty()) << "nothing thrown, expected: " << parts.front();
+    for (const auto& part : parts) EXPECT_NE(message.find(part), std::string::npos) << "expected '" << part << "' in: " << message;
 }
 
 inline Region drawn(const Layout& L, const std::string& name) {

@@ -33,12 +33,6 @@ namespace {
 
 const std::string limits_path = std::string(TUMO_SOURCE_DIR) + "/signoff/tumo.limits.toml";
 
-void expect_refused(const std::function<void()>& call, const std::vector<std::string>& parts) {
-    std::string message = message_of(call);
-    ASSERT_FALSE(message.empty()) << "nothing thrown, expected: " << parts.front();
-    for (const auto& part : parts) EXPECT_NE(message.find(part), std::string::npos) << "expected '" << part << "' in: " << message;
-}
-
 // hand-made cells
 
 struct PinSpec {
@@ -355,23 +349,23 @@ TEST(Function, ParenthesesOverridePrecedence) {
 
 TEST(Function, GarbledTextIsRefused) {
     std::set<std::string> in{"A", "ISO"};
-    expect_refused([&] { Function("A &", in); }, {"A &", "missing operand"});
-    expect_refused([&] { Function("A & (ISO", in); }, {"A & (ISO", "missing ')'"});
-    expect_refused([&] { Function("A $ ISO", in); }, {"A $ ISO", "unexpected '$'"});
-    expect_refused([&] { Function("", in); }, {"missing operand"});
-    expect_refused([&] { Function("A ISO", in); }, {"unexpected 'I'"});
-    expect_refused([&] { Function("A & ISO)", in); }, {"unexpected ')'"});
+    expect_message([&] { Function("A &", in); }, {"A &", "missing operand"});
+    expect_message([&] { Function("A & (ISO", in); }, {"A & (ISO", "missing ')'"});
+    expect_message([&] { Function("A $ ISO", in); }, {"A $ ISO", "unexpected '$'"});
+    expect_message([&] { Function("", in); }, {"missing operand"});
+    expect_message([&] { Function("A ISO", in); }, {"unexpected 'I'"});
+    expect_message([&] { Function("A & ISO)", in); }, {"unexpected ')'"});
 }
 
 TEST(Function, PinThatIsNotAnInputIsRefused) {
-    expect_refused([] { Function("A & !EN", {"A", "ISO"}); }, {"'EN' is not an input of the cell"});
-    expect_refused([] { Function("X", {"A", "ISO"}); }, {"'X' is not an input of the cell"});
+    expect_message([] { Function("A & !EN", {"A", "ISO"}); }, {"'EN' is not an input of the cell"});
+    expect_message([] { Function("X", {"A", "ISO"}); }, {"'X' is not an input of the cell"});
 }
 
 TEST(Function, MissingLevelIsRefused) {
     Function f("A & !ISO", {"A", "ISO"});
-    expect_refused([&] { f({{"A", true}}); }, {"no level given for input ISO"});
-    expect_refused([] { Function()({{"A", true}}); }, {"an empty function"});
+    expect_message([&] { f({{"A", true}}); }, {"no level given for input ISO"});
+    expect_message([] { Function()({{"A", true}}); }, {"an empty function"});
 }
 
 // grid indices
@@ -383,31 +377,31 @@ TEST(Index, ReadsAnIncreasingList) {
 }
 
 TEST(Index, RepeatedValueIsRefused) {
-    expect_refused([] { parse_index("0.01,0.03,0.03,0.1", "slew"); }, {"slew index", "0.03 does not follow 0.03"});
+    expect_message([] { parse_index("0.01,0.03,0.03,0.1", "slew"); }, {"slew index", "0.03 does not follow 0.03"});
 }
 
 TEST(Index, DecreasingPairIsRefused) {
     EXPECT_NO_THROW(check_index({0.01, 0.03}, "load"));
-    expect_refused([] { check_index({0.03, 0.01}, "load"); }, {"load index", "0.01 does not follow 0.03"});
-    expect_refused([] { parse_index("0.01,0.1,0.03", "slew"); }, {"0.03 does not follow 0.1"});
+    expect_message([] { check_index({0.03, 0.01}, "load"); }, {"load index", "0.01 does not follow 0.03"});
+    expect_message([] { parse_index("0.01,0.1,0.03", "slew"); }, {"0.03 does not follow 0.1"});
 }
 
 TEST(Index, ValueNotPositiveIsRefused) {
-    expect_refused([] { parse_index("0,0.01", "slew"); }, {"0 is not positive"});
-    expect_refused([] { parse_index("-0.01,0.01", "slew"); }, {"-0.01 is not positive"});
-    expect_refused([] { check_index({0.01, NAN}, "slew"); }, {"is not positive"});
-    expect_refused([] { check_index({0.01, INFINITY}, "slew"); }, {"is not positive"});
+    expect_message([] { parse_index("0,0.01", "slew"); }, {"0 is not positive"});
+    expect_message([] { parse_index("-0.01,0.01", "slew"); }, {"-0.01 is not positive"});
+    expect_message([] { check_index({0.01, NAN}, "slew"); }, {"is not positive"});
+    expect_message([] { check_index({0.01, INFINITY}, "slew"); }, {"is not positive"});
 }
 
 TEST(Index, EmptyListIsRefused) {
-    expect_refused([] { parse_index("", "load"); }, {"load index is empty"});
-    expect_refused([] { check_index({}, "slew"); }, {"slew index is empty"});
+    expect_message([] { parse_index("", "load"); }, {"load index is empty"});
+    expect_message([] { check_index({}, "slew"); }, {"slew index is empty"});
 }
 
 TEST(Index, GarbledItemIsRefused) {
-    expect_refused([] { parse_index("0.01,abc", "slew"); }, {"cannot read 'abc'"});
-    expect_refused([] { parse_index("0.01,,0.1", "slew"); }, {"cannot read ''"});
-    expect_refused([] { parse_index("0.01;0.03", "slew"); }, {"cannot read"});
+    expect_message([] { parse_index("0.01,abc", "slew"); }, {"cannot read 'abc'"});
+    expect_message([] { parse_index("0.01,,0.1", "slew"); }, {"cannot read ''"});
+    expect_message([] { parse_index("0.01;0.03", "slew"); }, {"cannot read"});
 }
 
 // A list that ends in a comma has lost an item, most likely a value that was meant to follow.
@@ -442,25 +436,25 @@ TEST(Measures, NamesAreComparedCaseBlind) {
     auto values = read_measures("MA0S0C0_D1 = 2e-10\ni(VL0_VPWR) = 1e-12\n" + end_line, {"ma0s0c0_d1", "I(vl0_vpwr)"}, "run.log");
     EXPECT_DOUBLE_EQ(values.at("ma0s0c0_d1"), 2e-10);
     EXPECT_DOUBLE_EQ(values.at("i(vl0_vpwr)"), 1e-12);
-    expect_refused([] { read_measures("name = 1e-10\nNAME = 2e-10\n" + end_line, {"Name"}, "run.log"); }, {"name printed twice"});
+    expect_message([] { read_measures("name = 1e-10\nNAME = 2e-10\n" + end_line, {"Name"}, "run.log"); }, {"name printed twice"});
 }
 
 TEST(Measures, GarbledValueIsRefused) {
     for (const char* bad : {"1.2.3", "nan", "inf", "failed", "1e-10x", "-"}) {
         SCOPED_TRACE(bad);
-        expect_refused([&] { read_measures(std::string("name = ") + bad + "\n" + end_line, {"name"}, "run.log"); },
+        expect_message([&] { read_measures(std::string("name = ") + bad + "\n" + end_line, {"name"}, "run.log"); },
                        {"run.log", "cannot read name"});
     }
-    expect_refused([] { read_measures("name = 1e-10 junk\n" + end_line, {"name"}, "run.log"); }, {"cannot read name"});
+    expect_message([] { read_measures("name = 1e-10 junk\n" + end_line, {"name"}, "run.log"); }, {"cannot read name"});
 }
 
 TEST(Measures, MissingNameIsRefused) {
-    expect_refused([] { read_measures("name = 1e-10\n" + end_line, {"name", "other"}, "run.log"); },
+    expect_message([] { read_measures("name = 1e-10\n" + end_line, {"name", "other"}, "run.log"); },
                    {"run.log", "measure other came back missing"});
 }
 
 TEST(Measures, NamePrintedTwiceIsRefused) {
-    expect_refused([] { read_measures("name = 1e-10\nname = 1e-10\n" + end_line, {"name"}, "run.log"); },
+    expect_message([] { read_measures("name = 1e-10\nname = 1e-10\n" + end_line, {"name"}, "run.log"); },
                    {"run.log", "name printed twice"});
 }
 
@@ -468,18 +462,18 @@ TEST(Measures, FailedMeasureIsRefused) {
     std::string output = "Error: measure  name  trig(TARG) : out of interval\n"
                          " .meas tran name trig v(a) val=0.9 rise=1 targ v(b) val=0.9 fall=1 failed!\n" +
                          end_line;
-    expect_refused([&] { read_measures(output, {"name"}, "run.log"); }, {"run.log", "measure name failed"});
+    expect_message([&] { read_measures(output, {"name"}, "run.log"); }, {"run.log", "measure name failed"});
 }
 
 TEST(Measures, RunWithoutItsEndIsRefused) {
-    expect_refused([] { read_measures("name = 1e-10\n", {"name"}, "run.log"); }, {"run.log", "the run stopped before its end"});
-    expect_refused([] { read_measures("", {"name"}, "run.log"); }, {"stopped before its end"});
+    expect_message([] { read_measures("name = 1e-10\n", {"name"}, "run.log"); }, {"run.log", "the run stopped before its end"});
+    expect_message([] { read_measures("", {"name"}, "run.log"); }, {"stopped before its end"});
 }
 
 TEST(Measures, ErrorLineIsRefused) {
-    expect_refused([] { read_measures("Error: no such vector a0s0c0_x\nname = 1e-10\n" + end_line, {"name"}, "run.log"); },
+    expect_message([] { read_measures("Error: no such vector a0s0c0_x\nname = 1e-10\n" + end_line, {"name"}, "run.log"); },
                    {"run.log", "ngspice reported: Error: no such vector"});
-    expect_refused([] { read_measures("name = 1e-10\nERROR: singular matrix\n" + end_line, {"name"}, "run.log"); },
+    expect_message([] { read_measures("name = 1e-10\nERROR: singular matrix\n" + end_line, {"name"}, "run.log"); },
                    {"ngspice reported"});
 }
 
@@ -513,7 +507,7 @@ TEST(Arcs, BufferHasOnePositiveArc) {
 TEST(Arcs, OutputNotUnateIsRefused) {
     auto plan = hand_plan("tu_xor_1", {"A", "ISO", "X", "VPWR", "VGND", "VPB", "VNB"},
                           {{"A", "input", "VPWR", ""}, {"ISO", "input", "VPWR", ""}, {"X", "output", "VPWR", "A & !ISO | !A & ISO"}});
-    expect_refused([&] { plan_arcs(plan); }, {"tu_xor_1", "X is not unate in A"});
+    expect_message([&] { plan_arcs(plan); }, {"tu_xor_1", "X is not unate in A"});
 }
 
 TEST(Arcs, SeveralSensitisingSideStatesGiveConditionalArcs) {
@@ -745,12 +739,12 @@ TEST(Spans, TheSpecificationsLibraryCorners) {
 }
 
 TEST(Spans, NoCornerOrNoVddlIsRefused) {
-    expect_refused([] { supply_spans({}); }, {"no corner"});
+    expect_message([] { supply_spans({}); }, {"no corner"});
     Corner bare = hand_corner();
     bare.params.clear();
     auto spans = supply_spans({hand_corner(), bare});
     EXPECT_FALSE(spans.count("VDDL"));
-    expect_refused([&] { liberty_text("tumo_ss_100", hand_corner(), spans, small_grid, {hand_figures(shifter_plan(), small_grid)}); },
+    expect_message([&] { liberty_text("tumo_ss_100", hand_corner(), spans, small_grid, {hand_figures(shifter_plan(), small_grid)}); },
                    {"no span of VDDL"});
 }
 
@@ -881,8 +875,8 @@ TEST(Deck, EveryMeasureWrittenIsExpectedAndNoOther) {
 }
 
 TEST(Deck, BadGridIsRefused) {
-    expect_refused([] { write_deck(shifter_plan(), hand_corner(), {{0.03, 0.03}, {0.01}}); }, {"slew index"});
-    expect_refused([] { write_deck(shifter_plan(), hand_corner(), {{0.03}, {}}); }, {"load index is empty"});
+    expect_message([] { write_deck(shifter_plan(), hand_corner(), {{0.03, 0.03}, {0.01}}); }, {"slew index"});
+    expect_message([] { write_deck(shifter_plan(), hand_corner(), {{0.03}, {}}); }, {"load index is empty"});
 }
 
 // Verilog specify blocks
@@ -938,17 +932,17 @@ TEST(Specify, ConditionalArcsGetAnIf) {
 TEST(Specify, GridWithoutTheSpecifyPointIsRefused) {
     auto figures = hand_figures(isolation_plan(), specify_grid);
     Grid no_slew{{0.01, 0.0301, 0.1}, specify_grid.loads};
-    expect_refused([&] { with_specify(model_head + model_tail, figures, no_slew); }, {"slew index lacks 0.03"});
+    expect_message([&] { with_specify(model_head + model_tail, figures, no_slew); }, {"slew index lacks 0.03"});
     Grid no_load{specify_grid.slews, {0.0005, 0.003, 0.0101}};
-    expect_refused([&] { with_specify(model_head + model_tail, figures, no_load); }, {"load index lacks 0.01"});
+    expect_message([&] { with_specify(model_head + model_tail, figures, no_load); }, {"load index lacks 0.01"});
     Grid near{{0.01, 0.03 * (1 + 1e-12), 0.1}, specify_grid.loads};
     EXPECT_NO_THROW(with_specify(model_head + model_tail, figures, near));
 }
 
 TEST(Specify, ModelWithoutAnEndIsRefused) {
     auto figures = hand_figures(isolation_plan(), specify_grid);
-    expect_refused([&] { with_specify(model_head, figures, specify_grid); }, {"tu_iso0_1.v has no endmodule"});
-    expect_refused([&] { with_specify(model_head + "    specify\n" + model_tail, figures, specify_grid); },
+    expect_message([&] { with_specify(model_head, figures, specify_grid); }, {"tu_iso0_1.v has no endmodule"});
+    expect_message([&] { with_specify(model_head + "    specify\n" + model_tail, figures, specify_grid); },
                    {"a specify block has no end"});
 }
 
@@ -1003,41 +997,41 @@ TEST(Plan, RaisesMilliohmWiresToTheFloor) {
 
 TEST(Plan, MissingNetlistIsRefused) {
     std::string path = testing::TempDir() + "char_test_missing/tu_lsup_1.spice";
-    expect_refused([&] { make_plan(shifter_source(), path); }, {"no extracted netlist at " + path});
+    expect_message([&] { make_plan(shifter_source(), path); }, {"no extracted netlist at " + path});
 }
 
 TEST(Plan, NetlistWithoutTheSubcircuitIsRefused) {
     auto path = write_file("other.spice", replaced(shifter_netlist, ".subckt tu_lsup_1 ", ".subckt tu_lsup_2 "));
-    expect_refused([&] { make_plan(shifter_source(), path); }, {path, "holds no subcircuit tu_lsup_1"});
+    expect_message([&] { make_plan(shifter_source(), path); }, {path, "holds no subcircuit tu_lsup_1"});
 }
 
 TEST(Plan, PortNeitherPinNorSupplyIsRefused) {
     auto path = write_file("extra.spice", replaced(shifter_netlist, " VDDL\n", " VDDL Q\n"));
-    expect_refused([&] { make_plan(shifter_source(), path); }, {path, "port Q is neither a pin nor a supply of tu_lsup_1"});
+    expect_message([&] { make_plan(shifter_source(), path); }, {path, "port Q is neither a pin nor a supply of tu_lsup_1"});
 }
 
 TEST(Plan, PinWithoutSupplyIsRefused) {
     auto path = write_file("good.spice", shifter_netlist);
     auto source = shifter_source();
     source.pins[0].supply.clear();
-    expect_refused([&] { make_plan(source, path); }, {"tu_lsup_1", "pin A names no supply"});
+    expect_message([&] { make_plan(source, path); }, {"tu_lsup_1", "pin A names no supply"});
 }
 
 TEST(Plan, PinWithoutPortIsRefused) {
     auto path = write_file("no_x.spice", replaced(shifter_netlist, " A X ", " A "));
-    expect_refused([&] { make_plan(shifter_source(), path); }, {"tu_lsup_1 has no port X"});
+    expect_message([&] { make_plan(shifter_source(), path); }, {"tu_lsup_1 has no port X"});
 }
 
 TEST(Plan, VddlPinWithoutVddlPortIsRefused) {
     auto path = write_file("no_vddl.spice", replaced(shifter_netlist, " VDDL\n", "\n"));
-    expect_refused([&] { make_plan(shifter_source(), path); }, {"pin A is on VDDL, which the cell has no port for"});
+    expect_message([&] { make_plan(shifter_source(), path); }, {"pin A is on VDDL, which the cell has no port for"});
 }
 
 TEST(Plan, OutputWithoutFunctionIsRefused) {
     auto path = write_file("good.spice", shifter_netlist);
     auto source = shifter_source();
     source.pins[1].function.clear();
-    expect_refused([&] { make_plan(source, path); }, {"output X has no function"});
+    expect_message([&] { make_plan(source, path); }, {"output X has no function"});
 }
 
 // the load where the output slew reaches the limit
@@ -1080,7 +1074,7 @@ TEST(LargestLoad, SlewPastTheLimitAtTheSmallestLoadIsRefused) {
 TEST(LargestLoad, GridWhoseLargestSlewIsTooShortIsRefusedByCell) {
     auto figures = hand_figures(shifter_plan(), small_grid);
     for (auto& row : figures.arcs[0].fall_slew) row.assign(row.size(), 0.42);
-    expect_refused([&] { library_text({figures}); },
+    expect_message([&] { library_text({figures}); },
                    {"tu_lsup_1 X at ss_100", "the output slew is 0.42 ns at the smallest load, past the largest slew of 0.4 ns"});
 }
 
@@ -1140,8 +1134,8 @@ TEST(Deck, CapacitanceIsReadAtItsOwnPoint) {
 }
 
 TEST(Deck, GridWithoutTheCapacitancePointIsRefused) {
-    expect_refused([] { write_deck(shifter_plan(), hand_corner(), {{0.01, 0.1, 0.2}, {0.01}}); },
+    expect_message([] { write_deck(shifter_plan(), hand_corner(), {{0.01, 0.1, 0.2}, {0.01}}); },
                    {"slew index lacks 0.4, where the pin capacitance is read"});
-    expect_refused([] { write_deck(shifter_plan(), hand_corner(), {{0.4}, {0.003, 0.03}}); },
+    expect_message([] { write_deck(shifter_plan(), hand_corner(), {{0.4}, {0.003, 0.03}}); },
                    {"load index lacks 0.01"});
 }

@@ -14,12 +14,6 @@ namespace {
 
 const std::string limits_path = std::string(TUMO_SOURCE_DIR) + "/signoff/tumo.limits.toml";
 
-void expect_refused(const std::function<void()>& call, const std::vector<std::string>& parts) {
-    std::string message = message_of(call);
-    ASSERT_FALSE(message.empty()) << "nothing thrown, expected: " << parts.front();
-    for (const auto& part : parts) EXPECT_NE(message.find(part), std::string::npos) << "expected '" << part << "' in: " << message;
-}
-
 }
 
 TEST(Corners, ReadsTheSixCornersOfTheSpecification) {
@@ -56,13 +50,13 @@ TEST(Corners, PicksInTheOrderGiven) {
 
 TEST(Corners, MadeUpCornerIsRefusedByName) {
     auto known = read_corners(limits_path);
-    expect_refused([&] { pick_corners(known, {"tt_27", "nokit_27"}); }, {"unknown corner 'nokit_27'", "tt_27, ss_100"});
+    expect_message([&] { pick_corners(known, {"tt_27", "nokit_27"}); }, {"unknown corner 'nokit_27'", "tt_27, ss_100"});
 }
 
 TEST(Corners, CornerPickedTwiceIsRefused) {
     auto known = read_corners(limits_path);
-    expect_refused([&] { pick_corners(known, {"tt_27", "ss_100", "tt_27"}); }, {"corner 'tt_27' is given twice"});
-    expect_refused([&] { pick_corners(known, {}); }, {"no corner given"});
+    expect_message([&] { pick_corners(known, {"tt_27", "ss_100", "tt_27"}); }, {"corner 'tt_27' is given twice"});
+    expect_message([&] { pick_corners(known, {}); }, {"no corner given"});
 }
 
 namespace {
@@ -96,24 +90,24 @@ TEST(Corners, ParsesAHandWrittenText) {
 
 TEST(Corners, CornerDefinedTwiceIsRefused) {
     std::string text = replaced(two_corners, "name = \"ss_100\"", "name = \"tt_27\"");
-    expect_refused([&] { parse_corners(text, "spec.toml"); }, {"spec.toml", "corner 2", "corner tt_27 is given twice"});
+    expect_message([&] { parse_corners(text, "spec.toml"); }, {"spec.toml", "corner 2", "corner tt_27 is given twice"});
 }
 
 TEST(Corners, UnknownKeyIsRefused) {
     std::string text = replaced(two_corners, "temp = 100\n", "temp = 100\nres = \"high\"\n");
-    expect_refused([&] { parse_corners(text, "spec.toml"); }, {"spec.toml", "corner 2", "key 'res'"});
+    expect_message([&] { parse_corners(text, "spec.toml"); }, {"spec.toml", "corner 2", "key 'res'"});
 }
 
 TEST(Corners, MissingVddIsRefused) {
     std::string text = replaced(two_corners, "vdd = 1.60\n", "");
-    expect_refused([&] { parse_corners(text, "spec.toml"); }, {"spec.toml", "corner 2", "needs name, process, vdd and temp"});
+    expect_message([&] { parse_corners(text, "spec.toml"); }, {"spec.toml", "corner 2", "needs name, process, vdd and temp"});
 }
 
 TEST(Corners, VddOfZeroIsRefused) {
     std::string text = replaced(two_corners, "vdd = 1.60\n", "vdd = 0.0\n");
-    expect_refused([&] { parse_corners(text, "spec.toml"); }, {"vdd must be positive"});
+    expect_message([&] { parse_corners(text, "spec.toml"); }, {"vdd must be positive"});
     text = replaced(two_corners, "vdd = 1.60\n", "vdd = \"1.60\"\n");
-    expect_refused([&] { parse_corners(text, "spec.toml"); }, {"vdd: expected a number"});
+    expect_message([&] { parse_corners(text, "spec.toml"); }, {"vdd: expected a number"});
 }
 
 // TOML reads nan and inf as floats, so they reach the corner unless refused.
@@ -131,18 +125,18 @@ TEST(Corners, NonFiniteNumberIsRefused) {
 
 TEST(Corners, UnknownProcessIsRefused) {
     std::string text = replaced(two_corners, "process = \"ss\"", "process = \"nokit\"");
-    expect_refused([&] { parse_corners(text, "spec.toml"); }, {"unknown process 'nokit'"});
+    expect_message([&] { parse_corners(text, "spec.toml"); }, {"unknown process 'nokit'"});
 }
 
 TEST(Corners, GarbledTomlIsRefused) {
     std::string text = replaced(two_corners, "vdd = 1.60", "vdd = = 1.60");
-    expect_refused([&] { parse_corners(text, "spec.toml"); }, {"spec.toml"});
-    expect_refused([&] { parse_corners("kit = \"sky130\"\n", "spec.toml"); }, {"spec.toml", "no [[corner]] tables"});
+    expect_message([&] { parse_corners(text, "spec.toml"); }, {"spec.toml"});
+    expect_message([&] { parse_corners("kit = \"sky130\"\n", "spec.toml"); }, {"spec.toml", "no [[corner]] tables"});
 }
 
 TEST(Corners, MissingFileIsRefused) {
     std::string path = testing::TempDir() + "char_test_missing/tumo.limits.toml";
-    expect_refused([&] { read_corners(path); }, {"cannot read", path});
+    expect_message([&] { read_corners(path); }, {"cannot read", path});
 }
 
 TEST(Corners, VoltsOfEachRail) {
@@ -150,7 +144,7 @@ TEST(Corners, VoltsOfEachRail) {
     EXPECT_DOUBLE_EQ(c.volts("VPWR"), 1.6);
     EXPECT_DOUBLE_EQ(c.volts("VDDL"), 1.08);
     EXPECT_DOUBLE_EQ(c.volts("VGND"), 0.0);
-    expect_refused([&] { c.volts("VPB"); }, {"no voltage for rail VPB"});
+    expect_message([&] { c.volts("VPB"); }, {"no voltage for rail VPB"});
     c.params.clear();
-    expect_refused([&] { c.volts("VDDL"); }, {"corner ss_100 gives no vddl"});
+    expect_message([&] { c.volts("VDDL"); }, {"corner ss_100 gives no vddl"});
 }
