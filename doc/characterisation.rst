@@ -270,7 +270,8 @@ way. They read the committed libraries and models.
      - tests/cases/pin_capacitance/match.py
 
 These figures come from ``python3 tests/cases/char_checks/check.py`` and
-``python3 tests/cases/pin_capacitance/match.py`` at commit b221661.
+``python3 tests/cases/pin_capacitance/match.py`` in ``make test`` at commit
+a4d9a36.
 
 .. list-table::
    :header-rows: 1
@@ -278,9 +279,11 @@ These figures come from ``python3 tests/cases/char_checks/check.py`` and
    * - check
      - result
    * - specify delays
-     - all 14 within 0.46 ps of the table
+     - all 14 within 0.45 ps of the table
    * - sleep leakage
      - iso0_1_sleep 220.04 pA and iso1_1_sleep 28.95 pA from VPWR, and lsup_1_sleep 485.52 pA from VPWR and 15.88 pA from VDDL, each equal to Liberty's state within 0.02 %
+   * - cold leakage
+     - iso1_1_sleep with A at 0 at ss_n40, 0.007269 pA, equal to Liberty's !A & ISO within 0.01 %
    * - model files
      - the same 13 files and 5 parameters at each of the four corners
    * - voltage ranges
@@ -288,34 +291,20 @@ These figures come from ``python3 tests/cases/char_checks/check.py`` and
    * - internal energy
      - VPWR 24.05 and 37.01 fJ and VDDL −0.49 and 5.66 fJ for X rising and falling, each within 0.10 fJ of the bench. VDDL takes back 0.39 fC while A rises
    * - pin capacitance
-     - Liberty is 1.04 to 1.15 times the matched value
+     - Liberty is 1.12 to 1.24 times the matched value, with tu_iso0_1's ISO nearest the bound
 
-``signoff run signoff/tumo.toml --only liberty,arcs`` at commit 910f11e
-passes the liberty check and 206 of the 209 items of the arcs check. The
-largest delay or slew difference is 1.67 % (229.8 against 233.7 ps, tu_iso1_1
-ISO to X falling at ss_100), and the largest in ps is 6.8 ps on a 497 ps
-delay at ss_n40. The three items that fail are all at ss_n40.
+In ``signoff run signoff/tumo.toml`` at commit a4d9a36 the liberty check
+passes and the arcs check passes 208 of its 209 items. The largest delay or
+slew difference is 1.66 % (22.07 against 21.71 ps, the slew of tu_lsup_1 A
+to X falling at ff_100), and the largest in ps is 6.8 ps on a 504 ps delay
+of tu_iso1_1 at ss_n40. Signoff's charge over swing is at most 1.19 times
+Liberty's pin capacitance, on tu_lsup_1's A at ss_n40.
 
-.. list-table::
-   :header-rows: 1
-
-   * - item
-     - Liberty
-     - signoff's ngspice
-   * - tu_iso1_1 leakage, !A & ISO
-     - 0.0116 pW
-     - 0.0200 pW at gmin 1e-15
-   * - tu_lsup_1 leakage, !A
-     - 1.85 pW
-     - 1.37 pW at gmin 1e-15
-   * - tu_lsup_1 fall capacitance of A
-     - 5.97 fF
-     - 8.08 fF of charge over swing, 1.353 times
-
-Both leakage figures are below 2 pA of supply current, where the operating
-point's tolerances and gmin weigh on the result. Signoff's charge over swing
-on tu_lsup_1's A is 1.29 times Liberty's fall capacitance at tt_27, 1.32
-times at ss_100 and 1.35 times at ss_n40, where it passes the bound.
+The item that fails is tu_iso1_1's leakage with A low and ISO asserted at
+ss_n40. The cell draws 7.3 fA there. Signoff reads the state at the default
+gmin and at 1e-15, where the gmin current is as large as the cell's, and
+finds 0.0200 pW against Liberty's 0.0116 pW. The item is on the pending list
+as a 'tool:' row, and the cold leakage check above stands in for it.
 
 Use in a flow
 -------------
@@ -334,7 +323,10 @@ OpenSTA prints no warning. Two limits of those tools bear on a crossing.
 Time
 ----
 
-``taskset -c 4,5 make characterise JOBS=2`` at commit e75d246 characterised
-the four cells at the four corners, 980 points, in 392 s, with 748 s of
-processor time. The run holds 245 points a corner. The whole library of nine
-cells holds 490, because five of its cells have two inputs.
+In ``make test`` at commit a4d9a36 on eight cores, ``tumo char -j 8``
+characterised the four cells at the four corners, 980 points, in 148 s.
+``make characterise JOBS=8`` at commit 3106dc6 took 113 s and 648 s of
+processor time, about 0.66 s a point. The extracted resistors add nodes to
+every transient, so a point costs about twice what it did on the netlists
+without wire resistance. The run holds 245 points a corner. The whole
+library of nine cells holds 490, because five of its cells have two inputs.

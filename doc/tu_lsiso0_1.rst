@@ -332,14 +332,14 @@ commit.
      - met
    * - lsiso0_1_high, ISO = 0, VDDL on, A held at VDDL
      - ff_100
-     -
+     - 398.44 nA
      - 5000 pA
-     - no bench yet
+     - missed
    * - lsiso0_1_low, ISO = 0, VDDL on, A held at 0
      - ff_100
-     -
+     - 2342.65 pA
      - 5000 pA
-     - no bench yet
+     - met
    * - lsiso0_1_powerup, X after power-up with ISO tied to VPWR and VDDL at
        0 V
      - tt_27, ss_n40, ff_100
@@ -357,11 +357,41 @@ commit.
      - 34.03 um²
      - met
 
+The figures of lsiso0_1_high and lsiso0_1_low come from ``signoff run
+signoff/tumo.toml`` at commit a4d9a36, whose cells and other figures are
+those above.
+
 The cell misses lsiso0_1_delay on this netlist, and its cold twin by more.
 The A-fall edge sets both. The stretch row is printed on every run and gates
-nothing. The awake rows and the power-up rows have no bench at this commit,
-and the power-up bench comes with the cell's redesign. Rows K1, K4 and K5 of
-the design review give the status of each.
+nothing. The power-up rows have no bench, which comes with the cell's
+redesign. Rows K1, K4 and K5 of the design review give the status of each.
+
+With ISO = 0 and A held high, Xin_p (pfet_01v8_lvt, 0.48/0.35 um) is off
+with 1.32 V across it and is the only path from VDDL, and Xup_q_b
+(pfet_01v8, 0.6/0.15 um) is off with 1.95 V across it. With A held at 0 the
+largest current is that of Xdown_q_b (nfet_01v8_lvt, 1.565/0.15 um), off
+under Xcut and Xup_q_b. ``signoff sim tests/cases/awake_leakage/devices.toml
+lsiso0_1_high_devices lsiso0_1_low_devices --schematic --corner ff_100`` at
+commit 07109c0 reads 373.6 nA through Xin_p and 23.8 nA through Xup_q_b
+with A high, and 2.28 nA through Xdown_q_b with A low, in the schematic.
+The table gives the supplies of the extracted netlist from the same run as
+the rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - VPWR with VPB (pA)
+     - VDDL (pA)
+     - sum (pA)
+   * - ISO = 0, A held at VDDL (lsiso0_1_high)
+     - 26319.8
+     - 372118.9
+     - 398438.7
+   * - ISO = 0, A held at 0 (lsiso0_1_low)
+     - 2326.77
+     - 15.88
+     - 2342.65
 
 The flip row holds ISO at 0 and runs at every corner at −40 and 100 °C, with
 VDDL at its corner's value.

@@ -253,11 +253,11 @@ the same commit.
      - 501.41 pA
      - 5000 pA
      - met
-   * - lsup_1_high, A held at VDDL, VDDL on
+   * - lsup_1_high, A held at VDDL, VDDL on, sum of the supplies
      - ff_100
-     -
+     - 390.37 nA
      - 5000 pA
-     - no bench yet
+     - missed
    * - lsup_1_powerup, stretch row, X after power-up with VDDL at 0 V
      - tt_27, ss_n40, ff_100
      -
@@ -274,11 +274,38 @@ the same commit.
      - 28.03 um²
      - met
 
+The figure of lsup_1_high comes from ``signoff run signoff/tumo.toml`` at
+commit a4d9a36, whose cells and other figures are those above.
+
 The cell misses lsup_1_delay on this netlist, and its cold twin by more. The
 A-fall edge sets both. The stretch rows are printed on every run and gate
-nothing. lsup_1_high and the power-up rows have no bench at this commit, and
-the power-up bench comes with the cell's redesign. Rows K1, K4 and K5 of the
-design review give the status of each.
+nothing. The power-up rows have no bench, which comes with the cell's
+redesign. Rows K1, K4 and K5 of the design review give the status of each.
+
+With A held high, Xin_p (pfet_01v8_lvt, 0.48/0.35 um) is off with 1.32 V
+across it and is the only path from VDDL, and Xup_q_b (pfet_01v8,
+0.55/0.15 um) is off with 1.95 V across it. Either one alone misses
+lsup_1_high. ``signoff sim tests/cases/awake_leakage/devices.toml
+lsup_1_high_devices --schematic --corner ff_100`` at commit 07109c0 reads
+373.6 nA through Xin_p and 17.4 nA through Xup_q_b in the schematic. The
+table gives the supplies of the extracted netlist from the same run as the
+rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - VPWR with VPB (pA)
+     - VDDL (pA)
+     - sum (pA)
+   * - A parked at 0 (lsup_1_sleep)
+     - 485.52
+     - 15.88
+     - 501.41
+   * - A held at VDDL (lsup_1_high)
+     - 18254.4
+     - 372118.9
+     - 390373.3
 
 The flip row runs at every corner at −40 and 100 °C, with VDDL at its
 corner's value.
