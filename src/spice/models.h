@@ -9,7 +9,7 @@ struct Corner;
 // the files of signoff's own runs, in their order
 std::string model_header(const Corner& corner);
 
-// $PDK_ROOT/$PDK, else /opt/pdk/sky130A
+// the kit folder from PDK_ROOT and PDK
 std::string kit_root();
 
 }

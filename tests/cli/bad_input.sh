@@ -57,16 +57,23 @@ check_trimmed() {
     report "$1" "${untrimmed:+the message writes ${untrimmed}: $(head -n 1 "$work/$count.stderr")}"
 }
 
+# run_tumo ARGUMENTS...: runs tumo in the case's folder and lists the files there before
+# and after, leaving its exit in status
+run_tumo() {
+    before=$work/$count.before
+    after=$work/$count.after
+    find "$run" ! -type d | sort >"$before"
+    (cd "$run" && "$tumo" "$@") >"$work/$count.stdout" 2>"$work/$count.stderr"
+    status=$?
+    find "$run" ! -type d | sort >"$after"
+}
+
 # expect_status NAME STATUS TEXT ARGUMENTS...: tumo must exit with STATUS, write TEXT on
 # stderr and add no file to the case's folder
 expect_status() {
     local name=$1 wanted=$2 text=$3
     shift 3
-    local before=$work/$count.before after=$work/$count.after
-    find "$run" ! -type d | sort >"$before"
-    (cd "$run" && "$tumo" "$@") >"$work/$count.stdout" 2>"$work/$count.stderr"
-    local status=$?
-    find "$run" ! -type d | sort >"$after"
+    run_tumo "$@"
 
     local problem=""
     if ((status != wanted)); then
@@ -84,11 +91,7 @@ expect_status() {
 expect_refusal() {
     local name=$1
     shift
-    local before=$work/$count.before after=$work/$count.after
-    find "$run" ! -type d | sort >"$before"
-    (cd "$run" && "$tumo" "$@") >"$work/$count.stdout" 2>"$work/$count.stderr"
-    local status=$?
-    find "$run" ! -type d | sort >"$after"
+    run_tumo "$@"
 
     local problem=""
     if ((status == 0)); then
