@@ -371,8 +371,8 @@ names runs.
        supply into another would cancel.
      - low
      - Each supply counts only the current it delivers.
-     - The stand-in cases in the picks of the sizing record of tu_lsiso0_1,
-       which catch a bench with the sum signed again.
+     - The stand-in cases in the picks of the sizing records of tu_lsup_1
+       and tu_lsiso0_1, which catch a bench with the sum signed again.
      - Fixed on every shifter bench. lsup_1_sleep counts each supply only
        where it delivers current.
    * - C1
