@@ -85,7 +85,9 @@ names runs.
      - The mismatch rows run at sf_lo and fs_lo, with 10 samples in CI and
        300 in ``make mc``.
      - The fault lsup_1_pulldown_narrow_mc on lsup_1_flip_mc.
-     - Fixed. ``make mc`` is not built.
+     - Fixed for the mismatch rows. ``make mc`` is not built, and its draw
+       at fs_lo already fails on tu_lsup_1, where at least one of 300
+       samples flips on A rising in more than 3 ns.
    * - R8
      - With VDDL at 0 V and A at 0, a shifter's latch has two operating
        points, and ``.op`` finds the symmetric one.
@@ -541,8 +543,9 @@ names runs.
        ss_n40 and ff_100, gating on the shift-plus-clamp cells and stretch
        on the plain up-shifters.
      - The power-up rows.
-     - Pending. The rows are in the specification, and their bench comes
-       with the redesign. The gating rows of tu_lsiso0_1 are pending.
+     - Pending. The power-up bench of the shifters is not built, and the
+       built tu_lsup_1 already fails both stretch rows at ss_n40. The gating
+       rows of tu_lsiso0_1 are pending.
    * - U1
      - The flavour rule let svt sit on a PMOS that is off only with A high,
        which alone leaks more than lsup_1_high allows.
